@@ -1,0 +1,48 @@
+# ALFOS build, tests and sign-off
+
+PYTHON ?= python3
+VENV := build/venv
+VPY := $(VENV)/bin/python
+CONFIG := signoff/alfos.toml
+EDA_TOOLS := ngspice iverilog signoff
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all tools venv rtl test chain signoff clean
+
+all: rtl
+
+tools:
+	@for tool in $(EDA_TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool is not on PATH" >&2; exit 1; }; \
+	done
+
+$(VPY): requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $(VPY)
+
+venv: $(VPY)
+
+build/rtl/alfos_seq.vvp: rtl/alfos_seq.sv | tools
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+rtl: build/rtl/alfos_seq.vvp
+
+# TESTS
+test: venv
+	$(VPY) -m pytest -q tests
+
+# MAIN JOB
+# The chain at the typical corner, and a plot of its output samples against the field.
+chain: venv rtl
+	signoff sim $(CONFIG) chain --corner tt
+	$(VPY) -m alfos.plot build/signoff/alfos.sim.chain/spec/chain/tt/chain.txt build/chain_tt.png
+
+# SIGN-OFF
+signoff: venv rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

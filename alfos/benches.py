@@ -1,0 +1,219 @@
+"""Post scripts of the chain testbenches: `python3 -m alfos.benches BENCH`.
+
+Each reads the record that its deck wrote in $SIGNOFF_DIR and prints its figures as
+`name = value`, in the units of the rows that judge them.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from alfos import measure
+from alfos.measure import PERIOD, TICK, MeasureError
+
+STROBE_THRESHOLD = 0.9
+CHAIN_GAIN = 100.0
+GAIN_RANGE = (90.0, 110.0)     # live-chain check
+CM_TOLERANCE = 0.2
+
+
+def record_path(name):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return os.path.join(folder, name)
+
+
+def load(name, columns, end):
+    path = record_path(name)
+    record = measure.load_record(path, ["time", *columns])
+    measure.require_span(record["time"], end, path)
+    return record
+
+
+def samples_by_period(record, periods):
+    """Differential output samples keyed by period index; fails where one is missing."""
+    instants, values = measure.sample_output(record, STROBE_THRESHOLD)
+    index = np.floor(instants / PERIOD + 1e-9).astype(int)
+    found = dict(zip(index.tolist(), zip(instants.tolist(), values.tolist())))
+    missing = [period for period in periods if period not in found]
+    if missing:
+        raise MeasureError(f"no output sample in periods {missing}")
+    return found
+
+
+def hall_reference(record, instant):
+    """100 x the plate's open-circuit Hall voltage, averaged over the two orientations of a period."""
+    both = measure.sample(record["time"], record["vh"], np.array([instant - 8 * TICK, instant]))
+    return CHAIN_GAIN * float(np.mean(both))
+
+
+def live_check(record, found, periods, zero_periods):
+    """Gain and output common mode of a +50 mT segment against a zero-field one."""
+    gains = []
+    for period, zero in zip(periods, zero_periods):
+        instant, value = found[period]
+        reference = hall_reference(record, instant) / CHAIN_GAIN
+        gains.append((value - found[zero][1]) / reference)
+        common = measure.sample(record["time"], (record["outp"] + record["outn"]) / 2, instant)
+        vcm2 = measure.sample(record["time"], record["vcm2"], instant)
+        if abs(common - vcm2) > CM_TOLERANCE:
+            raise MeasureError(f"dead chain: output common mode {common:.3f} V against VCM2 {vcm2:.3f} V")
+    gain = float(np.mean(gains))
+    if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
+        raise MeasureError(f"dead chain: +50 mT segment gain {gain:.2f} V/V")
+    print(f"live_gain_vv = {gain:.4f}")
+    return gain
+
+
+# BENCHES
+
+def chain():
+    record = load("chain.txt", ["outp", "outn", "sample", "vh"], 95e-6)
+    found = samples_by_period(record, range(4, 19))
+    full_scale = None
+    errors = []
+    for periods in ((6, 7, 8), (11, 12, 13), (16, 17, 18)):
+        for period in periods:
+            instant, value = found[period]
+            errors.append(value - hall_reference(record, instant))
+    full_scale = np.mean([hall_reference(record, found[period][0]) for period in (16, 17, 18)])
+    if full_scale <= 0:
+        raise MeasureError(f"full scale {full_scale} is not positive, so the field is wrong")
+    print(f"error_pct = {100 * abs(measure.worst(errors)) / full_scale:.4f}")
+
+
+def offset():
+    record = load("offset.txt", ["outp", "outn", "sample", "vh", "vcm2"], 70e-6)
+    found = samples_by_period(record, range(4, 14))
+    gain = live_check(record, found, (12, 13), (9, 10))
+    for periods in ((6, 7), (9, 10)):
+        output = np.mean([found[period][1] for period in periods])
+        print(f"offset_uv = {1e6 * float(measure.referred(output, gain)):.3f}")
+
+
+def gain():
+    record = load("gain.txt", ["outp", "outn", "sample", "vh"], 50e-6)
+    found = samples_by_period(record, range(4, 10))
+    for periods in ((5, 6), (8, 9)):
+        ratios = []
+        for period in periods:
+            instant, value = found[period]
+            ratios.append(value / (hall_reference(record, instant) / CHAIN_GAIN))
+        print(f"gain_vv = {float(np.mean(ratios)):.4f}")
+
+
+def psrr():
+    record = load("psrr.txt", ["outp", "outn", "sample", "vh", "vcm2"], 135e-6)
+    found = samples_by_period(record, range(4, 27))
+    gain = live_check(record, found, (25, 26), (22, 23))
+    periods = range(4, 24)
+    instants = np.array([found[period][0] for period in periods])
+    values = np.array([found[period][1] for period in periods])
+    amplitude, _, _ = measure.sine_fit(instants, values, 10e3)
+    ripple = float(os.environ.get("ALFOS_RIPPLE", "0.05"))
+    print(f"psrr_db = {measure.rejection_db(ripple, amplitude / gain):.2f}")
+
+
+def step():
+    record = load("step.txt", ["outp", "outn", "sample", "vh"], 50e-6)
+    found = samples_by_period(record, range(4, 10))
+    instants = np.array([found[period][0] for period in range(4, 10)])
+    values = np.array([found[period][1] for period in range(4, 10)])
+    final = float(np.mean(values[-2:]))
+    step_time = 5 * PERIOD + 10 * TICK
+    periods = measure.settle_periods(instants, values, step_time, final, 0.01 * abs(final))
+    print(f"settle_periods = {periods}")
+
+
+def rail18():
+    record = load("rail18.txt", ["outp", "outn", "sample", "vh"], 65e-6)
+    found = samples_by_period(record, range(4, 13))
+    quiet = np.mean([found[period][1] for period in (6, 7)])
+    disturbed = [found[period][1] - quiet for period in (10, 11, 12)]
+    response = abs(measure.worst(disturbed)) / CHAIN_GAIN
+    print(f"rejection_db = {measure.rejection_db(0.1, response):.2f}")
+
+
+NOISE_PARTS = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb",
+               ".rd", ".rg", ".rs", "_1overf", "_thermal")
+
+
+def noise():
+    """Plate-referred noise at 100 kHz with the sense switches' channel noise restored.
+
+    The kit's fully-on 5 V NMOS gives undefined or negative channel noise in .noise, which the
+    total then leaves out. The sense switches of orientation II are put back as 4kT Ron each,
+    with Ron read from the same operating point.
+    """
+    path = record_path("contributions.txt")
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    lines = open(path).read().splitlines()
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no noise contributions")
+    names, values = lines[0].split(), lines[1].split()
+    if len(names) != len(values):
+        raise MeasureError(f"{path}: header and first row differ in length")
+    try:
+        row = dict(zip(names, (float(value) for value in values)))
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if abs(row["frequency"] - 100e3) > 1:
+        raise MeasureError(f"{path}: first point at {row['frequency']} Hz, not 100 kHz")
+    hall = row["inoise_spectrum"] * hall_per_tesla()
+    gain = row["onoise_spectrum"] / hall
+    devices = {name[len("onoise") + 1:]: value for name, value in row.items()
+               if name.startswith("onoise") and name != "onoise_spectrum" and not name.endswith(NOISE_PARTS)}
+
+    print("contributors at 100 kHz, referred to the plate, in nV/rtHz:")
+    finite = {name: value for name, value in devices.items() if np.isfinite(value) and value >= 0}
+    for name, value in sorted(finite.items(), key=lambda item: -item[1])[:12]:
+        print(f"  {name}  {1e9 * value / gain:.3f}")
+    for name in sorted(set(devices) - set(finite)):
+        print(f"  undefined or negative in .noise: {name}")
+
+    switches = [name for name in devices if any(f"xspin.xn_sense{contact}." in name for contact in (1, 3))]
+    if len(switches) != 2:
+        raise MeasureError(f"found {len(switches)} of the 2 NMOS sense switches of orientation II")
+    resistance = read_scalar("sense_switch.txt", "ron_sense")
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    restored = math.sqrt(2 * 4 * 1.380649e-23 * kelvin * resistance)
+    counted = math.sqrt(sum(finite.get(name, 0.0) ** 2 for name in switches)) / gain
+    print(f"sense switches: {1e9 * counted:.3f} nV/rtHz in .noise, {1e9 * restored:.3f} from 4kT Ron with Ron {resistance:.1f} Ohm")
+    total = math.sqrt(hall ** 2 - counted ** 2 + restored ** 2)
+    print(f"noise_nv = {1e9 * total:.3f}")
+
+
+def hall_per_tesla():
+    return 615 * read_scalar("plate_current.txt", "iplate")
+
+
+def read_scalar(name, vector):
+    """A scalar that the deck printed to a file as `vector = value`."""
+    path = record_path(name)
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    for line in open(path):
+        if line.split("=")[0].strip() == vector:
+            try:
+                return float(line.split("=")[1])
+            except ValueError:
+                break
+    raise MeasureError(f"{path}: no value of {vector}")
+
+
+BENCHES = {"chain": chain, "offset": offset, "gain": gain, "psrr": psrr, "step": step, "rail18": rail18, "noise": noise}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        measure.fail(f"usage: python3 -m alfos.benches {{{','.join(BENCHES)}}}")
+    try:
+        BENCHES[argv[1]]()
+    except MeasureError as error:
+        measure.fail(str(error))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

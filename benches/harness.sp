@@ -1,0 +1,61 @@
+* Shared chain testbench: supplies, reference current, sequencer, plate and converter load.
+* A deck sets the parameters below and drives the nets field and ofs before including this file.
+.include ../cells/alfos_top.sp
+.include plate.sp
+
+.param tick = 312.5n
+.param period = {16*tick}
+.param vdd_ripple = 0             $ peak, on VDD
+.param ripple_freq = 10k
+.param rail_step = 0              $ edges on VDD18
+.param rail_start = 1
+.param t_release = 200n
+
+* SUPPLIES
+vdd vdd_src 0 sin({vdd} {vdd_ripple} {ripple_freq})
+rvdd vdd_src vdd 0.5
+cvdd vdd 0 100n
+vdd18 vdd18_src 0 pulse({vdd18} {vdd18 + rail_step} {rail_start} 2n 2n 48n 100n)
+rvdd18 vdd18_src vdd18 0.5
+ibias ibias 0 10u
+
+* SEQUENCER
+* The sequencer RTL runs in Icarus. Its outputs leave through 1.8 V bridges with 1 ns edges
+* and two 1.8 V inverters each, so the clock generator sees real gates on VDD18.
+vclk clk_src 0 pulse(0 {vdd18} 0 1n 1n {tick/2 - 1n} {tick})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release + 2n} {vdd18})
+rrst rst_src rst_n 50
+* One threshold, so an edge never passes through an unknown state that the RTL would take as a second edge.
+.model bridge_in adc_bridge(in_low = 0.9 in_high = 0.9)
+.model bridge_out dac_bridge(out_low = 0 out_high = 1.8 t_rise = 1n t_fall = 1n)
+.model sequencer d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/alfos_seq.vvp"]
+abridge_in [clk rst_n] [clk_d rst_n_d] bridge_in
+aseq [clk_d rst_n_d] [spin_d az_cds_d az_amp_d sample_d] sequencer
+abridge_out [spin_d az_cds_d az_amp_d sample_d] [spin_b az_cds_b az_amp_b sample] bridge_out
+xdrive_spin vdd18 0 spin_b spin bench_driver
+xdrive_azc vdd18 0 az_cds_b az_cds bench_driver
+xdrive_aza vdd18 0 az_amp_b az_amp bench_driver
+rsample sample 0 1meg
+
+.subckt bench_driver VDD18 VSS A Y
+xp1 mid A VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1 mid A VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp2 Y mid VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 Y mid VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bench_driver
+
+* PLATE
+* The field is in tesla (1 V = 1 T) and reaches the plate through an RC of 10 ns.
+rfield field field_plate 1k
+cfield field_plate 0 10p
+xplate c1 c2 c3 c4 field_plate ofs vh alfos_plate
+cwell1 c1 0 0.3p
+cwell2 c2 0 0.3p
+cwell3 c3 0 0.3p
+cwell4 c4 0 0.3p
+
+* CHAIN AND CONVERTER LOAD
+xtop vdd vdd18 0 ibias c1 c2 c3 c4 spin az_cds az_amp outp outn alfos_top
+cloadp outp 0 2p
+cloadn outn 0 2p

@@ -1,0 +1,48 @@
+.include alfos_ota_miller.sp
+
+.subckt alfos_gain5 VDD VSS INP INN OUTP OUTN VCM2 pb pbb IB
+
+* AMPLIFIER
+xota VDD VSS groundp groundn OUTP OUTN VCM2 IB alfos_ota_miller
+
+* SAMPLING CAPACITORS
+xsamplep1 groundn INP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xsamplep2 groundn INP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xsamplep3 groundn INP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xsamplep4 groundn INP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xsamplep5 groundn INP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xsamplen1 groundp INN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xsamplen2 groundp INN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xsamplen3 groundp INN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xsamplen4 groundp INN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xsamplen5 groundp INN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* FEEDBACK CAPACITORS
+xfeedbackp groundn platep sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xfeedbackn groundp platen sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* AUTOZERO SWITCHES
+xzeronp groundn pb OUTP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xzeropp groundn pbb OUTP VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xzeronn groundp pb OUTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xzeropn groundp pbb OUTN VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+
+* PLATE SWITCHES
+* When pb falls the plate sits at VCM2, so the gate thresholds open the reset
+* switch before the output switch closes.
+xresetnp platep pb VCM2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xresetpp platep pbb VCM2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xresetnn platen pb VCM2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xresetpn platen pbb VCM2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xclosenp platep pbb OUTP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xclosepp platep pb OUTP VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xclosenn platen pbb OUTN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xclosepn platen pb OUTN VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+
+* ESTIMATED WIRE LOADS
+cw_groundp groundp VSS 5f
+cw_groundn groundn VSS 5f
+cw_platep platep VSS 3f
+cw_platen platen VSS 3f
+
+.ends alfos_gain5

@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was given, with the specification and the locked limits, to reviewers who had no part in it.
+They worked concrete cases through it by reading and hand calculation and reported only faults that they could show.
+A second reading of the plan against the specification added cases 12 and 13, also found without simulation.
+The plan was fixed for each finding and no limit was eased.
+The last column names the run or test that covers the case, and says where that run does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The CDS autozero came from its level shifter alone, so it could close up to 7 ns before p2 fell. The gain-5 output then decays by 6.4% before a reading at the p2 edge.
+     - high
+     - az_cds spans ticks 1 to 5 and pa is gated by p1 at 5 V (alfos_clkgen), so pa can never overlap p2. Every bench reads the output at the falling edge of sample.
+     - chain, gain and offset benches; the clock generator's own runs give the smallest pa-to-p2 gap
+   * - 2
+     - The gain-5 reference and the converter sample sat on the spin edge, where the next orientation's bias switches make. With p1b leading p1 by 0.3 ns about 1 mV at the plate is frozen on Cs2.
+     - high
+     - Every sampling instant is a full tick from every plate switching edge. pb falls at the end of tick 6, sample at the end of tick 14, and the plate switches at the ends of ticks 7 and 15 (rtl/alfos_seq.sv).
+     - offset and offset_corners rows; the crossing run with p1b leading p1 by 1 ns is not run yet
+   * - 3
+     - A gain-5 autozero that shorts Cf2 passes the OTA offset to the output at unity, about 66 uV at the plate for the worst of 30 samples.
+     - high
+     - During pb the output plate of Cf2 goes to VCM2, so Cf2 stores the offset and only Vos2/(A beta) remains (alfos_gain5).
+     - offset row with 30 mismatch samples
+   * - 4
+     - Frozen-phase benches had no DC path on the CMFB hold node, and switch leakage across 1 TOhm puts the OTA output at a rail, so noise and margins would be taken on a dead amplifier.
+     - high
+     - Each charge-held node gets a DC-only path (a large inductor) to its settled state, and the bench fails when the OTA output common mode is more than 50 mV from its reference.
+     - noise bench (not built yet, listed in signoff/pending); cds_loop and amp_loop benches (not built yet)
+   * - 5
+     - A refresh capacitor of a quarter of the hold capacitor needs 14 periods to recover a 1.1 V common-mode error after a long reset, past the 10-period start-up row.
+     - medium
+     - Cr equals Cc in the CDS stage, so the error halves every period, and the sequencer gives no sample strobe for four periods after reset.
+     - startup row (bench not built yet, listed)
+   * - 6
+     - A chain with its common mode at a rail has no differential output, so offset reads 0 and the ripple fit finds nothing, and both rows pass on a dead chain.
+     - medium
+     - The offset and psrr decks end with a +50 mT segment, and their post scripts fail the run when the gain lies outside 90 to 110 V/V or the output common mode is more than 0.2 V from VCM2.
+     - offset and psrr benches (alfos/benches.py)
+   * - 7
+     - The level shifters' worst case was named as ss, but this kit's fs section slows the 5 V NMOS and speeds the 5 V PMOS, which makes the pull-down ratio about 25% worse.
+     - medium
+     - The shifters are sized at fs, -40 C, 5.5 V and VDD18 1.62 V, and sf at 4.5 V at both temperature ends joins the crossings.
+     - the clock generator's block runs at those cases (doc/design_notes.md); the crossings run of the whole chain is not run yet
+   * - 8
+     - The step and start-up rows count clock periods, and counted in periods of the 3.2 MHz sequencer clock both rows fail for any design.
+     - medium
+     - A period is the 200 kHz spin period, one output sample. The settling measurement counts spin periods from the one in which the step starts.
+     - pytest cases of the settling measurement with step records sampled at 3.2 MHz and at 200 kHz
+   * - 9
+     - The 30 mismatch samples of the offset row run at the typical corner only, so offset was never judged where leakage and skew are worst.
+     - medium
+     - The offset_corners row judges the same figure at slow_cold and fast_hot without mismatch.
+     - offset_corners row
+   * - 10
+     - At 1 to 1.7 CPU-s per simulated microsecond the benches need 25 to 40 minutes on 8 cores.
+     - medium
+     - Benches need no more than the sequencer's four warm-up periods, both plate-offset signs share one run, and the ripple fit takes one 10 kHz period after 20 us.
+     - CI run time, printed by .ci/run
+   * - 11
+     - The gain-5 noise was divided by 20 instead of the CDS small-signal gain of 10, and its settling time constant was given as under 0.1 us instead of 106 ns.
+     - low
+     - Both corrected. Neither changes a verdict.
+     - noise row (bench not built yet, listed)
+   * - 12
+     - With VDD18 lost and VDD present, every phase is low and the gain-5 inputs float. Leakage can take them to a rail, turning the input pair off, and when pb returns it ties the inputs to the railed outputs. A CMFB that can only turn loads off keeps the stage dead.
+     - high
+     - See the gain-5 entry in doc/design_notes.md for the circuit fix and the start-up runs made on the block.
+     - block start-up runs of alfos_gain5; the startup row's bench is not built yet (listed)
+   * - 13
+     - The chain is fully differential and only the typical-corner offset run has mismatch, so psrr and rail18 on matched halves print almost any figure, and leakage differences on the CDS virtual grounds at 125 C are never judged.
+     - medium
+     - A fixed device and capacitor imbalance in the psrr and rail18 decks, and the 30 offset mismatch samples at both extreme corners as a recorded make target.
+     - not built yet (listed in signoff/pending)
