@@ -177,6 +177,8 @@ def noise():
     if len(switches) != 2:
         raise MeasureError(f"found {len(switches)} of the 2 NMOS sense switches of orientation II")
     resistance = read_scalar("sense_switch.txt", "ron_sense")
+    if not 1 < resistance < 10e3:
+        raise MeasureError(f"sense switch resistance {resistance} Ohm is not that of a closed switch")
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     restored = math.sqrt(2 * 4 * 1.380649e-23 * kelvin * resistance)
     counted = math.sqrt(sum(finite.get(name, 0.0) ** 2 for name in switches)) / gain

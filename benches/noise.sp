@@ -7,6 +7,11 @@ ALFOS input-referred noise at 100 kHz, amplifying phase frozen, plate included
 .include ../cells/alfos_top.sp
 .include plate.sp
 
+* Plain gmin stepping fails here, and ngspice's transient fallback leaves the 1 GH paths open,
+* so the operating point is found by gmin steps and source stepping alone. Which iteration limits
+* converge differs between corners, so the control section tries a second set.
+.option noopiter gminsteps=200
+
 * SUPPLIES AND STATIC PHASES
 vdd vdd 0 {vdd}
 vdd18 vdd18 0 {vdd18}
@@ -40,7 +45,8 @@ lgain5_p outp xtop.xgain5.groundn 1g
 lgain5_n outn xtop.xgain5.groundp 1g
 
 * SWITCH RESISTANCE PROBE
-* Zero for the noise run, then 10 uA around the closed sense switch of C1 to read its resistance.
+* A zero current source across the closed sense switch of C1. The transfer resistance from it
+* at the same operating point is the switch resistance, because senp has no other DC path.
 isense xtop.senp c1 0
 
 .control
@@ -48,6 +54,13 @@ set num_threads=1
 op
 let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
 let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
+if abs(cds_cm) > 0.05 | abs(gain5_cm) > 0.05
+  echo "noise: operating point off at the default iteration limits, trying itl1=500 itl6=500"
+  option itl1=500 itl6=500
+  op
+  let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
+  let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
+end
 print cds_cm gain5_cm
 if abs(cds_cm) > 0.05
   echo "noise: CDS output common mode off its reference, so the operating point is not the running one"
@@ -64,16 +77,16 @@ set hall_per_tesla = $&hall_per_tesla
 
 * The first point of the sweep is 100 kHz. The KLU solver would break .noise, so the default stays.
 noise v(outp, outn) vfield dec 10 100k 1meg 1
-setplot noise1
+* The spectrum is the plot before the integrated one that .noise leaves current.
+setplot previous
 let noise_noise_only_nv = inoise_spectrum[0] * $hall_per_tesla * 1e9
 print noise_noise_only_nv
 set wr_singlescale
 set wr_vecnames
 wrdata contributions.txt all
 
-alter isense dc = 10u
-op
-let ron_sense = (v(c1) - v(xtop.senp)) / 10u
+tf v(c1, xtop.senp) isense
+let ron_sense = transfer_function
 print ron_sense > sense_switch.txt
 .endc
 .end

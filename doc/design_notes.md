@@ -1,0 +1,42 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Block figures quoted here come from the block testbenches run during design with plain ngspice and the kit's combined library (not the sign-off settings), unless the entry says otherwise. Chain figures come from `signoff sim signoff/alfos.toml BENCH --corner tt` on the schematic.
+
+## Chain testbenches
+
+- **Sequencer counted extra ticks.** The first chain run at tt lost the sample strobe in two periods, because the sequencer advanced up to three ticks early. The clock entered d_cosim through an adc_bridge with separate low and high thresholds, so a time point inside a 1 ns edge produced an unknown state, and the RTL took 0 to x and x to 1 as two rising edges. The bridge now has one threshold (0.9 V). The chain then met function_tt with 0.19% of full scale.
+- **Inline comments.** A `*` after a `.param` broke the plate model. ngspice takes `$` as the inline comment marker.
+- **Plate offset not symmetric.** A fixed imbalance resistor of +/-87.5 Ohm gave +4.36 mV but -4.386 mV, because the offset is I R dr / (4 R + dr). The imbalance is now dr = 4 R x / (1 - x) with x = +/-4.36 mV / 1.5 V, which gives +/-4.360 mV exactly.
+- **Noise figure read low.** In .noise the channel noise of a fully-on nfet_g5v0d10v5 is undefined (nan), and the total leaves it out. The sense switches of the amplifying phase are such devices. The noise post script lists every undefined device and puts the two sense switches back as 4kT Ron each, with Ron read at the same operating point (96.5 Ohm at tt, adding 1.8 nV/rtHz). The other undefined devices are clock-generator gates, a plate bias switch and CMFB switches, which reach the differential output only through mismatch.
+- **Noise operating point off by 52 mV.** Under the sign-off simulator settings the frozen-phase bench put the CDS output common mode 52 mV above VCM1, past the 50 mV check, while the block runs without those settings gave 8 mV. The CMFB reference device had been widened to 2.2 um to make up for a narrow-finger effect seen in the block runs. It is back at 2 um, one sink finger, which gives -18 mV at tt under the sign-off settings.
+- **`meas` on a noise plot.** ngspice measures only tran, dc, ac and sp plots. The noise bench starts its sweep at 100 kHz and reads the first point.
+
+## CDS stage (alfos_cds, alfos_ota_fc)
+
+- **PMOS substrate current at ff and 125 C.** The L = 2 um bin of the 5 V PMOS draws 2.5 to 12 uA of impact-ionisation current per device, which put CMC 380 mV below CMREF. Every PMOS current source moved to L = 4 um.
+- **Reference finger.** A lone 2 um reference finger carried about 9% less current per finger than the multi-finger sinks in the block runs, so CMC sat 117 mV low. The reference got a cascode so that its drain matches the sinks. See also the chain entry above on its width.
+- **Cascode bias.** The first cascode bias put ncas at 2.6 V and left 1.7 V across the top sources. It was retuned with one long PMOS diode (L = 12 um) and a new NMOS diode stack.
+- **OTA gain at 125 C.** The sinks sat at the edge of saturation at sf, 125 C and 4.5 V (74.7 dB). A narrower bottom diode in the ncas stack lets the bias follow the sinks' overdrive. The gain is now at least 79.6 dB over the crossings run.
+- **Virtual-ground leakage.** A 2 um NMOS autozero switch leaked 16.6 pA per side at fast_hot. A 1 um switch halves it with no change in phase margin.
+- **Transient abort.** The block testbench stopped with "timestep too small" at the pa falling edge at slow_cold. That bench uses gear integration.
+
+## Gain-5 stage (alfos_gain5, alfos_ota_miller)
+
+- **Mirror ratios.** The kit bins its models by total width, so an nf = 32 mirror of an nf = 4 diode gave 7.0:1 instead of 8:1. Ratio-critical mirrors are repeated unit instances.
+- **PMOS impact ionisation.** Output sources at L = 2 um showed 8.8 uA of impact-ionisation current at fast_hot, and the DC gain fell to 75.7 dB. The output sources use L = 1 um and the other PMOS L = 3 or 4 um.
+- **DC gain.** The first version gave 81.0 dB at fast_hot. Loads, restart sources and sense devices at L = 4 um brought it to 86.5 dB.
+- **Start-up latch.** With the inputs floating to a rail (VDD18 lost, every phase low), the input pair turned off, both outputs went to VDD, and pb then tied the inputs to those outputs. The stage stayed dead. Two 2.6 uA restart sources now feed the first-stage outputs and cannot be switched off by the CMFB. The block runs recovered from every rail combination at all three corners. A copy without the sources stays latched.
+- **Sense pairs at large swing.** Plain difference pairs gave a gain of -4.78 at +/-1.7 V per side at slow_cold. Split tails with 150 kOhm of degeneration fixed the gain, and unit mirrors with a resized restart source brought the static common-mode error back to 38 mV or less.
+- **Autozero common-mode loop gain.** The pair feeds the common mode back positively in autozero, which left 17 dB of loop gain with L = 1 um tail units. L = 3 um units raised it to 23 to 24.5 dB. This is still thin and stays open.
+- **Phase margin.** The autozero differential margin was 62 deg at sf, 4.5 V and 125 C with the nulling resistor at l = 4 um. At l = 7 um it is 78.7 deg.
+- **Loop bench artefact.** A 1 GH and 1 F break gave a false 61 deg at fast_hot. The block loop runs use 1 MH and 1 mF from 1 kHz.
+- **Start-up bench.** `.ic` without `uic` was ignored while pb was high from t = 0, so the first start-up runs began settled. Those runs use `uic` with initial conditions on the inputs and plates.
+
+## Bias, spin matrix and clock generator
+
+- **Plate mirror 2.8% low.** A single-finger reference against a 20-finger output gave 194.4 uA, because current per finger depends on the finger count in this kit's models. Every mirror device is now built from two-finger units (199.93 uA).
+- **Cascode compliance.** A stacked-diode cascode bias left IBIAS at 1.79 V, too close to a 1.9 V plate top at 4.5 V and -40 C by extrapolation. A self-biased cascode with a 60 kOhm poly resistor raised the 0.1% compliance point to 3.48 V at slow_cold.
+- **Current with VDD18 absent.** With both shifter inputs at 0 the latches sat at mid-rail and the buffers drew 64 uA at fast_hot. An NMOS on each latch, gated by a supply detector, parks it while VDD18 is missing (27.6 nA).
+- **Supply detector current.** The detector drew 2.2 uA at fast_hot. The weak pull-up's gates moved from VSS to VDD18 (0.93 uA).
+- **Non-overlap gap.** The gap was only 9.2 to 10.0 ns at the three corners. The delay inverters went from L = 8 um to 12 um (16.4 to 17.5 ns). The gap spreads about 2x between fs at -40 C and sf at 125 C, and sf, 125 C, 4.5 V gives 23.9 ns, above the 20 ns aimed at. Widening either delay device did not change the ratio.
+- **Bench time step.** An ideal 1 ns edge driving a buffer on a 0 V rail stopped the VDD18-absent bench. That bench has 1 kOhm in series with each stimulus.
