@@ -126,6 +126,23 @@ def step():
     print(f"settle_periods = {periods}")
 
 
+def startup():
+    record = load("startup.txt", ["outp", "outn", "sample", "vh"], 115e-6)
+    found = samples_by_period(record, range(5, 23))
+    full_scale = hall_reference(record, found[12][0])
+    if full_scale <= 0:
+        raise MeasureError(f"full scale {full_scale} is not positive, so the field is wrong")
+    for first, last, event in ((5, 12, 4.8e-6), (15, 22, 76e-6)):
+        periods = range(first, last + 1)
+        instants = np.array([found[period][0] for period in periods])
+        values = np.array([found[period][1] for period in periods])
+        final = float(np.mean(values[-2:]))
+        if abs(final - full_scale) > 0.05 * full_scale:
+            raise MeasureError(f"settled output {final:.4f} V is not near 100 x V_H = {full_scale:.4f} V")
+        count = measure.settle_periods(instants, values, event, final, 0.01 * full_scale)
+        print(f"settle_periods = {count}")
+
+
 def rail18():
     record = load("rail18.txt", ["outp", "outn", "sample", "vh"], 65e-6)
     found = samples_by_period(record, range(4, 13))
@@ -205,7 +222,7 @@ def read_scalar(name, vector):
     raise MeasureError(f"{path}: no value of {vector}")
 
 
-BENCHES = {"chain": chain, "offset": offset, "gain": gain, "psrr": psrr, "step": step, "rail18": rail18, "noise": noise}
+BENCHES = {"chain": chain, "offset": offset, "gain": gain, "psrr": psrr, "step": step, "rail18": rail18, "noise": noise, "startup": startup}
 
 
 def main(argv):

@@ -10,12 +10,18 @@
 .param rail_step = 0              $ edges on VDD18
 .param rail_start = 1
 .param t_release = 200n
+.param supply_ramp = 0            $ 1 ramps both supplies up from 0 V
+.param t_ramp = 4.8u
+.param rail_drop = 1              $ VDD18 falls to 0 V from here
+.param rail_back = 1.1            $ and is back from here
 
 * SUPPLIES
-vdd vdd_src 0 sin({vdd} {vdd_ripple} {ripple_freq})
+vdd vdd_sine 0 sin({vdd} {vdd_ripple} {ripple_freq})
+vdd_ramp vdd_src vdd_sine pwl(0 {-vdd*supply_ramp} {t_ramp} 0)
 rvdd vdd_src vdd 0.5
 cvdd vdd 0 100n
-vdd18 vdd18_src 0 pulse({vdd18} {vdd18 + rail_step} {rail_start} 2n 2n 48n 100n)
+vdd18 vdd18_edges 0 pulse({vdd18} {vdd18 + rail_step} {rail_start} 2n 2n 48n 100n)
+vdd18_ramp vdd18_src vdd18_edges pwl(0 {-vdd18*supply_ramp} {t_ramp} 0 {rail_drop} 0 {rail_drop + 1u} {-vdd18} {rail_back} {-vdd18} {rail_back + 1u} 0)
 rvdd18 vdd18_src vdd18 0.5
 ibias ibias 0 10u
 

@@ -1,0 +1,19 @@
+export DESIGN_NAME     = alfos_seq
+export DESIGN_NICKNAME = alfos_seq
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES      = $(ALFOS_ROOT)/rtl/alfos_seq.sv
+export SDC_FILE           = $(ALFOS_ROOT)/flow/alfos_seq.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+# The flow repairs setup at the slow corner and hold at the fast one.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export DIE_AREA       = 0 0 60 60
+export CORE_AREA      = 5.52 5.44 54.74 54.4
+export PLACE_DENSITY  = 0.35

@@ -1,0 +1,136 @@
+// Self-checking testbench of the phase sequencer, with reset tests.
+`timescale 1ns / 1ps
+
+module alfos_seq_tb;
+
+  // PHASE TABLE
+  // Bit N of each word is the level in tick N.
+  localparam logic [15:0] SPIN_TICKS   = 16'b1111_1111_0000_0000;
+  localparam logic [15:0] AZ_CDS_TICKS = 16'b0000_0000_0011_1110;
+  localparam logic [15:0] AZ_AMP_TICKS = 16'b0000_0000_0111_1110;
+  localparam logic [15:0] SAMPLE_TICKS = 16'b0100_0000_0000_0000;
+  localparam int          SILENT_PERIODS = 4;       // periods without a strobe after reset
+  localparam realtime     TICK_NS = 312.5;          // 3.2 MHz
+  localparam int          MAX_REPORTS = 20;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic spin, az_cds, az_amp, sample;
+
+  alfos_seq dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .spin(spin),
+      .az_cds(az_cds),
+      .az_amp(az_amp),
+      .sample(sample)
+  );
+
+  always #(TICK_NS / 2) clk = ~clk;
+
+  // REFERENCE MODEL
+  int      edges = 0;          // rising edges since reset was released
+  bit      armed = 1'b0;       // first reset seen
+  realtime last_rise = -1.0;
+  realtime last_reset = -1.0;
+
+  always @(posedge clk) begin
+    last_rise = $realtime;
+    if (rst_n === 1'b1) edges = edges + 1;
+  end
+
+  always @(negedge rst_n) begin
+    last_reset = $realtime;
+    armed = 1'b1;
+    edges = 0;
+  end
+
+  // Until the first edge after release the outputs keep their reset values.
+  function automatic logic [3:0] expected();
+    int tick, period;
+    if (rst_n !== 1'b1 || edges == 0) return 4'b0110;
+    tick   = edges % 16;
+    period = edges / 16;
+    return {SPIN_TICKS[tick], AZ_CDS_TICKS[tick], AZ_AMP_TICKS[tick],
+            SAMPLE_TICKS[tick] && (period >= SILENT_PERIODS)};
+  endfunction
+
+  // CHECKER
+  int failures = 0;
+  int checks = 0;
+  int strobes = 0;
+
+  task automatic fail(input string what);
+    failures = failures + 1;
+    if (failures <= MAX_REPORTS) $display("FAIL at %0t ns: %s", $realtime, what);
+  endtask
+
+  task automatic check(input string where);
+    logic [3:0] seen, want;
+    seen = {spin, az_cds, az_amp, sample};
+    want = expected();
+    checks = checks + 1;
+    if ($isunknown(seen)) begin
+      fail($sformatf("%s, unknown output spin %b az_cds %b az_amp %b sample %b",
+                     where, spin, az_cds, az_amp, sample));
+    end else if (seen !== want) begin
+      fail($sformatf("%s, edge %0d (tick %0d), spin/az_cds/az_amp/sample %b, expected %b",
+                     where, edges, edges % 16, seen, want));
+    end
+    if (want[0]) strobes = strobes + 1;
+  endtask
+
+  always @(negedge clk) if (armed) check("mid-tick");
+
+  // Every output must come from a register: it may move only on a rising clock edge or on reset.
+  always @(spin or az_cds or az_amp or sample) begin
+    if (armed && $realtime != last_rise && $realtime != last_reset)
+      fail($sformatf("output moved between clock edges (spin %b az_cds %b az_amp %b sample %b)",
+                     spin, az_cds, az_amp, sample));
+  end
+
+  // STIMULUS
+  // Reset edges fall between a rising edge and the next falling one, so the model's edge count is never ambiguous.
+  task automatic wait_ticks(input int ticks);
+    repeat (ticks) @(posedge clk);
+  endtask
+
+  task automatic pulse_reset(input int hold_ticks);
+    #(TICK_NS / 10) rst_n = 1'b0;
+    #1 check("reset asserted");
+    if (hold_ticks > 0) begin
+      wait_ticks(hold_ticks);
+      #(TICK_NS / 10);
+    end
+    #(TICK_NS / 10) check("before release");
+    rst_n = 1'b1;
+    #1 check("reset released");
+  endtask
+
+  initial begin
+    // first reset, outputs unknown before it
+    wait_ticks(2);
+    pulse_reset(3);
+    wait_ticks(7 * 16);
+
+    // reset in the middle of the warm-up
+    wait_ticks(2 * 16 + 5);
+    pulse_reset(2);
+    wait_ticks(6 * 16 + 14);
+
+    // reset while the strobe is high, released before the next clock edge
+    pulse_reset(0);
+    wait_ticks(5 * 16 + 3);
+
+    // long reset, then a long run
+    pulse_reset(40);
+    wait_ticks(24 * 16);
+
+    #(TICK_NS / 4);
+    $display("checked %0d points, %0d of them with the strobe high", checks, strobes);
+    if (strobes == 0) fail("no strobe was checked");
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
