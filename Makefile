@@ -8,7 +8,7 @@ EDA_TOOLS := ngspice iverilog signoff
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tools venv rtl test chain signoff clean
+.PHONY: all tools venv rtl test chain signoff offset-corners clean
 
 all: rtl
 
@@ -43,6 +43,12 @@ chain: venv rtl
 # SIGN-OFF
 signoff: venv rtl
 	signoff run $(CONFIG)
+
+# RECORDED SWEEPS
+# Too long for CI. The result goes into doc/sweeps.md by hand, with the date of the run.
+offset-corners: venv rtl
+	signoff sim $(CONFIG) offset --corner slow_cold,fast_hot --samples 30 -j 4 --out build/offset_corners > build/offset_corners.log 2>&1; \
+	  status=$$?; tail -n 20 build/offset_corners.log; exit $$status
 
 clean:
 	rm -rf build

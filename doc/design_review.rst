@@ -35,12 +35,12 @@ The last column names the run or test that covers the case, and says where that 
      - Frozen-phase benches had no DC path on the CMFB hold node, and switch leakage across 1 TOhm puts the OTA output at a rail, so noise and margins would be taken on a dead amplifier.
      - high
      - Each charge-held node gets a DC-only path (a large inductor) to its settled state, and the bench fails when the OTA output common mode is more than 50 mV from its reference.
-     - noise bench (not built yet, listed in signoff/pending); cds_loop and amp_loop benches (not built yet)
+     - noise, cds_loop and amp_loop benches
    * - 5
      - A refresh capacitor of a quarter of the hold capacitor needs 14 periods to recover a 1.1 V common-mode error after a long reset, past the 10-period start-up row.
      - medium
      - Cr equals Cc in the CDS stage, so the error halves every period, and the sequencer gives no sample strobe for four periods after reset.
-     - startup row (bench not built yet, listed)
+     - startup row
    * - 6
      - A chain with its common mode at a rail has no differential output, so offset reads 0 and the ripple fit finds nothing, and both rows pass on a dead chain.
      - medium
@@ -70,14 +70,14 @@ The last column names the run or test that covers the case, and says where that 
      - The gain-5 noise was divided by 20 instead of the CDS small-signal gain of 10, and its settling time constant was given as under 0.1 us instead of 106 ns.
      - low
      - Both corrected. Neither changes a verdict.
-     - noise row (bench not built yet, listed)
+     - noise row
    * - 12
      - With VDD18 lost and VDD present, every phase is low and the gain-5 inputs float. Leakage can take them to a rail, turning the input pair off, and when pb returns it ties the inputs to the railed outputs. A CMFB that can only turn loads off keeps the stage dead.
      - high
-     - See the gain-5 entry in doc/design_notes.md for the circuit fix and the start-up runs made on the block.
-     - block start-up runs of alfos_gain5; the startup row's bench is not built yet (listed)
+     - Two restart current sources feed the gain-5 first-stage outputs and cannot be turned off by the CMFB, so the output stage and the common-mode loop always come back (alfos_ota_miller).
+     - block start-up runs of alfos_gain5 from every rail combination (doc/design_notes.md); the startup bench, which ramps both supplies from 0 V and then drops VDD18 for 10 us
    * - 13
      - The chain is fully differential and only the typical-corner offset run has mismatch, so psrr and rail18 on matched halves print almost any figure, and leakage differences on the CDS virtual grounds at 125 C are never judged.
      - medium
-     - A fixed device and capacitor imbalance in the psrr and rail18 decks, and the 30 offset mismatch samples at both extreme corners as a recorded make target.
-     - not built yet (listed in signoff/pending)
+     - The project's own rows psrr_mismatch and rail18_mismatch run the same decks with fixed-seed device and capacitor mismatch, and `make offset-corners` runs the 30 offset mismatch samples at both extreme corners. The kit models no leakage mismatch, so a leakage difference on the virtual grounds is still not simulated.
+     - psrr_mismatch and rail18_mismatch rows; make offset-corners, recorded in doc/sweeps.md

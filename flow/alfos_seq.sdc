@@ -10,6 +10,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.01 [all_outputs]
 
 # The reset is asynchronous, but its release is still timed against clk for recovery and removal.
+# A fifth of the period is left outside each port.
 set_input_delay -clock clk -max [expr {0.2 * $period}] $inputs
 set_input_delay -clock clk -min 0 $inputs
 set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]

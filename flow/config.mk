@@ -7,7 +7,6 @@ export SDC_FILE           = $(ALFOS_ROOT)/flow/alfos_seq.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
-# The flow repairs setup at the slow corner and hold at the fast one.
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib

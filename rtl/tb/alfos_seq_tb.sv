@@ -59,10 +59,11 @@ module alfos_seq_tb;
   int failures = 0;
   int checks = 0;
   int strobes = 0;
+  int unregistered = 0;
 
   task automatic fail(input string what);
     failures = failures + 1;
-    if (failures <= MAX_REPORTS) $display("FAIL at %0t ns: %s", $realtime, what);
+    if (failures <= MAX_REPORTS) $display("FAIL at %0.1f ns: %s", $realtime, what);
   endtask
 
   task automatic check(input string where);
@@ -108,29 +109,34 @@ module alfos_seq_tb;
   endtask
 
   initial begin
+    // outputs found without a flip-flop by the netlist check
+    if (!$value$plusargs("unregistered=%d", unregistered))
+      fail("the netlist check gave no count of unregistered outputs (+unregistered=N)");
+    else if (unregistered > 0)
+      for (int i = 0; i < unregistered; i++) fail("an output is not driven by a flip-flop");
+
     // first reset, outputs unknown before it
     wait_ticks(2);
     pulse_reset(3);
-    wait_ticks(7 * 16);
 
-    // reset in the middle of the warm-up
+    // reset in the middle of the warm-up, which must start again
     wait_ticks(2 * 16 + 5);
     pulse_reset(2);
-    wait_ticks(6 * 16 + 14);
 
     // reset while the strobe is high, released before the next clock edge
+    wait_ticks(6 * 16 + 14);
     pulse_reset(0);
-    wait_ticks(5 * 16 + 3);
 
     // long reset, then a long run
+    wait_ticks(5 * 16 + 3);
     pulse_reset(40);
-    wait_ticks(24 * 16);
+    wait_ticks(30 * 16);
 
     #(TICK_NS / 4);
     $display("checked %0d points, %0d of them with the strobe high", checks, strobes);
     if (strobes == 0) fail("no strobe was checked");
     $display("failures = %0d", failures);
-    $finish;
+    $finish(0);
   end
 
 endmodule
