@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/alfos.toml
-EDA_TOOLS := ngspice iverilog signoff
+EDA_TOOLS := ngspice iverilog vvp yosys openroad signoff
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 

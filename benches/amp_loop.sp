@@ -1,0 +1,265 @@
+ALFOS gain-5 stage loop gains, autozero and amplifying configurations, 2 pF converter load per side
+* The phases are held static by sequencer levels: p2 (amplifying), then p1 with pa and pb (autozero).
+* Every charge-held node gets a DC-only path through a 1 GH inductor to the state that a settled
+* transient reaches, as in the noise bench, so the operating point is that of the running chain.
+*
+* The loops are not broken. An AC current is injected at each port in turn, and the runs give
+* the impedance matrix Z between the ports with the chain intact.
+*
+* Differential loop: the ports are the OTA inputs (the virtual grounds), the first-stage outputs
+* (drivep, driven) and the outputs, each driven and read on both halves at once (v = vp - vn,
+* i = (ip - in)/2). The input pair is taken as the only non-reciprocal element between the first
+* two ports, so its transconductance is gm = y21 - y12 from Y = inv(Z), and its return ratio is
+*   T = gm z12 / (1 - gm z12)
+* and 1 + T has the closed-loop poles as its zeros. The first-stage outputs must be a port because
+* the Miller capacitor and the input-pair Cgd carry output signal back to the gates, which a
+* two-port between gates and outputs would count as forward gain.
+*
+* Common-mode loop: its sensing gates sit on the outputs themselves, so there is no second node on
+* the CMFB path to break at. The sense pairs compare the outputs with VCM2, so VCM2 is the first port
+* and the output common mode (v = (vp + vn)/2, i = ip + in) the second. Taking the sense pairs as
+* ideal difference amplifiers and every other path between the ports as reciprocal (in autozero
+* the plates of Cf2 sit on VCM2), the loop gain broken at the sensing gates is
+*   T = (z21 - z12) / (z11 + z12 - z21)
+
+.include ../cells/alfos_top.sp
+.include plate.sp
+
+* Plain gmin stepping fails here, and ngspice's transient fallback leaves the 1 GH paths open,
+* so the operating point is found by gmin steps and source stepping alone. Which settings
+* converge differs between corners and configurations, so the control section tries two more.
+.option noopiter gminsteps=200
+.csparam logic_high = {vdd18}
+
+* The hints start the outputs and virtual grounds at their references, which helps the
+* autozero operating point converge.
+.nodeset v(xtop.cdsp)={0.4*vdd} v(xtop.cdsn)={0.4*vdd} v(xtop.xcds.vgp)={0.4*vdd} v(xtop.xcds.vgn)={0.4*vdd}
+.nodeset v(outp)={0.5*vdd} v(outn)={0.5*vdd} v(xtop.xgain5.groundp)={0.5*vdd} v(xtop.xgain5.groundn)={0.5*vdd}
+
+* SUPPLIES AND STATIC PHASES
+vdd vdd 0 {vdd}
+vdd18 vdd18 0 {vdd18}
+ibias ibias 0 10u
+vspin spin 0 0
+vazc az_cds 0 {vdd18}
+vaza az_amp 0 {vdd18}
+
+* PLATE
+* zero field and no offset, so the two halves match and the modes stay apart
+vfield field 0 0
+vofs ofs 0 0
+xplate c1 c2 c3 c4 field ofs vh alfos_plate
+cwell1 c1 0 0.3p
+cwell2 c2 0 0.3p
+cwell3 c3 0 0.3p
+cwell4 c4 0 0.3p
+
+* CHAIN AND CONVERTER LOAD
+xtop vdd vdd18 0 ibias c1 c2 c3 c4 spin az_cds az_amp outp outn alfos_top
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+* DC PATHS
+* The virtual grounds follow their outputs as in autozero. The CDS hold capacitor keeps
+* cmref - VCM1 across it, which the refresh capacitor copies every period.
+lcds_p xtop.cdsp xtop.xcds.vgn 1g
+lcds_n xtop.cdsn xtop.xcds.vgp 1g
+ecmc cmc_dc 0 vol = 'v(xtop.xcds.cmref) - v(xtop.vcm1) + (v(xtop.cdsp) + v(xtop.cdsn))/2'
+lcmc cmc_dc xtop.xcds.cmc 1g
+lgain5_p outp xtop.xgain5.groundn 1g
+lgain5_n outn xtop.xgain5.groundp 1g
+
+* OPERATING POINT PROBES
+* Every ac run solves its own operating point and may fall back to a transient one. These
+* sources are the DC errors times an AC-only unit, so each ac plot carries the errors of its
+* own operating point without loading the chain.
+vunit unit 0 dc 0 ac 1
+bstate_cm state_cm 0 v = 'max(abs((v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)), abs((v(outp) + v(outn))/2 - v(xtop.vcm2))) * v(unit)'
+bstate_held state_held 0 v = '(abs(v(xtop.xcds.vgn) - v(xtop.cdsp)) + abs(v(xtop.xcds.vgp) - v(xtop.cdsn)) + abs(v(xtop.xcds.cmc) - v(cmc_dc)) + abs(v(xtop.xgain5.groundn) - v(outp)) + abs(v(xtop.xgain5.groundp) - v(outn))) * v(unit)'
+
+* INJECTION
+iinput_p 0 xtop.xgain5.groundp dc 0 ac 0
+iinput_n xtop.xgain5.groundn 0 dc 0 ac 0
+ioutput_p 0 outp dc 0 ac 0
+ioutput_n outn 0 dc 0 ac 0
+ifirst_p 0 xtop.xgain5.xota.drivep dc 0 ac 0
+ifirst_n xtop.xgain5.xota.driven 0 dc 0 ac 0
+ireference 0 xtop.vcm2 dc 0 ac 0
+ioutcm_p 0 outp dc 0 ac 0
+ioutcm_n 0 outn dc 0 ac 0
+
+.control
+set num_threads=1
+
+* At fast_hot the autozero operating point converges only from the amplifying one.
+foreach amplifying 1 0
+  if $amplifying eq 0
+    set config = autozero
+  else
+    set config = amplifying
+  end
+  alter vspin dc = $amplifying * logic_high
+  alter vazc dc = (1 - $amplifying) * logic_high
+  alter vaza dc = (1 - $amplifying) * logic_high
+
+  * OPERATING POINT
+  op
+  let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
+  let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
+  if abs(cds_cm) > 0.05 | abs(gain5_cm) > 0.05
+    echo "amp_loop: $config operating point off at the default iteration limits, trying itl1=500 itl6=500"
+    option itl1=500 itl6=500
+    op
+    let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
+    let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
+  end
+  if abs(cds_cm) > 0.05 | abs(gain5_cm) > 0.05
+    echo "amp_loop: $config operating point still off, trying dynamic gmin stepping with 100 source steps"
+    option gminsteps=1 srcsteps=100
+    op
+    let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
+    let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
+  end
+  let held = abs(v(xtop.xcds.vgn) - v(xtop.cdsp)) + abs(v(xtop.xcds.vgp) - v(xtop.cdsn))
+  let held = held + abs(v(xtop.xcds.cmc) - v(cmc_dc))
+  let held = held + abs(v(xtop.xgain5.groundn) - v(outp)) + abs(v(xtop.xgain5.groundp) - v(outn))
+  echo "amp_loop: $config configuration"
+  print cds_cm gain5_cm
+  if abs(cds_cm) > 0.05
+    echo "amp_loop: CDS output common mode off its reference, so the operating point is not the running one"
+    quit 1
+  end
+  if abs(gain5_cm) > 0.05
+    echo "amp_loop: gain-5 output common mode off its reference, so the operating point is not the running one"
+    quit 1
+  end
+  let phase_error = abs(v(xtop.p1) - (1 - $amplifying) * v(vdd)) + abs(v(xtop.p2) - $amplifying * v(vdd))
+  let phase_error = phase_error + abs(v(xtop.pa) - (1 - $amplifying) * v(vdd)) + abs(v(xtop.pb) - (1 - $amplifying) * v(vdd))
+  if phase_error > 0.1
+    echo "amp_loop: the phases are not at their $config levels"
+    quit 1
+  end
+  if held > 1m
+    echo "amp_loop: a charge-held node is off its DC path, so the operating point is not the running one"
+    quit 1
+  end
+
+  * DIFFERENTIAL PORTS
+  alter iinput_p acmag = 1
+  alter iinput_n acmag = 1
+  ac dec 40 1k 1g
+  if real(v(state_cm)[0]) > 0.05 | real(v(state_held)[0]) > 1m
+    echo "amp_loop: an ac run left the running operating point"
+    quit 1
+  end
+  let port_in = v(xtop.xgain5.groundp) - v(xtop.xgain5.groundn)
+  let port_first = v(xtop.xgain5.xota.drivep) - v(xtop.xgain5.xota.driven)
+  let port_out = v(outp) - v(outn)
+  set run_in = $curplot
+  alter iinput_p acmag = 0
+  alter iinput_n acmag = 0
+
+  alter ifirst_p acmag = 1
+  alter ifirst_n acmag = 1
+  ac dec 40 1k 1g
+  if real(v(state_cm)[0]) > 0.05 | real(v(state_held)[0]) > 1m
+    echo "amp_loop: an ac run left the running operating point"
+    quit 1
+  end
+  let port_in = v(xtop.xgain5.groundp) - v(xtop.xgain5.groundn)
+  let port_first = v(xtop.xgain5.xota.drivep) - v(xtop.xgain5.xota.driven)
+  let port_out = v(outp) - v(outn)
+  set run_first = $curplot
+  alter ifirst_p acmag = 0
+  alter ifirst_n acmag = 0
+
+  alter ioutput_p acmag = 1
+  alter ioutput_n acmag = 1
+  ac dec 40 1k 1g
+  if real(v(state_cm)[0]) > 0.05 | real(v(state_held)[0]) > 1m
+    echo "amp_loop: an ac run left the running operating point"
+    quit 1
+  end
+  let port_in = v(xtop.xgain5.groundp) - v(xtop.xgain5.groundn)
+  let port_first = v(xtop.xgain5.xota.drivep) - v(xtop.xgain5.xota.driven)
+  let port_out = v(outp) - v(outn)
+  alter ioutput_p acmag = 0
+  alter ioutput_n acmag = 0
+
+  let z11 = {$run_in}.port_in
+  let z21 = {$run_in}.port_first
+  let z31 = {$run_in}.port_out
+  let z12 = {$run_first}.port_in
+  let z22 = {$run_first}.port_first
+  let z32 = {$run_first}.port_out
+  let z13 = port_in
+  let z23 = port_first
+  let z33 = port_out
+  let z_det = z11 * (z22 * z33 - z23 * z32) - z12 * (z21 * z33 - z23 * z31) + z13 * (z21 * z32 - z22 * z31)
+  let y21 = -(z21 * z33 - z23 * z31) / z_det
+  let y12 = -(z12 * z33 - z13 * z32) / z_det
+  let gm_pair = y21 - y12
+  let loop_dm = gm_pair * z12 / (1 - gm_pair * z12)
+  set run_dm = $curplot
+
+  * COMMON-MODE PORTS
+  alter ireference acmag = 1
+  ac dec 40 1k 1g
+  if real(v(state_cm)[0]) > 0.05 | real(v(state_held)[0]) > 1m
+    echo "amp_loop: an ac run left the running operating point"
+    quit 1
+  end
+  let port_in = v(xtop.vcm2)
+  let port_out = (v(outp) + v(outn))/2
+  set run_in = $curplot
+  alter ireference acmag = 0
+
+  alter ioutcm_p acmag = 0.5
+  alter ioutcm_n acmag = 0.5
+  ac dec 40 1k 1g
+  if real(v(state_cm)[0]) > 0.05 | real(v(state_held)[0]) > 1m
+    echo "amp_loop: an ac run left the running operating point"
+    quit 1
+  end
+  let port_in = v(xtop.vcm2)
+  let port_out = (v(outp) + v(outn))/2
+  alter ioutcm_p acmag = 0
+  alter ioutcm_n acmag = 0
+
+  let z11 = {$run_in}.port_in
+  let z21 = {$run_in}.port_out
+  let z12 = port_in
+  let loop_cm = (z21 - z12) / (z11 + z12 - z21)
+  let loop_dm = {$run_dm}.loop_dm
+
+  * PHASE MARGINS
+  * A loop must start above 0 dB with negative feedback and cross 0 dB exactly once.
+  foreach mode dm cm
+    let loop_db = db(loop_{$mode})
+    let loop_phase = 180/pi * cph(loop_{$mode})
+    let points = length(loop_db)
+    let edges = (loop_db[1,points-1] gt 0) - (loop_db[0,points-2] gt 0)
+    let falls = mean(edges lt 0) * (points - 1)
+    let rises = mean(edges gt 0) * (points - 1)
+    let {$mode}_gain_1khz_db = loop_db[0]
+    print {$mode}_gain_1khz_db
+    if loop_db[0] <= 0
+      echo "amp_loop: $config $mode loop below 0 dB at 1 kHz"
+      quit 1
+    end
+    if abs(loop_phase[0]) >= 90
+      echo "amp_loop: $config $mode loop phase beyond 90 deg at 1 kHz"
+      quit 1
+    end
+    if falls <> 1 | rises <> 0
+      echo "amp_loop: $config $mode loop does not cross 0 dB exactly once"
+      quit 1
+    end
+    meas ac {$mode}_unity_hz when loop_db=0 fall=1
+    meas ac unity_phase find loop_phase at={$mode}_unity_hz
+    let {$mode}_pm_deg = 180 + unity_phase
+    print {$mode}_unity_hz {$mode}_pm_deg
+  end
+end
+.endc
+.end
