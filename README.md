@@ -15,11 +15,35 @@ The analog blocks are hand-written SPICE on the PDK's 5 V devices (g5v0d10v5) un
 
 ## Results
 
-Every figure below is from the schematic (estimated wire loads, junction areas on every MOS), taken from the run named in the table. No block is drawn yet, so no figure is from an extracted layout, and none is from the model, which does not exist yet.
+Every analog figure below is from the schematic (estimated wire loads, junction areas on every MOS). No block is drawn yet, so no figure is from an extracted layout, although the offset, gain, psrr and noise rows of the specification ask for the extracted CDS stage. None is from the model, which does not exist yet. The noise figure is an estimate from .noise in a frozen amplifying phase, because ngspice has no periodic noise analysis. It leaves out sampled kT/C noise and puts back the channel noise of the two sense switches as 4kT Ron, since the PDK's fully-on 5 V NMOS gives undefined noise.
 
-RESULTS_TABLE
+All figures are from `signoff run signoff/alfos.toml`, as run by `.ci/run` in a clean clone of commit a938f28 on 2026-12-22 (720 s on 8 cores), and its spec/table.md. The verdict of that run was SIGNOFF OPEN: model_gain is not measured and stands in signoff/pending.
 
-The output samples of the chain at tt against the field, from `make chain`:
+| Row | Limit | Worst figure | From |
+|---|---|---|---|
+| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.189 % | schematic, tt |
+| Chain error at every corner (function) | at most 5 % | 0.252 % | schematic, fast_hot |
+| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -3.52 to +5.01 uV | schematic, tt |
+| Residual offset at the extremes (offset_corners) | within +/-100 uV | -0.34 to +0.50 uV | schematic, slow_cold and fast_hot |
+| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.755 to 99.843 V/V | schematic, all corners |
+| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 107.7 dB | schematic, slow_cold |
+| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 90.7 dB | schematic, tt |
+| Input-referred noise at 100 kHz, .noise estimate (noise) | at most 40 nV/rtHz | 17.9 nV/rtHz | schematic, fast_hot |
+| Step 0 to 50 mT (step) | at most 3 periods | 2 periods | schematic, all corners |
+| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.987 mA | schematic, tt |
+| Start-up, and VDD18 lost and restored (startup) | at most 10 periods | 6 and 1 periods | schematic, all corners |
+| CDS differential phase margin (cds_dm_pm) | at least 60 deg | 93.3 deg | schematic, fast_hot |
+| CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 85.1 deg | schematic, fast_hot |
+| Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 78.1 deg | schematic, fast_hot |
+| Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.8 deg | schematic, fast_hot |
+| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 100.8 dB, 92.8 dB with mismatch | schematic, slow_cold; tt |
+| Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | not measured, no model yet | model |
+| Model against transistors on gain (model_gain) | within +/-0.5 % | not measured, no model yet | model |
+| Sequencer bench failures (logic) | 0 | 0 | RTL in Icarus |
+| Sequencer setup / hold slack, slow and fast, 5% derate | at least 0 ns | 248.0 / 0.233 ns | routed sky130hd netlist |
+| Sequencer routing violations (route_drc) | 0 | 0 | routed sky130hd netlist |
+
+The output samples of the chain at tt against the field, from `make chain` on commit 57ff385 (schematic):
 
 ![chain at tt](doc/chain_tt.png)
 
@@ -34,6 +58,7 @@ The project needs ngspice, Icarus Verilog (iverilog), Python 3 with venv, and th
 | `make chain` | main job: builds the sequencer, runs the chain testbench at tt and writes `build/chain_tt.png` |
 | `make test` | sets up a Python environment (numpy, scipy, matplotlib, pytest) and runs the measurement tests |
 | `make signoff` | `signoff run signoff/alfos.toml`, every testbench at every corner |
+| `make offset-corners` | 30 offset mismatch samples at slow_cold and fast_hot, too long for CI (doc/sweeps.md) |
 
 `.ci/run` runs the tests, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and its own run time.
 
@@ -43,8 +68,10 @@ The project needs ngspice, Icarus Verilog (iverilog), Python 3 with venv, and th
 |---|---|
 | `cells/` | the blocks, and `alfos_top.sp`, the analog chain |
 | `rtl/alfos_seq.sv` | phase sequencer |
+| `rtl/tb/`, `scripts/logic.sh` | self-checking sequencer testbench and its runner |
+| `flow/` | OpenROAD flow script for the sequencer on sky130hd, with its constraints |
 | `benches/` | plate model, shared chain harness and one ngspice deck for each figure |
 | `alfos/` | measurement code run after each deck (`python3 -m alfos.benches BENCH`) and the plot |
-| `tests/` | pytest cases of the measurement code, inputs in `tests/cases/` |
+| `tests/` | pytest cases of the measurement code (inputs in `tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the locked limits of the specification, the configuration and the pending list |
-| `doc/` | design review, design notes, datasheet |
+| `doc/` | design review, design notes, datasheet, recorded sweeps |

@@ -11,6 +11,11 @@ Each entry is a failure met while designing, with its cause and the fix. Block f
 - **Noise operating point off by 52 mV.** Under the sign-off simulator settings the frozen-phase bench put the CDS output common mode 52 mV above VCM1, past the 50 mV check, while the block runs without those settings gave 8 mV. The CMFB reference device had been widened to 2.2 um to make up for a narrow-finger effect seen in the block runs. It is back at 2 um, one sink finger, which gives -18 mV at tt under the sign-off settings.
 - **`meas` on a noise plot.** ngspice measures only tran, dc, ac and sp plots. The noise bench starts its sweep at 100 kHz and reads the first point.
 
+- **Operating points of the frozen-phase benches.** ngspice's gmin stepping fails on the whole chain with static phases, and its transient fallback leaves the 1 GH DC paths open, which put the CDS output common mode up to 0.7 V off. The noise and loop benches use gmin steps and source stepping alone, try further iteration limits when the output common modes are off, and fail beyond 50 mV. Every AC run of the loop benches carries its own common-mode error, because each analysis solves its own operating point. The sign-off still notes a transient fallback in those benches, which is the first attempt that the checks reject.
+- **Loop gain without a break.** Every feedback net of both stages lies inside a cell, so the loop benches inject AC currents at two or three ports in turn and work the loop gain out of the impedance matrix. On copies of the cells with the nets brought out, this agreed with Tian's probe within 1 deg, except the gain-5 common-mode loop, which reads about 3 deg high because its sense gates sit on the outputs.
+- **Loop figures against the block runs.** The CDS autozero margin reads 93 to 102 deg in the chain against 74 to 77 deg in the block runs, because the real load (the gain-5 sampling capacitors behind its autozero switch) turns resistive above about 60 MHz.
+- **Sequencer bench blind to a decoded output.** A copy of the RTL that drove sample from combinational logic passed the zero-delay simulation. The logic runner now also synthesises the RTL and counts outputs that are not driven straight from a flip-flop.
+
 ## CDS stage (alfos_cds, alfos_ota_fc)
 
 - **PMOS substrate current at ff and 125 C.** The L = 2 um bin of the 5 V PMOS draws 2.5 to 12 uA of impact-ionisation current per device, which put CMC 380 mV below CMREF. Every PMOS current source moved to L = 4 um.
