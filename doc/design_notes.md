@@ -43,5 +43,5 @@ Each entry is a failure met while designing, with its cause and the fix. Block f
 - **Cascode compliance.** A stacked-diode cascode bias left IBIAS at 1.79 V, too close to a 1.9 V plate top at 4.5 V and -40 C by extrapolation. A self-biased cascode with a 60 kOhm poly resistor raised the 0.1% compliance point to 3.48 V at slow_cold.
 - **Current with VDD18 absent.** With both shifter inputs at 0 the latches sat at mid-rail and the buffers drew 64 uA at fast_hot. An NMOS on each latch, gated by a supply detector, parks it while VDD18 is missing (27.6 nA).
 - **Supply detector current.** The detector drew 2.2 uA at fast_hot. The weak pull-up's gates moved from VSS to VDD18 (0.93 uA).
-- **Non-overlap gap.** The gap was only 9.2 to 10.0 ns at the three corners. The delay inverters went from L = 8 um to 12 um (16.4 to 17.5 ns). The gap spreads about 2x between fs at -40 C and sf at 125 C, and sf, 125 C, 4.5 V gives 23.9 ns, above the 20 ns aimed at. Widening either delay device did not change the ratio.
+- **Non-overlap gap.** The gap was only 9.2 to 10.0 ns at the three corners. The delay inverters went from L = 8 um to 12 um (16.4 to 17.5 ns). The gap spreads about 2x between fs at -40 C and sf at 125 C, and sf, 125 C, 4.5 V gives 23.9 ns, above the 20 ns aimed at. Widening either delay device did not change the ratio. At fs, -40 C, 5.5 V and VDD18 = 1.62 V, the level shifters' worst case, the gap is 11.7 ns and the shifters still switch with VDD18 lowered to 1.2 V (block runs of alfos_clkgen with the spin matrix and 0.2 pF per output as load).
 - **Bench time step.** An ideal 1 ns edge driving a buffer on a 0 V rail stopped the VDD18-absent bench. That bench has 1 kOhm in series with each stimulus.
