@@ -71,7 +71,6 @@ def live_check(record, found, periods, zero_periods):
 def chain():
     record = load("chain.txt", ["outp", "outn", "sample", "vh"], 95e-6)
     found = samples_by_period(record, range(4, 19))
-    full_scale = None
     errors = []
     for periods in ((6, 7, 8), (11, 12, 13), (16, 17, 18)):
         for period in periods:
@@ -163,21 +162,10 @@ def noise():
     total then leaves out. The sense switches of orientation II are put back as 4kT Ron each,
     with Ron read from the same operating point.
     """
-    path = record_path("contributions.txt")
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: missing")
-    lines = open(path).read().splitlines()
-    if len(lines) < 2:
-        raise MeasureError(f"{path}: no noise contributions")
-    names, values = lines[0].split(), lines[1].split()
-    if len(names) != len(values):
-        raise MeasureError(f"{path}: header and first row differ in length")
-    try:
-        row = dict(zip(names, (float(value) for value in values)))
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
+    record = measure.load_record(record_path("contributions.txt"), finite=False)
+    row = {name: float(values[0]) for name, values in record.items()}
     if abs(row["frequency"] - 100e3) > 1:
-        raise MeasureError(f"{path}: first point at {row['frequency']} Hz, not 100 kHz")
+        raise MeasureError(f"noise contributions start at {row['frequency']} Hz, not 100 kHz")
     hall = row["inoise_spectrum"] * hall_per_tesla()
     gain = row["onoise_spectrum"] / hall
     devices = {name[len("onoise") + 1:]: value for name, value in row.items()

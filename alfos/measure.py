@@ -21,8 +21,11 @@ class MeasureError(Exception):
 
 # RECORDS
 
-def load_record(path, names):
-    """Read a wrdata file and return {name: array} for the columns asked for."""
+def load_record(path, names=None, finite=True):
+    """Read a wrdata file and return {name: array} for the columns asked for (all where names is None).
+
+    A value that is not finite fails the record unless finite is False.
+    """
     if not os.path.exists(path):
         raise MeasureError(f"{path}: no record (the simulation wrote nothing)")
     with open(path) as handle:
@@ -30,6 +33,7 @@ def load_record(path, names):
     if not lines:
         raise MeasureError(f"{path}: empty record")
     header = lines[0].split()
+    names = header if names is None else names
     missing = [name for name in names if name not in header]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)} in header {' '.join(header)}")
@@ -46,7 +50,7 @@ def load_record(path, names):
         raise MeasureError(f"{path}: record has {len(rows)} data rows")
     data = np.array(rows)
     record = {name: data[:, header.index(name)] for name in names}
-    if not np.all(np.isfinite(data)):
+    if finite and not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: record holds a value that is not finite")
     return record
 
