@@ -42,6 +42,13 @@ def samples_by_period(record, periods):
     return found
 
 
+def series(found, periods):
+    """(instants, values) arrays of the samples of the given periods."""
+    instants = np.array([found[period][0] for period in periods])
+    values = np.array([found[period][1] for period in periods])
+    return instants, values
+
+
 def hall_reference(record, instant):
     """100 x the plate's open-circuit Hall voltage, averaged over the two orientations of a period."""
     both = measure.sample(record["time"], record["vh"], np.array([instant - 8 * TICK, instant]))
@@ -107,8 +114,7 @@ def psrr():
     found = samples_by_period(record, range(4, 27))
     gain = live_check(record, found, (25, 26), (22, 23))
     periods = range(4, 24)
-    instants = np.array([found[period][0] for period in periods])
-    values = np.array([found[period][1] for period in periods])
+    instants, values = series(found, periods)
     amplitude, _, _ = measure.sine_fit(instants, values, 10e3)
     ripple = float(os.environ.get("ALFOS_RIPPLE", "0.05"))
     print(f"psrr_db = {measure.rejection_db(ripple, amplitude / gain):.2f}")
@@ -117,8 +123,7 @@ def psrr():
 def step():
     record = load("step.txt", ["outp", "outn", "sample", "vh"], 50e-6)
     found = samples_by_period(record, range(4, 10))
-    instants = np.array([found[period][0] for period in range(4, 10)])
-    values = np.array([found[period][1] for period in range(4, 10)])
+    instants, values = series(found, range(4, 10))
     final = float(np.mean(values[-2:]))
     step_time = 5 * PERIOD + 10 * TICK
     periods = measure.settle_periods(instants, values, step_time, final, 0.01 * abs(final))
@@ -133,8 +138,7 @@ def startup():
         raise MeasureError(f"full scale {full_scale} is not positive, so the field is wrong")
     for first, last, event in ((5, 12, 4.8e-6), (15, 22, 76e-6)):
         periods = range(first, last + 1)
-        instants = np.array([found[period][0] for period in periods])
-        values = np.array([found[period][1] for period in periods])
+        instants, values = series(found, periods)
         final = float(np.mean(values[-2:]))
         if abs(final - full_scale) > 0.05 * full_scale:
             raise MeasureError(f"settled output {final:.4f} V is not near 100 x V_H = {full_scale:.4f} V")
