@@ -12,6 +12,7 @@ Each entry is a failure met while designing, with its cause and the fix. Block f
 - **`meas` on a noise plot.** ngspice measures only tran, dc, ac and sp plots. The noise bench starts its sweep at 100 kHz and reads the first point.
 
 - **Operating points of the frozen-phase benches.** ngspice's gmin stepping fails on the whole chain with static phases, and its transient fallback leaves the 1 GH DC paths open, which put the CDS output common mode up to 0.7 V off. The noise and loop benches use gmin steps and source stepping alone, try further iteration limits when the output common modes are off, and fail beyond 50 mV. Every AC run of the loop benches carries its own common-mode error, because each analysis solves its own operating point. The sign-off still notes a transient fallback in those benches, which is the first attempt that the checks reject.
+- **Element order matters to the frozen-phase operating point.** Moving the part that the noise, cds_loop and amp_loop decks share (plate, chain, load and DC paths) into one include file changed the element order, and both loop benches then found no operating point at slow_cold and fast_hot. The three decks keep their own copies of that part, so a change to a DC path must be made in all three.
 - **Loop gain without a break.** Every feedback net of both stages lies inside a cell, so the loop benches inject AC currents at two or three ports in turn and work the loop gain out of the impedance matrix. On copies of the cells with the nets brought out, this agreed with Tian's probe within 1 deg, except the gain-5 common-mode loop, which reads about 3 deg high because its sense gates sit on the outputs.
 - **Loop figures against the block runs.** The CDS autozero margin reads 93 to 102 deg in the chain against 74 to 77 deg in the block runs, because the real load (the gain-5 sampling capacitors behind its autozero switch) turns resistive above about 60 MHz.
 - **Sequencer bench blind to a decoded output.** A copy of the RTL that drove sample from combinational logic passed the zero-delay simulation. The logic runner now also synthesises the RTL and counts outputs that are not driven straight from a flip-flop.

@@ -4,7 +4,7 @@ These runs are too long for CI and are made by hand with a make target. Figures 
 
 ## Offset with mismatch at the extreme corners
 
-`make offset-corners`, run on 2026-12-22 on the commit that added this file's first entry. It runs the offset bench with 30 fixed-seed mismatch samples at slow_cold and at fast_hot, both plate-offset signs in each run, so 120 values in all.
+`make offset-corners`, run on 2026-12-22 with the cells, offset deck, harness and post script as committed in 57ff385. It runs the offset bench with 30 fixed-seed mismatch samples at slow_cold and at fast_hot, both plate-offset signs in each run, so 120 values in all.
 
 | Corner | Residual offset at the plate, least to greatest | Live-chain gain |
 |---|---|---|
