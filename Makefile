@@ -4,13 +4,15 @@ PYTHON ?= python3
 VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/alfos.toml
-EDA_TOOLS := ngspice iverilog vvp yosys openroad signoff
+EDA_TOOLS := ngspice iverilog vvp yosys openroad magic netgen klayout signoff
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tools venv rtl test chain signoff offset-corners clean
+.PHONY: all tools venv rtl layout layout-png test chain signoff offset-corners clean
 
-all: rtl
+all: rtl layout
 
 tools:
 	@for tool in $(EDA_TOOLS); do \
@@ -30,18 +32,29 @@ build/rtl/alfos_seq.vvp: rtl/alfos_seq.sv | tools
 
 rtl: build/rtl/alfos_seq.vvp
 
+# LAYOUT
+# Rebuilt on every call: it takes seconds, and a planted layout fault must never meet a stale GDS.
+layout: | tools
+	mkdir -p build/layout
+	rm -f build/layout/alfos_cds.gds
+	$(MAGIC) layout/alfos_cds.tcl < /dev/null > build/layout/alfos_cds.log 2>&1
+	@test -s build/layout/alfos_cds.gds || { tail -n 20 build/layout/alfos_cds.log; echo "layout: Magic wrote no GDS" >&2; exit 1; }
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/alfos_cds.gds doc/alfos_cds_layout.png
+
 # TESTS
 test: venv
 	$(VPY) -m pytest -q tests
 
 # MAIN JOB
 # The chain at the typical corner, and a plot of its output samples against the field.
-chain: venv rtl
+chain: venv rtl layout
 	signoff sim $(CONFIG) chain --corner tt
 	$(VPY) -m alfos.plot build/signoff/alfos.sim.chain/spec/chain/tt/chain.txt build/chain_tt.png
 
 # SIGN-OFF
-signoff: venv rtl
+signoff: venv rtl layout
 	signoff run $(CONFIG)
 
 # RECORDED SWEEPS

@@ -84,13 +84,4 @@ XMR2PN cron p2b OUTN VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0
 XMR4P crcp p2 cmc VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 XMR4N crcn p2 cmc VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 
-* ESTIMATED WIRE LOADS
-cw_vgp vgp VSS 8f
-cw_vgn vgn VSS 8f
-cw_cmc cmc VSS 6f
-cw_cmref cmref VSS 6f
-cw_crop crop VSS 3f
-cw_cron cron VSS 3f
-cw_crcp crcp VSS 3f
-cw_crcn crcn VSS 3f
 .ends alfos_cds

@@ -44,14 +44,4 @@ XMPC2 OUTP pcas ptopp VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=4 ad=10 as=10
 XMPS1 ptopn IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 nf=8 ad=16 as=16 pd=68 ps=68
 XMPS2 ptopp IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 nf=8 ad=16 as=16 pd=68 ps=68
 
-* ESTIMATED WIRE LOADS
-cw_tail tail VSS 6f
-cw_foldn foldn VSS 5f
-cw_foldp foldp VSS 5f
-cw_ptopn ptopn VSS 4f
-cw_ptopp ptopp VSS 4f
-cw_ncas ncas VSS 4f
-cw_pcas pcas VSS 4f
-cw_nstack nstack VSS 2f
-cw_nref nref VSS 2f
 .ends alfos_ota_fc

@@ -1,0 +1,1020 @@
+# GEOMETRY
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Square via centred on (x, y) with its two metals
+proc via {via x y} {
+    set layers [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $via]
+    foreach layer $layers {
+        rect $layer [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    }
+    rect $via [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+# Wires of width 0.6 between two centre points
+proc vwire {layer x y1 y2} {
+    rect $layer [expr {$x - 0.3}] [expr {min($y1, $y2) - 0.3}] [expr {$x + 0.3}] [expr {max($y1, $y2) + 0.3}]
+}
+
+proc hwire {layer y x1 x2} {
+    rect $layer [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.3}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.3}]
+}
+
+proc port_label {net layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $net FreeSans 0.4um 0 0 0 c $layer
+    port make
+}
+
+# OTA
+
+# Metal is painted before the cut so that the cut keeps its contact type.
+proc ota_via1 {x1 y1 x2 y2 {grow 0.05}} {
+    rect m1 [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    rect m2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect via1 $x1 $y1 $x2 $y2
+}
+
+proc ota_via2 {x1 y1 x2 y2} {
+    rect m2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect m3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect via2 $x1 $y1 $x2 $y2
+}
+
+# Kit device without its own guard ring, diffusion centred on (x, y).
+# The generator centres the device with its gate contacts on the origin, so a
+# device contacted on one side only is shifted back by half the contact reach.
+proc ota_dev {name model x y args} {
+    set shift [expr {$model eq "pfet" ? 0.18 : 0.155}]
+    set side [expr {[dict get $args topc] - [dict get $args botc]}]
+    set y [expr {$y + $side * $shift}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${model}_g5v0d10v5 guard 0 {*}$args]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# Diffusion column k and finger f of a device centred on xc
+proc ota_col {xc nf l k} {expr {$xc + ($k - $nf / 2.0) * ($l + 0.29)}}
+proc ota_fin {xc nf l f} {expr {$xc + ($f - ($nf - 1) / 2.0) * ($l + 0.29)}}
+
+# Tap ring on centre lines x1..x2, y1..y2, with a 1 um metal1 ring over it
+proc ota_ring {x1 y1 x2 y2 tap contact} {
+    set sides [list \
+        [list $x1 $y1 $x2 $y1 h] [list $x1 $y2 $x2 $y2 h] \
+        [list $x1 $y1 $x1 $y2 v] [list $x2 $y1 $x2 $y2 v]]
+    foreach side $sides {
+        lassign $side a b c d dir
+        foreach {layer half inset} [list $tap 0.25 -0.25 li 0.165 -0.165 m1 0.5 -0.5 \
+                                        $contact 0.085 0.6 mcon 0.085 0.6] {
+            if {$dir eq "h"} {
+                rect $layer [expr {$a + $inset}] [expr {$b - $half}] [expr {$c - $inset}] [expr {$d + $half}]
+            } else {
+                rect $layer [expr {$a - $half}] [expr {$b + $inset}] [expr {$c + $half}] [expr {$d - $inset}]
+            }
+        }
+    }
+}
+
+# Pin stub on metal3
+proc ota_pin {net x1 y1 x2 y2} {
+    rect m3 $x1 $y1 $x2 $y2
+}
+
+# Side-channel metal1 line brought up to a pin at the top edge
+proc ota_top_pin {net x half ytop} {
+    ota_via1 [expr {$x - 0.15}] [expr {$ytop - 1.9}] [expr {$x + 0.15}] [expr {$ytop - 1.6}]
+    rect m2 [expr {$x - $half}] [expr {$ytop - 1.95}] [expr {$x + $half}] $ytop
+    ota_via2 [expr {$x - 0.2}] [expr {$ytop - 0.8}] [expr {$x + 0.2}] [expr {$ytop - 0.4}]
+    ota_pin $net [expr {$x - 0.4}] [expr {$ytop - 1.0}] [expr {$x + 0.4}] $ytop
+}
+
+proc draw_ota {} {
+    load alfos_ota_fc
+
+    # FLOORPLAN
+    # Rows from the top: input pair in its own well, PMOS band (tail source,
+    # top sources, bias), NMOS band (bias, cascodes, two rows of sinks).
+    set yP 58.5                   ;# input pair
+    set yT [expr {$yP - 15.9}]    ;# tail source row
+    set yS [expr {$yT - 10.0}]    ;# top source row
+    set yN 11.7                   ;# gate contacts of the NMOS bias row
+    set yS1 [expr {$yN - 3.4}]    ;# upper sink row
+    set yS2 [expr {$yS1 - 3.6}]   ;# lower sink row
+    set ytop [expr {$yP + 10.8}]
+    set xe 59.0                   ;# cell half width
+
+    # Side channels: x centre and half width of each metal1 line
+    set xfold 52.0; set hfold 0.5
+    set xcmc 54.0
+    set xib 56.0
+    set xout 58.0; set hout 0.5
+
+    # GUARD RINGS AND WELLS
+    rect nwell -29.1 [expr {$yP - 6.7}] 29.1 [expr {$yP + 9.3}]
+    ota_ring -28.4 [expr {$yP - 6.0}] 28.4 [expr {$yP + 8.6}] mvnsubdiff mvnsubdiffcont
+    rect nwell -49.0 [expr {$yS - 12.8}] 49.0 [expr {$yP - 8.9}]
+    ota_ring -48.3 [expr {$yS - 12.1}] 48.3 [expr {$yP - 9.6}] mvnsubdiff mvnsubdiffcont
+    ota_ring -50.3 0.5 50.3 [expr {$yS - 14.0}] mvpsubdiff mvpsubdiffcont
+
+    # INPUT PAIR
+    # Units of two fingers around one drain, ABBA order, A = XMP1 (gate INP,
+    # drain foldn), B = XMP2 (gate INN, drain foldp); one dummy at each end.
+    set nf 42
+    ota_dev xmp pfet 0 $yP w 10 l 1 nf $nf topc 1 botc 0
+    set yg [expr {$yP + 5.32}]            ;# gate contact centre
+    foreach c {0 42} f {0 41} {
+        set xc [ota_col 0 $nf 1 $c]
+        set xf [ota_fin 0 $nf 1 $f]
+        set x1 [expr {min($xc - 0.115, $xf - 0.2)}]
+        set x2 [expr {max($xc + 0.115, $xf + 0.2)}]
+        rect m1 $x1 [expr {$yP + 4.8}] $x2 [expr {$yg + 0.115}]
+    }
+    for {set c 0} {$c <= $nf} {incr c} {
+        if {$c % 2 || $c == 0 || $c == $nf} {
+            set x [ota_col 0 $nf 1 $c]
+            ota_via1 [expr {$x - 0.13}] [expr {$yP - 1.1}] [expr {$x + 0.13}] [expr {$yP + 1.1}]
+        }
+    }
+    for {set u 0} {$u < 20} {incr u} {
+        set x [ota_col 0 $nf 1 [expr {2 * $u + 2}]]
+        set xl [expr {[ota_fin 0 $nf 1 [expr {2 * $u + 1}]] - 0.48}]
+        set xr [expr {[ota_fin 0 $nf 1 [expr {2 * $u + 2}]] + 0.48}]
+        if {$u % 4 == 0 || $u % 4 == 3} {
+            ota_via1 [expr {$x - 0.13}] [expr {$yP - 4.0}] [expr {$x + 0.13}] [expr {$yP - 2.3}]
+            rect m1 $xl [expr {$yg - 0.115}] $xr [expr {$yP + 6.2}]
+            ota_via1 [expr {$x - 0.4}] [expr {$yP + 5.77}] [expr {$x + 0.4}] [expr {$yP + 6.03}]
+        } else {
+            ota_via1 [expr {$x - 0.13}] [expr {$yP + 2.3}] [expr {$x + 0.13}] [expr {$yP + 4.0}]
+            rect m1 $xl [expr {$yg - 0.115}] $xr [expr {$yg + 0.115}]
+            rect m1 [expr {$x - 0.25}] [expr {$yg - 0.115}] [expr {$x + 0.25}] [expr {$yP + 7.2}]
+            ota_via1 [expr {$x - 0.13}] [expr {$yP + 6.77}] [expr {$x + 0.13}] [expr {$yP + 7.03}]
+        }
+    }
+    rect m2 -28.9 [expr {$yP - 1.2}] 28.9 [expr {$yP + 1.2}]
+    foreach x {-28.4 28.4} {
+        ota_via1 [expr {$x - 0.4}] [expr {$yP - 1.1}] [expr {$x + 0.4}] [expr {$yP + 1.1}]
+    }
+    set xa [ota_col 0 $nf 1 2]
+    set xb [ota_col 0 $nf 1 38]
+    rect m2 [expr {-$xfold - $hfold}] [expr {$yP + 2.2}] [expr {$xb + 0.3}] [expr {$yP + 4.1}]
+    rect m2 [expr {$xa - 0.3}] [expr {$yP - 4.1}] [expr {$xfold + $hfold}] [expr {$yP - 2.2}]
+    # Tail line between the foldp bus and the gate tracks
+    rect m2 -28.9 [expr {$yP + 4.4}] 28.9 [expr {$yP + 4.7}]
+    foreach x {-28.4 28.4} {
+        ota_via1 [expr {$x - 0.4}] [expr {$yP + 4.42}] [expr {$x + 0.4}] [expr {$yP + 4.68}]
+    }
+    rect m2 -28.9 [expr {$yP + 5.6}] 28.9 [expr {$yP + 6.2}]
+    rect m2 -28.9 [expr {$yP + 6.6}] 28.9 [expr {$yP + 7.2}]
+
+    # Gate pins straight above the pair; INP climbs on metal1 past the INN track
+    set xin [ota_col 0 $nf 1 24]
+    rect m1 [expr {$xin - 0.25}] [expr {$yP + 5.5}] [expr {$xin + 0.25}] [expr {$yP + 7.8}]
+    ota_via1 [expr {$xin - 0.13}] [expr {$yP + 7.45}] [expr {$xin + 0.13}] [expr {$yP + 7.71}]
+    rect m2 [expr {$xin - 0.25}] [expr {$yP + 7.4}] [expr {$xin + 0.25}] $ytop
+    rect m2 [expr {-$xin - 0.25}] [expr {$yP + 6.6}] [expr {-$xin + 0.25}] $ytop
+    foreach net {INN INP} x [list [expr {-$xin}] $xin] {
+        ota_via2 [expr {$x - 0.2}] [expr {$ytop - 0.8}] [expr {$x + 0.2}] [expr {$ytop - 0.4}]
+        ota_pin $net [expr {$x - 0.4}] [expr {$ytop - 1.0}] [expr {$x + 0.4}] $ytop
+    }
+
+    # TAIL SOURCE AND REFERENCE
+    # One row: XMPB (finger 0, drain IB), XMPT (fingers 1-20), XMPL1 (finger 21).
+    set nf 22
+    ota_dev xmpt pfet 0 $yT w 8 l 4 nf $nf topc 0 botc 1
+    set ytt [expr {$yT + 4.0}]
+    for {set c 1} {$c < $nf} {incr c} {
+        set x [ota_col 0 $nf 4 $c]
+        if {$c % 2} {
+            rect m1 [expr {$x - 0.115}] $ytt [expr {$x + 0.115}] [expr {$yP - 9.6}]
+        } else {
+            rect m1 [expr {$x - 0.115}] $ytt [expr {$x + 0.115}] [expr {$yT + 5.5}]
+            ota_via1 [expr {$x - 0.13}] [expr {$yT + 4.4}] [expr {$x + 0.13}] [expr {$yT + 5.4}]
+        }
+    }
+    set xt [ota_col 0 $nf 4 20]
+    rect m2 [expr {-$xt - 0.3}] [expr {$yT + 4.3}] [expr {$xt + 0.3}] [expr {$yT + 5.5}]
+    foreach x {-18 -6 6 18} {
+        rect m2 [expr {$x - 1.0}] [expr {$yT + 4.3}] [expr {$x + 1.0}] [expr {$yP - 5.5}]
+        ota_via1 [expr {$x - 0.9}] [expr {$yP - 6.4}] [expr {$x + 0.9}] [expr {$yP - 5.6}]
+    }
+
+    # IB strip under the row touches every gate contact
+    set x0 [ota_col 0 $nf 4 0]
+    set xf [expr {[ota_fin 0 $nf 4 21] + 1.98}]
+    rect m1 [expr {$x0 - 0.115}] [expr {$yT - 5.2}] $xf [expr {$yT - 4.205}]
+    rect m1 [expr {$x0 - 0.115}] [expr {$yT - 4.3}] [expr {$x0 + 0.115}] [expr {$yT - 3.9}]
+    ota_via1 [expr {$x0 + 0.1}] [expr {$yT - 5.1}] [expr {$x0 + 0.7}] [expr {$yT - 4.3}]
+    rect m2 [expr {-$xib - 0.25}] [expr {$yT - 5.15}] [expr {$x0 + 0.75}] [expr {$yT - 4.25}]
+    ota_via1 [expr {-$xib - 0.15}] [expr {$yT - 5.05}] [expr {-$xib + 0.15}] [expr {$yT - 4.35}]
+
+    # CMREF leaves the drain of XMPL1 to the right channel
+    set x22 [ota_col 0 $nf 4 22]
+    ota_via1 [expr {$x22 - 0.13}] [expr {$yT - 1.3}] [expr {$x22 + 0.13}] [expr {$yT - 0.7}]
+    rect m2 [expr {$x22 - 0.18}] [expr {$yT - 1.4}] [expr {$xcmc + 0.25}] [expr {$yT - 0.6}]
+    ota_via1 [expr {$xcmc - 0.15}] [expr {$yT - 1.3}] [expr {$xcmc + 0.15}] [expr {$yT - 0.7}]
+
+    # TOP SOURCES
+    # XMPS1 (A, ptopn) and XMPS2 (B, ptopp) in ABBA units, dummies at both ends;
+    # the PMOS cascodes sit at the row ends.
+    set nf 18
+    ota_dev xmps pfet 0 $yS w 8 l 4 nf $nf topc 1 botc 0
+    set ygs [expr {$yS + 4.32}]
+    foreach c {0 18} f {0 17} {
+        set xc [ota_col 0 $nf 4 $c]
+        set xf [ota_fin 0 $nf 4 $f]
+        rect m1 [expr {min($xc - 0.115, $xf - 0.2)}] [expr {$yS + 3.8}] \
+            [expr {max($xc + 0.115, $xf + 0.2)}] [expr {$ygs + 0.115}]
+    }
+    for {set f 1} {$f < 17} {incr f} {
+        set x [ota_fin 0 $nf 4 $f]
+        rect m1 [expr {$x - 0.5}] [expr {$ygs - 0.115}] [expr {$x + 0.5}] [expr {$yT - 5.1}]
+    }
+    for {set c 0} {$c <= $nf} {incr c} {
+        set x [ota_col 0 $nf 4 $c]
+        if {$c % 2 || $c == 0 || $c == $nf} {
+            rect m1 [expr {$x - 0.115}] [expr {$yS - 5.4}] [expr {$x + 0.115}] [expr {$yS - 4.0}]
+        } elseif {($c / 2 - 1) % 4 == 0 || ($c / 2 - 1) % 4 == 3} {
+            ota_via1 [expr {$x - 0.13}] [expr {$yS + 0.6}] [expr {$x + 0.13}] [expr {$yS + 3.4}]
+        } else {
+            ota_via1 [expr {$x - 0.13}] [expr {$yS - 3.4}] [expr {$x + 0.13}] [expr {$yS - 0.6}]
+        }
+    }
+    set xa [ota_col 0 $nf 4 2]
+    set xb [ota_col 0 $nf 4 14]
+    set xcas 42.48
+    set xo [expr {$xcas + 2.58 + 0.3}]
+    rect m2 [expr {$xa - 0.3}] [expr {$yS + 0.5}] $xo [expr {$yS + 3.5}]
+    rect m2 [expr {-$xo}] [expr {$yS - 3.5}] [expr {$xb + 0.3}] [expr {$yS - 0.5}]
+
+    # VDD strip with an n-tap under it keeps the row within latch-up reach
+    set xv [expr {[ota_col 0 $nf 4 0] - 0.115}]
+    rect m1 $xv [expr {$yS - 6.0}] [expr {-$xv}] [expr {$yS - 4.8}]
+    rect mvnsubdiff -38.0 [expr {$yS - 5.65}] 38.0 [expr {$yS - 5.15}]
+    rect li -37.9 [expr {$yS - 5.565}] 37.9 [expr {$yS - 5.235}]
+    rect mvnsubdiffcont -37.7 [expr {$yS - 5.485}] 37.7 [expr {$yS - 5.315}]
+    rect mcon -37.6 [expr {$yS - 5.485}] 37.6 [expr {$yS - 5.315}]
+    foreach x {-30 -2 30} {
+        rect m1 [expr {$x - 0.75}] [expr {$yS - 12.1}] [expr {$x + 0.75}] [expr {$yS - 5.0}]
+    }
+
+    # PMOS cascodes: sources on even columns, drains (outputs) on odd ones
+    foreach side {-1 1} name {xmpc2 xmpc1} {
+        set xc [expr {$side * $xcas}]
+        ota_dev $name pfet $xc [expr {$yS - 1.0}] w 10 l 1 nf 4 topc 0 botc 1
+        for {set k 0} {$k <= 4} {incr k} {
+            set x [ota_col $xc 4 1 $k]
+            if {$k % 2 == 0} {
+                set y1 [expr {$side < 0 ? $yS - 3.4 : $yS + 0.6}]
+            } else {
+                set y1 [expr {$side < 0 ? $yS + 0.6 : $yS - 3.4}]
+            }
+            ota_via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + 2.8}]
+        }
+        set xl [expr {[ota_fin $xc 4 1 0] - 0.48}]
+        set xr [expr {[ota_fin $xc 4 1 3] + 0.48}]
+        rect m1 $xl [expr {$yS - 6.6}] $xr [expr {$yS - 6.205}]
+        ota_via1 [expr {$xl + 0.2}] [expr {$yS - 6.5}] [expr {$xr - 0.2}] [expr {$yS - 6.24}] 0
+    }
+    rect m2 [expr {-$xo}] [expr {$yS + 0.5}] [expr {-$xcas + 1.59}] [expr {$yS + 3.5}]
+    rect m2 [expr {$xcas - 1.59}] [expr {$yS - 3.5}] $xo [expr {$yS - 0.5}]
+    rect m2 [expr {-$xout - $hout}] [expr {$yS + 1.5}] [expr {-$xo}] [expr {$yS + 2.5}]
+    rect m2 $xo [expr {$yS - 2.5}] [expr {$xout + $hout}] [expr {$yS - 1.5}]
+    ota_via1 [expr {-$xout - 0.4}] [expr {$yS + 1.6}] [expr {-$xout + 0.4}] [expr {$yS + 2.4}]
+    ota_via1 [expr {$xout - 0.4}] [expr {$yS - 2.4}] [expr {$xout + 0.4}] [expr {$yS - 1.6}]
+    rect m2 -45.0 [expr {$yS - 6.55}] 45.0 [expr {$yS - 6.05}]
+
+    # PMOS BIAS
+    set yl2 [expr {$yS - 8.8}]
+    ota_dev xmpl2 pfet -12 $yl2 w 4 l 4 nf 1 topc 0 botc 1
+    set yb2 [expr {$yS - 7.3}]
+    ota_dev xmpb2 pfet 12 $yb2 w 1 l 12 nf 1 topc 0 botc 1
+    foreach x [list [ota_col -12 1 4 0] [ota_col 12 1 12 0]] {
+        rect m1 [expr {$x - 0.115}] [expr {$yS - 7.0}] [expr {$x + 0.115}] [expr {$yS - 5.0}]
+    }
+    set xn [ota_col -12 1 4 1]
+    ota_via1 [expr {$xn - 0.13}] [expr {$yl2 - 1.8}] [expr {$xn + 0.13}] [expr {$yl2 + 1.8}]
+    rect m2 [expr {$xn - 0.35}] [expr {$yN - 0.3}] [expr {$xn + 0.35}] [expr {$yl2 + 1.9}]
+    set ypad [expr {$yl2 - 2.32}]
+    ota_via1 -13.0 [expr {$ypad - 0.18}] -11.0 [expr {$ypad + 0.08}] 0
+    rect m2 [expr {-$xib - 0.25}] [expr {$ypad - 0.3}] -11.0 [expr {$ypad + 0.25}]
+    ota_via1 [expr {-$xib - 0.15}] [expr {$ypad - 0.2}] [expr {-$xib + 0.15}] [expr {$ypad + 0.15}]
+    set xp [ota_col 12 1 12 1]
+    rect m1 17.7 [expr {$yb2 - 0.935}] [expr {$xp + 0.115}] [expr {$yb2 - 0.35}]
+    ota_via1 [expr {$xp - 0.13}] [expr {$yb2 - 0.4}] [expr {$xp + 0.13}] [expr {$yb2 + 0.4}]
+    rect m2 [expr {$xp - 0.35}] [expr {$yN + 0.5}] [expr {$xp + 0.35}] [expr {$yS - 6.05}]
+
+    # NMOS BIAS
+    # Gate contacts of the row sit on yN, over the ncas track.
+    ota_dev xmnb2 nfet -22 [expr {$yN + 2.275}] w 4 l 4 nf 1 topc 0 botc 1
+    ota_dev xmnb1 nfet -12 [expr {$yN + 2.775}] w 5 l 4 nf 2 topc 0 botc 1
+    ota_dev xmnr nfet 2 [expr {$yN + 1.275}] w 2 l 4 nf 1 topc 0 botc 1
+    ota_dev xmnrc nfet 8 [expr {$yN + 1.275}] w 2 l 2 nf 1 topc 0 botc 1
+    ota_dev xmnl3 nfet 16 [expr {$yN + 0.775}] w 1 l 4 nf 1 topc 0 botc 1
+    set ybot [expr {$yN + 0.275}]
+    set yring [expr {$yS - 14.0}]
+    foreach x [list [ota_col -22 1 4 0] [ota_col 2 1 4 0] [ota_col 16 1 4 0]] {
+        rect m1 [expr {$x - 0.115}] [expr {$yN + 1.0}] [expr {$x + 0.115}] $yring
+    }
+    foreach x [list [ota_col -22 1 4 1] [ota_col -12 2 4 1]] {
+        rect m1 [expr {$x - 0.115}] [expr {$yN + 3.0}] [expr {$x + 0.115}] [expr {$yN + 5.9}]
+    }
+    rect m1 -19.97 [expr {$yN + 5.5}] -11.885 [expr {$yN + 5.9}]
+    rect m1 -20.3 [expr {$yN - 0.115}] -19.74 [expr {$ybot + 0.3}]
+    rect m1 -16.405 [expr {$yN - 0.115}] -15.9 [expr {$ybot + 0.3}]
+    rect m1 -8.1 [expr {$yN - 0.115}] -7.595 [expr {$ybot + 0.3}]
+    rect m1 4.03 [expr {$yN + 1.9}] 6.97 [expr {$yN + 2.6}]
+    rect m1 9.03 $ybot 10.2 [expr {$ybot + 0.6}]
+    rect m1 9.7 [expr {$yS1 + 2.1}] 10.2 [expr {$ybot + 0.6}]
+    ota_via1 9.8 [expr {$yS1 + 2.2}] 10.1 [expr {$yS1 + 2.5}]
+    foreach x {2.0 16.0} {
+        rect m1 [expr {$x - 0.25}] [expr {$yS1 + 2.1}] [expr {$x + 0.25}] $yN
+        ota_via1 [expr {$x - 0.15}] [expr {$yS1 + 2.2}] [expr {$x + 0.15}] [expr {$yS1 + 2.5}]
+    }
+    foreach x {-14.145 -9.855 8.0} {
+        ota_via1 [expr {$x - 0.8}] [expr {$yN - 0.16}] [expr {$x + 0.8}] [expr {$yN + 0.1}] 0
+    }
+    ota_via1 [expr {$xp - 0.13}] [expr {$yN + 0.6}] [expr {$xp + 0.13}] [expr {$yN + 1.2}]
+    rect m2 -49.2 [expr {$yN - 0.3}] 49.2 [expr {$yN + 0.3}]
+
+    # FOLDING SINKS
+    # Two rows of nine units; foldn (n) and foldp (p) units alternate and swap
+    # between the rows, each unit holds one CMREF and one CMC finger.
+    set nf 20
+    foreach row {1 2} y [list $yS1 $yS2] {
+        set s [expr {$row == 1 ? 1 : -1}]
+        ota_dev xmns$row nfet 0 $y w 2 l 4 nf $nf topc [expr {$row == 1}] botc [expr {$row == 2}]
+        set yg [expr {$y + $s * 1.275}]
+        foreach c {0 20} f {0 19} {
+            set xc [ota_col 0 $nf 4 $c]
+            set xf [ota_fin 0 $nf 4 $f]
+            set ya [expr {$y + $s * 0.9}]
+            set yb [expr {$yg + $s * 0.115}]
+            rect m1 [expr {min($xc - 0.115, $xf - 0.2)}] [expr {min($ya, $yb)}] \
+                [expr {max($xc + 0.115, $xf + 0.2)}] [expr {max($ya, $yb)}]
+        }
+        for {set u 0} {$u < 9} {incr u} {
+            set x [ota_col 0 $nf 4 [expr {2 * $u + 2}]]
+            set foldn [expr {($u + $row) % 2}]
+            set yv [expr {$foldn == ($row == 1) ? $y + 0.25 : $y - 0.75}]
+            ota_via1 [expr {$x - 0.13}] $yv [expr {$x + 0.13}] [expr {$yv + 0.5}]
+            if {$u < 4 || ($u == 4 && $row == 1)} {set first CMREF} else {set first CMC}
+            foreach f [list [expr {2 * $u + 1}] [expr {2 * $u + 2}]] {
+                set xf [ota_fin 0 $nf 4 $f]
+                if {($f % 2 == 1) == ($first eq "CMC")} {
+                    set yv [expr {$row == 1 ? $y + 1.2 : $y - 1.46}]
+                    ota_via1 [expr {$xf - 0.8}] $yv [expr {$xf + 0.8}] [expr {$yv + 0.26}] 0
+                } else {
+                    set ya [expr {$yg - $s * 0.115}]
+                    set yb [expr {$y + $s * 2.6}]
+                    rect m1 [expr {$xf - 0.3}] [expr {min($ya, $yb)}] [expr {$xf + 0.3}] [expr {max($ya, $yb)}]
+                    set yv [expr {$row == 1 ? $y + 2.2 : $y - 2.5}]
+                    ota_via1 [expr {$xf - 0.15}] $yv [expr {$xf + 0.15}] [expr {$yv + 0.3}]
+                }
+            }
+        }
+    }
+    for {set c 0} {$c <= $nf} {incr c} {
+        if {$c % 2 || $c == 0 || $c == $nf} {
+            set x [ota_col 0 $nf 4 $c]
+            rect m1 [expr {$x - 0.115}] [expr {$yS2 + 0.9}] [expr {$x + 0.115}] [expr {$yS1 - 0.9}]
+        }
+    }
+    set x0 [ota_col 0 $nf 4 0]
+    rect m1 [expr {$x0 - 0.115}] [expr {$yS1 - 2.4}] [expr {-$x0 + 0.115}] [expr {$yS1 - 1.2}]
+
+    # Fold buses: foldp leaves left, foldn right; gate tracks reach the links
+    set xcn 46.935
+    set xa1 [expr {[ota_col 0 $nf 4 2] - 0.3}]
+    set xb1 [expr {[ota_col 0 $nf 4 16] + 0.3}]
+    set xa2 [expr {[ota_col 0 $nf 4 4] - 0.3}]
+    set xb2 [expr {[ota_col 0 $nf 4 18] + 0.3}]
+    rect m2 $xa1 [expr {$yS1 + 0.15}] [expr {$xcn + 2.59}] [expr {$yS1 + 0.85}]
+    rect m2 [expr {-$xcn - 2.59}] [expr {$yS1 - 0.85}] $xb1 [expr {$yS1 - 0.15}]
+    rect m2 $xa2 [expr {$yS2 - 0.85}] [expr {$xfold + $hfold}] [expr {$yS2 - 0.15}]
+    rect m2 [expr {-$xfold - $hfold}] [expr {$yS2 + 0.15}] $xb2 [expr {$yS2 + 0.85}]
+    set xlink 43.75
+    rect m2 [expr {-$xlink - 0.25}] [expr {$yS1 + 1.15}] 41.0 [expr {$yS1 + 1.7}]
+    rect m2 -41.0 [expr {$yS1 + 2.1}] [expr {$xlink + 0.25}] [expr {$yS1 + 2.6}]
+    rect m2 [expr {-$xlink - 0.25}] [expr {$yS2 - 1.7}] 41.0 [expr {$yS2 - 1.15}]
+    rect m2 -41.0 [expr {$yS2 - 2.6}] [expr {$xlink + 0.25}] [expr {$yS2 - 2.1}]
+    foreach side {-1 1} {
+        set x [expr {$side * $xlink}]
+        rect m1 [expr {$x - 0.25}] [expr {$yS2 - 2.6}] [expr {$x + 0.25}] [expr {$yS1 + 2.6}]
+    }
+    foreach y [list [expr {$yS1 + 1.25}] [expr {$yS2 - 1.6}] [expr {$yS2 - 0.75}]] {
+        ota_via1 [expr {-$xlink - 0.15}] $y [expr {-$xlink + 0.15}] [expr {$y + 0.35}]
+    }
+    foreach y [list [expr {$yS1 + 2.15}] [expr {$yS2 - 2.55}] [expr {$yS2 + 0.25}]] {
+        ota_via1 [expr {$xlink - 0.15}] $y [expr {$xlink + 0.15}] [expr {$y + 0.35}]
+    }
+    rect m2 [expr {-$xcmc - 0.25}] [expr {$yS2 - 0.85}] [expr {-$xlink + 0.25}] [expr {$yS2 - 0.15}]
+    ota_via1 [expr {-$xcmc - 0.15}] [expr {$yS2 - 0.75}] [expr {-$xcmc + 0.15}] [expr {$yS2 - 0.25}]
+    rect m2 [expr {$xlink - 0.25}] [expr {$yS2 + 0.15}] [expr {$xcmc + 0.25}] [expr {$yS2 + 0.85}]
+    ota_via1 [expr {$xcmc - 0.15}] [expr {$yS2 + 0.25}] [expr {$xcmc + 0.15}] [expr {$yS2 + 0.75}]
+
+    # VSS strip between the sink rows reaches the ring on metal2
+    foreach side {-1 1} {
+        set xs [expr {$side * 42.4}]
+        ota_via1 [expr {$xs - 0.4}] [expr {$yS1 - 2.3}] [expr {$xs + 0.4}] [expr {$yS1 - 1.3}]
+        rect m2 [expr {min($xs, $side * 50.8)}] [expr {$yS1 - 2.4}] [expr {max($xs, $side * 50.8)}] [expr {$yS1 - 1.2}]
+        set xr [expr {$side * 50.3}]
+        ota_via1 [expr {$xr - 0.4}] [expr {$yS1 - 2.3}] [expr {$xr + 0.4}] [expr {$yS1 - 1.3}]
+    }
+
+    # NMOS CASCODES
+    # Drain (output) on the middle column, sources on the fold buses
+    foreach side {-1 1} name {xmnc2 xmnc1} {
+        set xc [expr {$side * $xcn}]
+        ota_dev $name nfet $xc [expr {$yN - 5.275}] w 10 l 2 nf 2 topc 1 botc 0
+        foreach k {0 2} {
+            set x [ota_col $xc 2 2 $k]
+            set y1 [expr {$yS1 + $side * 0.5 - 0.25}]
+            set y2 [expr {$yS2 - $side * 0.5 - 0.25}]
+            ota_via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + 0.5}]
+            ota_via1 [expr {$x - 0.13}] $y2 [expr {$x + 0.13}] [expr {$y2 + 0.5}]
+        }
+        foreach f {0 1} {
+            set x [ota_fin $xc 2 2 $f]
+            ota_via1 [expr {$x - 0.5}] [expr {$yN - 0.1}] [expr {$x + 0.5}] [expr {$yN + 0.16}] 0
+        }
+        set y1 [expr {$yS1 - $side * 0.5 - 0.25}]
+        ota_via1 [expr {$xc - 0.13}] $y1 [expr {$xc + 0.13}] [expr {$y1 + 0.5}]
+        rect m2 [expr {min($xc, $side * $xout)}] [expr {$y1 - 0.1}] [expr {max($xc, $side * $xout)}] [expr {$y1 + 0.6}]
+        ota_via1 [expr {$side * $xout - 0.4}] $y1 [expr {$side * $xout + 0.4}] [expr {$y1 + 0.5}]
+    }
+
+    # SIDE CHANNELS
+    foreach side {-1 1} {
+        set x [expr {$side * $xfold}]
+        set ya [expr {$side < 0 ? $yS2 + 0.15 : $yS2 - 0.85}]
+        set yb [expr {$side < 0 ? $yP + 4.1 : $yP - 2.2}]
+        rect m1 [expr {$x - $hfold}] $ya [expr {$x + $hfold}] $yb
+        ota_via1 [expr {$x - 0.4}] [expr {$ya + 0.1}] [expr {$x + 0.4}] [expr {$ya + 0.6}]
+        ota_via1 [expr {$x - 0.4}] [expr {$yb - 1.8}] [expr {$x + 0.4}] [expr {$yb - 0.1}]
+        set x [expr {$side * $xout}]
+        rect m1 [expr {$x - $hout}] [expr {$yS1 - 0.85}] [expr {$x + $hout}] [expr {$ytop - 1.5}]
+        rect m1 [expr {$side * $xcmc - 0.25}] [expr {$yS2 - 0.85}] [expr {$side * $xcmc + 0.25}] [expr {$ytop - 1.5}]
+    }
+    rect m1 [expr {-$xib - 0.25}] [expr {$ypad - 0.3}] [expr {-$xib + 0.25}] [expr {$ytop - 1.5}]
+    foreach net {OUTP IB CMC CMREF OUTN} x [list -$xout -$xib -$xcmc $xcmc $xout] {
+        ota_top_pin $net $x 0.25 $ytop
+    }
+
+    # SUPPLY PINS
+    # A VSS line beside each output line screens it from the bias lines.
+    foreach side {-1 1} {
+        set xr [expr {$side * 48.3}]
+        set y [expr {$yT + 2.0}]
+        ota_via1 [expr {$xr - 0.4}] [expr {$y - 0.4}] [expr {$xr + 0.4}] [expr {$y + 0.4}]
+        rect m2 [expr {min($xr, $side * $xe)}] [expr {$y - 0.5}] [expr {max($xr, $side * $xe)}] [expr {$y + 0.5}]
+        set xp [expr {$side * ($xe - 0.5)}]
+        ota_via2 [expr {$xp - 0.3}] [expr {$y - 0.4}] [expr {$xp + 0.3}] [expr {$y + 0.4}]
+        ota_pin VDD [expr {$xp - 0.5}] [expr {$y - 0.6}] [expr {$xp + 0.5}] [expr {$y + 0.6}]
+        set xr [expr {$side * 50.3}]
+        set y [expr {$yN + 2.3}]
+        ota_via1 [expr {$xr - 0.4}] [expr {$y - 0.4}] [expr {$xr + 0.4}] [expr {$y + 0.4}]
+        set xs [expr {$side * ($xout - 1.1)}]
+        rect m1 [expr {$xs - 0.2}] [expr {$y - 0.5}] [expr {$xs + 0.2}] [expr {$ytop - 1.5}]
+        ota_via1 [expr {$xs - 0.15}] [expr {$y - 0.4}] [expr {$xs + 0.15}] [expr {$y + 0.4}]
+        rect m2 [expr {min($xr, $side * $xe)}] [expr {$y - 0.5}] [expr {max($xr, $side * $xe)}] [expr {$y + 0.5}]
+        ota_via2 [expr {$xp - 0.3}] [expr {$y - 0.4}] [expr {$xp + 0.3}] [expr {$y + 0.4}]
+        ota_pin VSS [expr {$xp - 0.5}] [expr {$y - 0.6}] [expr {$xp + 0.5}] [expr {$y + 0.6}]
+    }
+    select clear
+}
+
+# CAPACITOR ARRAY
+
+# One 9.85 um unit centred on (x, y), its bottom-plate tab turned north or south.
+proc caps_unit {name x y tab} {
+    if {$tab eq "S"} {
+        set bottom [expr {$y - 6.585}]
+        set angle 90
+    } else {
+        set bottom [expr {$y - 5.125}]
+        set angle 270
+    }
+    set left [expr {$x - 5.125}]
+    box [um $left] [um $bottom] [um $left] [um $bottom]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 9.85 l 9.85
+    select cell $name
+    rotate $angle
+    select clear
+}
+
+# Bottom-plate net and role of the active unit in column c (-4..-1, 1..4) and row r (1..6).
+proc caps_role {c r} {
+    set left [expr {$c < 0}]
+    set pleft [expr {$r in {2 3 6}}]
+    set side [expr {$left == $pleft ? "P" : "N"}]
+    set inner [expr {abs($c) == 1}]
+    if {$inner && $r in {3 4}} {return [list CF $side [expr {$side eq "P" ? "OUTP" : "OUTN"}]]}
+    if {$inner && $r == 5} {return [list CC $side [expr {$side eq "P" ? "OUTP" : "OUTN"}]]}
+    if {$inner && $r == 2} {return [list CR $side [expr {$side eq "P" ? "crop" : "cron"}]]}
+    return [list CS $side [expr {$side eq "P" ? "INP" : "INN"}]]
+}
+
+proc draw_caps {} {
+    load alfos_cds_caps
+    edit
+
+    # FLOORPLAN
+    # Columns -5 and 5, and rows 0 and 7, are the dummy ring.
+    set pitch 12.25
+    foreach c {-5 -4 -3 -2 -1 1 2 3 4 5} {
+        set xc($c) [expr {($c > 0 ? 1 : -1) * (abs($c) - 0.5) * $pitch}]
+    }
+    # Rows alternate a top-plate channel (4.0 um between capm) and a tab channel.
+    set y 13.285
+    foreach r {0 1 2 3 4 5 6 7} {
+        set yc($r) $y
+        set tab($r) [expr {$r % 2 ? "N" : "S"}]
+        set y [expr {$y + ($r % 2 ? 13.67 : 13.85)}]
+    }
+    foreach r {0 2 4 6} {
+        set channel($r) [expr {($yc($r) + $yc([expr {$r + 1}])) / 2.0}]
+    }
+    set toptab [expr {$yc(7) + 6.585}]
+
+    # UNITS
+    set count(CS,P) 0; set count(CS,N) 0; set count(CF,P) 0; set count(CF,N) 0
+    set dummies 0
+    foreach r {0 1 2 3 4 5 6 7} {
+        foreach c {-5 -4 -3 -2 -1 1 2 3 4 5} {
+            if {$r == 0 || $r == 7 || abs($c) == 5} {
+                set net($c,$r) VSS
+                set name XD[incr dummies]
+            } else {
+                lassign [caps_role $c $r] kind side net($c,$r)
+                switch $kind {
+                    CS {set name XCS$side[incr count(CS,$side)]}
+                    CF {set name XCF$side[incr count(CF,$side)]}
+                    CC {set name XCC$side}
+                    CR {set name XCR$side}
+                }
+                set role($c,$r) $kind
+            }
+            caps_unit $name $xc($c) $yc($r) $tab($r)
+        }
+    }
+
+    # TAB POSITIONS
+    # Vias to the bottom plate sit in the tab, between the plate and the via3 row.
+    foreach r {0 1 2 3 4 5 6 7} {
+        if {$tab($r) eq "S"} {
+            set tabfrom($r) [expr {$yc($r) - 6.585}]
+            set tabto($r) [expr {$yc($r) - 5.125}]
+            set tabvia($r) [expr {$yc($r) - 5.7}]
+        } else {
+            set tabfrom($r) [expr {$yc($r) + 5.125}]
+            set tabto($r) [expr {$yc($r) + 6.585}]
+            set tabvia($r) [expr {$yc($r) + 5.7}]
+        }
+    }
+
+    # DUMMY TIES
+    # Each dummy's top plate is strapped on metal4 to its own tab, so both plates sit on VSS.
+    foreach r {0 1 2 3 4 5 6 7} {
+        foreach c {-5 -4 -3 -2 -1 1 2 3 4 5} {
+            if {$net($c,$r) ne "VSS"} continue
+            if {$tab($r) eq "S"} {
+                rect metal4 [expr {$xc($c) - 1}] [expr {$yc($r) - 6.4}] [expr {$xc($c) + 1}] [expr {$yc($r) - 4.6}]
+            } else {
+                rect metal4 [expr {$xc($c) - 1}] [expr {$yc($r) + 4.6}] [expr {$xc($c) + 1}] [expr {$yc($r) + 6.4}]
+            }
+        }
+    }
+
+    # BOTTOM-PLATE BRIDGES
+    # Neighbours in a row on the same net are joined through their tabs on metal3.
+    set columns {-5 -4 -3 -2 -1 1 2 3 4 5}
+    foreach r {0 1 2 3 4 5 6 7} {
+        for {set i 0} {$i < 9} {incr i} {
+            set a [lindex $columns $i]
+            set b [lindex $columns [expr {$i + 1}]]
+            if {$net($a,$r) ne $net($b,$r)} continue
+            rect metal3 [expr {$xc($a) + 5.1}] $tabfrom($r) [expr {$xc($b) - 5.1}] $tabto($r)
+        }
+    }
+
+    # SHIELDS
+    # A VSS strip on metal3 runs under every top-plate bus, 1.34 um clear of the capm on both sides.
+    foreach r {0 2 4 6} {
+        rect metal3 -61.0 [expr {$channel($r) - 0.66}] 61.0 [expr {$channel($r) + 0.66}]
+        foreach x {-55.125 55.125} {via via2 $x $channel($r)}
+    }
+
+    # VSS SPINES
+    # One metal2 spine under each dummy column picks up every dummy tab and shield.
+    foreach c {-5 5} {
+        set x $xc($c)
+        rect metal2 [expr {$x - 0.25}] 0.4 [expr {$x + 0.25}] [expr {$tabvia(7) + 0.25}]
+        foreach r {0 1 2 3 4 5 6 7} {via via2 $x $tabvia($r)}
+    }
+
+    # TOP-PLATE STUBS
+    # Rows 2-3 and 4-5 share a channel. The Cc and Cr units are wired from the centre instead.
+    foreach r {1 2 3 4 5 6} {
+        set chan [expr {$tab($r) eq "N" ? $r - 1 : $r}]
+        foreach c {-4 -3 -2 -1 1 2 3 4} {
+            if {$role($c,$r) in {CC CR}} continue
+            if {$tab($r) eq "N"} {
+                rect metal4 [expr {$xc($c) - 0.3}] [expr {$channel($chan) - 0.3}] [expr {$xc($c) + 0.3}] [expr {$yc($r) - 4.5}]
+            } else {
+                rect metal4 [expr {$xc($c) - 0.3}] [expr {$yc($r) + 4.5}] [expr {$xc($c) + 0.3}] [expr {$channel($chan) + 0.3}]
+            }
+        }
+    }
+
+    # BUSES AND EDGE TRUNKS
+    # The bus of each half channel ends at the stub of column -1 or 1. On each side the inner
+    # trunk takes the channels 0|1 and 4|5, and the outer trunk the channels 2|3 and 6|7,
+    # which pass under the inner trunk on a short metal3 jumper.
+    set lower [expr {$toptab + 1.2}]
+    set upper [expr {$toptab + 2.3}]
+    foreach s {-1 1} {
+        set inner [lsort -real [list [expr {$s * 62.22}] [expr {$s * 62.72}]]]
+        set outer [lsort -real [list [expr {$s * 63.42}] [expr {$s * 63.92}]]]
+        rect metal4 [lindex $inner 0] [expr {$channel(0) - 0.3}] [lindex $inner 1] [expr {$lower + 0.6}]
+        rect metal4 [lindex $outer 0] 0 [lindex $outer 1] [expr {$upper + 0.6}]
+        foreach r {0 4} {
+            set span [lsort -real [list [expr {$s * 62.72}] [expr {$s * 5.825}]]]
+            rect metal4 [lindex $span 0] [expr {$channel($r) - 0.3}] [lindex $span 1] [expr {$channel($r) + 0.3}]
+        }
+        foreach r {2 6} {
+            set span [lsort -real [list [expr {$s * 61.9}] [expr {$s * 5.825}]]]
+            rect metal4 [lindex $span 0] [expr {$channel($r) - 0.3}] [lindex $span 1] [expr {$channel($r) + 0.3}]
+            via via3 [expr {$s * 61.68}] $channel($r)
+            set jump [lsort -real [list [expr {$s * 61.46}] [expr {$s * 63.48}]]]
+            rect metal3 [lindex $jump 0] [expr {$channel($r) - 0.2}] [lindex $jump 1] [expr {$channel($r) + 0.2}]
+            via via3 [expr {$s * 63.26}] $channel($r)
+        }
+    }
+
+    # TOP CROSSOVER
+    # The left halves of vgn and vgp meet the right halves above the ring. vgp stays on
+    # metal4 and vgn drops to metal3 under it.
+    set jumper [expr {$toptab + 0.5}]
+    rect metal4 -62.72 $lower -0.3 [expr {$lower + 0.6}]
+    rect metal4 -0.9 $lower -0.3 [expr {$upper + 0.6}]
+    rect metal4 -0.9 $upper 63.92 [expr {$upper + 0.6}]
+    rect metal4 -63.92 $upper -1.7 [expr {$upper + 0.6}]
+    rect metal4 1.7 $lower 62.72 [expr {$lower + 0.6}]
+    rect metal3 -2.1 $jumper -1.7 [expr {$upper + 0.5}]
+    rect metal3 -2.1 $jumper 2.1 [expr {$jumper + 0.4}]
+    rect metal3 1.7 $jumper 2.1 [expr {$lower + 0.5}]
+    via via3 -1.9 [expr {$upper + 0.3}]
+    via via3 1.9 [expr {$lower + 0.3}]
+
+    # CENTRE COLUMN
+    # cmc comes down the middle from the Cc pair in row 5. crcp and crcn run beside it from the
+    # Cr pair in row 2 and turn out under the ring to sit above their switches.
+    rect metal4 -1.5 [expr {$yc(5) - 0.3}] 1.5 [expr {$yc(5) + 0.3}]
+    rect metal4 -0.15 0 0.15 [expr {$yc(5) + 0.3}]
+    foreach s {-1 1} {
+        set stub [lsort -real [list [expr {$s * 1.5}] [expr {$s * 0.45}]]]
+        set wire [lsort -real [list [expr {$s * 0.75}] [expr {$s * 0.45}]]]
+        set pin [lsort -real [list [expr {$s * 13.3}] [expr {$s * 12.9}]]]
+        set jog [lsort -real [list [expr {$s * 13.3}] [expr {$s * 0.45}]]]
+        rect metal4 {*}[linsert $stub 1 [expr {$yc(2) - 0.3}]] [expr {$yc(2) + 0.3}]
+        rect metal4 [lindex $wire 0] 1.6 [lindex $wire 1] [expr {$yc(2) + 0.3}]
+        rect metal4 [lindex $jog 0] 1.6 [lindex $jog 1] 2.0
+        rect metal4 [lindex $pin 0] 0 [lindex $pin 1] 2.0
+    }
+
+    # BOTTOM-PLATE TRUNKS
+    # Metal2 under the plates, one via2 in the tab of each row served: net, x, rows, and either
+    # a pin or the metal3 line in the band under the ring that joins the two halves of the net.
+    set line(INP) 5.5; set line(INN) 4.4; set line(OUTP) 3.3; set line(OUTN) 2.2
+    set trunks {
+        INP  -30.625 {2 3 6} pin
+        INN  -18.375 {1 4 5} INN
+        INN   30.625 {2 3 6} pin
+        INP   18.375 {1 4 5} INP
+        OUTP  -4.54  {3}     pin
+        OUTN  -6.6   {4 5}   OUTN
+        OUTN   4.54  {3}     pin
+        OUTP   6.6   {4 5}   OUTP
+        crop  -8.82  {2}     pin
+        cron   8.82  {2}     pin
+    }
+    foreach {netname x rows end} $trunks {
+        set from [expr {$end eq "pin" ? 0.4 : $line($end)}]
+        set to [expr {[tcl::mathfunc::max {*}[lmap r $rows {set tabvia($r)}]] + 0.25}]
+        rect metal2 [expr {$x - 0.25}] $from [expr {$x + 0.25}] $to
+        foreach r $rows {via via2 $x $tabvia($r)}
+        if {$end eq "pin"} {
+            rect metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.3
+            via via2 $x 0.7
+        } else {
+            via via2 $x [expr {$line($end) + 0.3}]
+        }
+        lappend ends($netname) $x
+    }
+    foreach netname {INP INN OUTP OUTN} {
+        set span [lsort -real $ends($netname)]
+        rect metal3 [expr {[lindex $span 0] - 0.3}] $line($netname) [expr {[lindex $span 1] + 0.3}] [expr {$line($netname) + 0.6}]
+        foreach x $span {via via2 $x [expr {$line($netname) + 0.3}]}
+    }
+    foreach x {-55.125 55.125} {
+        rect metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.3
+        via via2 $x 0.7
+    }
+    select clear
+}
+
+# SWITCH ROW
+
+# Net of the mirrored (N-side) half.
+proc switches_mirror {net} {
+    set pairs {vgn vgp OUTP OUTN crop cron crcp crcn}
+    set i [lsearch $pairs $net]
+    if {$i < 0} {return $net}
+    return [lindex $pairs [expr {$i ^ 1}]]
+}
+
+proc draw_switches {} {
+    load alfos_cds_switches
+    edit
+
+    # TRACKS
+    # Metal2, 0.4 um high. Clocks and supplies under the devices, signals above.
+    set edge 63.92
+    set top 21.8
+    set row 8.8
+    set lower {VSS 1.8 VDD 2.6 pa 3.4 pab 4.2 p1 5.0 p1b 5.8 p2 6.6 p2b 7.4}
+    set upper {cmref 15.6 OUTP 16.4 crop 17.2 VCM1 18.0 crcp 18.8 cmc 19.6}
+    foreach {net y} [concat $lower $upper] {
+        set track($net) $y
+        set track([switches_mirror $net]) $y
+    }
+
+    # DEVICES
+    # Left half, P side: name, centre, type, width, gate, west diffusion, east diffusion.
+    # The autozero pair sits under the array's vgn pin.
+    set devices {
+        XMAZNP -61.3  nfet 1 pa   vgn   OUTP
+        XMAZPP -56.5  pfet 4 pab  vgn   OUTP
+        XMR1PP -24.08 pfet 1 p1b  VCM1  crop
+        XMR2PP -21.0  pfet 1 p2b  crop  OUTP
+        XMR3P  -15.24 nfet 1 p1   cmref crcp
+        XMR1NP -10.96 nfet 1 p1   VCM1  crop
+        XMR2NP -6.68  nfet 1 p2   crop  OUTP
+        XMR4P  -2.4   nfet 1 p2   crcp  cmc
+    }
+    # The 4 um autozero PMOS gets metal1 on the middle quarter of its source and drain only,
+    # because full strips would add 0.16 fF from vgn to OUTP.
+    foreach {name x type width gate west east} $devices {
+        set cover [expr {$width > 1 ? 25 : 100}]
+        set bulk [expr {$type eq "nfet" ? "VSS" : "VDD"}]
+        set middle [expr {$row + ($type eq "nfet" ? 0.965 : 1.015) + $width / 2.0}]
+        set mirror [list [string range $name 0 end-1]N [expr {-$x}] $gate \
+            [switches_mirror $east] [switches_mirror $west]]
+        foreach {instance centre gatenet westnet eastnet} [concat [list $name $x $gate $west $east] $mirror] {
+            set left [expr {$centre - 1.065}]
+            box [format %.3fum $left] [format %.3fum $row] [format %.3fum $left] [format %.3fum $row]
+            magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 $instance w $width l 0.5 nf 1 \
+                topc 0 botc 1 viagl 100 viagr 100 viasrc $cover viadrn $cover
+            lappend leads($bulk) [expr {$centre - 1.065}] [expr {$row + 0.3}] [expr {$centre + 1.065}] [expr {$row + 0.3}]
+            lappend leads($gatenet) $centre [expr {$row + 0.7}]
+            lappend ups($westnet) [expr {$centre - 0.395}] $middle
+            lappend ups($eastnet) [expr {$centre + 0.395}] $middle
+        }
+    }
+
+    # GATE AND GUARD-RING LEADS
+    # Metal1 down to the clock or supply track, one via1 at the track. Both sides of every ring
+    # are taken down.
+    foreach net [array names leads] {
+        foreach {x y} $leads($net) {
+            rect metal1 [expr {$x - 0.15}] [expr {$track($net) + 0.2}] [expr {$x + 0.15}] $y
+            via via1 $x [expr {$track($net) + 0.2}]
+        }
+    }
+
+    # DIFFUSION LEADS
+    # Metal1 up to the signal track. vgn and vgp instead stack straight up to their metal4 strap.
+    set strap 11.9
+    foreach net [array names ups] {
+        foreach {x y} $ups($net) {
+            if {$net in {vgn vgp}} {
+                rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $strap
+                foreach via {via1 via2 via3} {via $via $x $strap}
+                rect metal3 [expr {$x - 0.25}] [expr {$strap - 0.25}] [expr {$x + 0.25}] [expr {$strap + 0.25}]
+                lappend strapends($net) $x
+                continue
+            }
+            rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$track($net) + 0.2}]
+            via via1 $x [expr {$track($net) + 0.2}]
+            lappend spans($net) $x
+        }
+    }
+
+    # PINS ON THE SIGNAL TRACKS
+    # Left-half x of each vertical metal3 pin: top stubs go up to the array, bottom ones down to the OTA.
+    set toppins {crop -8.82 crcp -13.1}
+    set bottompins {cmref -17.38}
+    set throughpins {OUTP -4.54}
+    foreach s {-1 1} {
+        foreach {net x} [concat $toppins $bottompins $throughpins] {
+            if {$s > 0} {set net [switches_mirror $net]; set x [expr {-$x}]}
+            set y [expr {$track($net) + 0.2}]
+            lappend spans($net) $x
+            via via2 $x $y
+            if {$net in {crop cron crcp crcn}} {
+                rect metal3 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $top
+            } elseif {$net eq "cmref"} {
+                rect metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $y
+            } else {
+                rect metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $top
+            }
+        }
+    }
+
+    # SIGNAL TRACKS
+    foreach {net y} $upper {
+        foreach name [lsort -unique [list $net [switches_mirror $net]]] {
+            if {![info exists spans($name)]} continue
+            set xs [lsort -real $spans($name)]
+            set from [expr {[lindex $xs 0] - 0.22}]
+            set to [expr {[lindex $xs end] + 0.22}]
+            if {$name eq "VCM1"} {lassign [list -$edge $edge] from to}
+            rect metal2 $from $y $to [expr {$y + 0.4}]
+        }
+    }
+    foreach {net y} $lower {
+        rect metal2 -$edge $y $edge [expr {$y + 0.4}]
+    }
+
+    # CMC DOWN THE AXIS
+    # cmc leaves on metal4 over a VSS strip on metal3, so no clock track couples into it.
+    set y [expr {$track(cmc) + 0.2}]
+    via via2 0 $y
+    via via3 0 $y
+    rect metal3 -0.3 $y 0.3 $top
+    rect metal4 -0.25 0 0.25 [expr {$y + 0.22}]
+    rect metal3 -0.3 0 0.3 1.3
+    via via3 0 0.65
+    rect metal3 -0.6 1.7 0.6 [expr {$y - 0.55}]
+    via via2 0 [expr {$track(VSS) + 0.2}]
+
+    # VIRTUAL GROUNDS
+    # Trunk and strap on metal4 above a VSS strip on metal3, which shields them from every
+    # track and lead below. The strip opens only round the source stacks.
+    foreach s {-1 1} {
+        set net [expr {$s < 0 ? "vgn" : "vgp"}]
+        set xs [lsort -real [concat $strapends($net) [expr {$s * 63.67}]]]
+        rect metal4 [expr {$s * 63.92}] 0 [expr {$s * 63.42}] $top
+        rect metal4 [expr {[lindex $xs 0] - 0.22}] [expr {$strap - 0.3}] [expr {[lindex $xs end] + 0.22}] [expr {$strap + 0.3}]
+        foreach y [list 0.65 [expr {$top - 0.65}]] {
+            rect metal3 [expr {$s * 63.92}] [expr {$y - 0.65}] [expr {$s * 63.42}] [expr {$y + 0.65}]
+            via via3 [expr {$s * 63.67}] $y
+        }
+        rect metal3 [expr {$s * 63.92}] 1.7 [expr {$s * 63.22}] [expr {$top - 1.7}]
+        set ends [lsort -real $strapends($net)]
+        set far [lindex $ends [expr {$s < 0 ? "end" : 0}]]
+        set near [lindex $ends [expr {$s < 0 ? 0 : "end"}]]
+        set stop [expr {$far + $s * 0.6}]
+        rect metal3 [expr {$s * 63.92}] [expr {$strap - 1.1}] $stop [expr {$strap - 0.55}]
+        rect metal3 [expr {$s * 63.92}] [expr {$strap - 0.55}] [expr {$near + $s * 0.55}] [expr {$strap + 0.6}]
+        rect metal3 [expr {$near - $s * 0.55}] [expr {$strap - 0.55}] $stop [expr {$strap + 0.6}]
+        via via2 [expr {$s * 63.57}] [expr {$track(VSS) + 0.2}]
+    }
+    select clear
+}
+
+# TOP CELL
+
+draw_ota
+draw_caps
+draw_switches
+load alfos_cds
+
+# FLOORPLAN
+# OTA at the bottom, the switch row above a routing channel, the capacitor array
+# on top. Every part is mirrored about x = 0.
+set ySwitch 82.5
+set yCaps 110.3
+box 0 0 0 0
+getcell alfos_ota_fc child 0 0 parent 0 0
+getcell alfos_cds_switches child 0 0 parent 0 [um $ySwitch]
+getcell alfos_cds_caps child 0 0 parent 0 [um $yCaps]
+
+# CHANNEL TRACKS
+# The virtual grounds cross from the outer edge of the switch row to the centre of
+# the OTA, the outputs the other way, so each pair crosses once, on metal4 over metal3.
+set tCmref 71.0
+set tIb 73.0
+set tCmc 75.0
+set tGround 77.5
+set tOut 80.0
+set yPin 68.8                ;# OTA pin stubs
+set ySw [expr {$ySwitch + 0.5}]
+foreach side {-1 1} {
+    # virtual ground: switch row edge to the pair's gate
+    set xs [expr {$side * 63.67}]
+    set xo [expr {$side * 3.87}]
+    vwire metal3 $xs $ySw $tGround
+    via via3 $xs $tGround
+    hwire metal4 $tGround $xs $xo
+    via via3 $xo $tGround
+    vwire metal3 $xo $tGround $yPin
+
+    # output: switch row centre to the OTA's outer column
+    set xs [expr {$side * 4.54}]
+    set xo [expr {$side * 58.0}]
+    vwire metal3 $xs $ySw $tOut
+    via via2 $xs $tOut
+    hwire metal2 $tOut $xs $xo
+    via via2 $xo $tOut
+    vwire metal3 $xo $tOut $yPin
+
+    # CMFB reference from both switch halves
+    set xs [expr {$side * 17.38}]
+    vwire metal3 $xs $ySw $tCmref
+    via via2 $xs $tCmref
+}
+hwire metal2 $tCmref -17.38 54.0
+via via2 54.0 $tCmref
+vwire metal3 54.0 $tCmref $yPin
+
+vwire metal3 0 $ySw $tCmc
+via via2 0 $tCmc
+hwire metal2 $tCmc 0 -54.0
+via via2 -54.0 $tCmc
+vwire metal3 -54.0 $tCmc $yPin
+
+vwire metal3 -56.0 $yPin $tIb
+via via2 -56.0 $tIb
+hwire metal2 $tIb -56.0 -67.9
+port_label IB metal2 -68.5 [expr {$tIb - 0.3}] -67.5 [expr {$tIb + 0.3}]
+
+# CAPACITOR ARRAY TO SWITCH ROW
+# Top-plate nets change from metal4 to metal3 at the switch row's pins. The
+# virtual grounds already come up to the switch row's edge on metal4.
+set yTop [expr {$ySwitch + 21.3}]
+set yBottom [expr {$yCaps + 0.5}]
+foreach x {-63.67 -13.1 0 13.1 63.67} {
+    vwire metal4 $x $yTop $yBottom
+}
+foreach x {-13.1 0 13.1} {
+    via via3 $x $yTop
+}
+foreach x {-8.82 -4.54 4.54 8.82} {
+    vwire metal3 $x $yTop $yBottom
+}
+
+# Plate inputs leave at the sides, between the array and the switch row.
+set yInput [expr {$ySwitch + 24.0}]
+set yShield [expr {$ySwitch + 26.0}]
+foreach side {-1 1} net {INP INN} {
+    set x [expr {$side * 30.625}]
+    vwire metal3 $x $yBottom $yInput
+    via via2 $x $yInput
+    hwire metal2 $yInput $x [expr {$side * 67.9}]
+    port_label $net metal2 [expr {$side * 68.5}] [expr {$yInput - 0.3}] [expr {$side * 67.5}] [expr {$yInput + 0.3}]
+}
+
+# SUPPLIES
+# A VSS and a VDD strap on metal3 down each side feed the OTA, the switch row and the
+# array's dummies and shields.
+foreach side {-1 1} {
+    set vss [expr {$side * 67.1}]
+    set vdd [expr {$side * 65.5}]
+    rect metal3 [expr {$vss - 0.5}] 13.4 [expr {$vss + 0.5}] [expr {$yShield + 0.5}]
+    rect metal3 [expr {$vdd - 0.5}] 44.0 [expr {$vdd + 0.5}] [expr {$ySwitch + 3.0}]
+    rect metal3 [expr {min($vss, $side * 58.0)}] 13.4 [expr {max($vss, $side * 58.0)}] 14.6
+    rect metal3 [expr {min($vdd, $side * 58.0)}] 44.0 [expr {max($vdd, $side * 58.0)}] 45.2
+    rect metal2 [expr {min($vss, $side * 62.92)}] [expr {$ySwitch + 1.8}] [expr {max($vss, $side * 62.92)}] [expr {$ySwitch + 2.2}]
+    via via2 $vss [expr {$ySwitch + 2.0}]
+    rect metal2 [expr {min($vdd, $side * 62.92)}] [expr {$ySwitch + 2.6}] [expr {max($vdd, $side * 62.92)}] [expr {$ySwitch + 3.0}]
+    via via2 $vdd [expr {$ySwitch + 2.8}]
+    set x [expr {$side * 55.125}]
+    vwire metal3 $x $yBottom $yShield
+    rect metal3 [expr {min($vss, $x)}] [expr {$yShield - 0.5}] [expr {max($vss, $x)}] [expr {$yShield + 0.5}]
+}
+port_label VSS metal3 -67.6 13.4 -66.6 14.4
+port_label VDD metal3 -66.0 44.2 -65.0 45.2
+
+# CLOCKS AND VCM1
+foreach net {pa pab p1 p1b p2 p2b VCM1} y {3.4 4.2 5.0 5.8 6.6 7.4 18.0} {
+    set y [expr {$ySwitch + $y}]
+    rect metal2 -68.5 $y -63.92 [expr {$y + 0.4}]
+    port_label $net metal2 -68.5 $y -67.9 [expr {$y + 0.4}]
+}
+
+# OUTPUT PORTS
+port_label OUTP metal2 -40.3 [expr {$tOut - 0.3}] -39.7 [expr {$tOut + 0.3}]
+port_label OUTN metal2 39.7 [expr {$tOut - 0.3}] 40.3 [expr {$tOut + 0.3}]
+
+gds write build/layout/alfos_cds.gds
+quit -noprompt
