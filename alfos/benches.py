@@ -214,7 +214,26 @@ def read_scalar(name, vector):
     raise MeasureError(f"{path}: no value of {vector}")
 
 
-BENCHES = {"chain": chain, "offset": offset, "gain": gain, "psrr": psrr, "step": step, "rail18": rail18, "noise": noise, "startup": startup}
+def cds_gain():
+    """Gain of the CDS stage alone, from a +V_H and a -V_H period, and its output common mode."""
+    record = load("cds_gain.txt", ["outp", "outn", "sample", "hall", "vcm1"], 45e-6)
+    found = samples_by_period(record, (4, 8))
+    hall = [measure.sample(record["time"], record["hall"], found[period][0]) for period in (4, 8)]
+    if not hall[0] > 0 > hall[1]:
+        raise MeasureError(f"Hall voltage {hall} does not change sign between periods 4 and 8")
+    gain = (found[4][1] - found[8][1]) / (hall[0] - hall[1])
+    for period in (4, 8):
+        instant = found[period][0]
+        common = measure.sample(record["time"], (record["outp"] + record["outn"]) / 2, instant)
+        vcm1 = measure.sample(record["time"], record["vcm1"], instant)
+        if abs(common - vcm1) > CM_TOLERANCE:
+            raise MeasureError(f"output common mode {common:.3f} V against VCM1 {vcm1:.3f} V in period {period}")
+    print(f"gain_vv = {gain:.4f}")
+    print(f"offset_uv = {1e6 * (found[4][1] + found[8][1]) / 2 / gain:.3f}")
+
+
+BENCHES = {"chain": chain, "offset": offset, "gain": gain, "psrr": psrr, "step": step, "rail18": rail18, "noise": noise, "startup": startup,
+           "cds_gain": cds_gain}
 
 
 def main(argv):

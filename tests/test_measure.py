@@ -209,3 +209,39 @@ def test_unsettled_record_fails():
     instants = (np.arange(4, 8) * 16 + 15) * TICK
     with pytest.raises(MeasureError, match="not settled"):
         measure.settle_periods(instants, [0, 0, 50, 80], 5 * PERIOD, 100.0, 1.0)
+
+
+# CDS STAGE GAIN
+
+def stage_record(gain, hall=6.15e-3, offset=0.0, common=2.0):
+    """Stage output of gain x (+hall) up to period 4 and gain x (-hall) after, plus an output offset."""
+    values = [gain * (hall if period < 5 else -hall) + offset for period in range(9)]
+    record = strobe_record(values, 0.0, vcm2=common)
+    record["hall"] = np.where(record["time"] < 5 * PERIOD, hall, -hall)
+    record["vcm1"] = np.full_like(record["time"], 2.0)
+    return {name: record[name] for name in ("time", "outp", "outn", "sample", "hall", "vcm1")}
+
+
+@pytest.mark.parametrize("gain, offset", [(20.0, 0.0), (10.0, 0.0), (-20.0, 0.0), (20.0, 2e-3)])
+def test_stage_gain_and_offset(tmp_path, monkeypatch, capsys, gain, offset):
+    write_record(tmp_path / "cds_gain.txt", stage_record(gain, offset=offset))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    benches.main(["benches", "cds_gain"])
+    printed = capsys.readouterr().out
+    assert f"gain_vv = {gain:.4f}" in printed
+    assert f"offset_uv = {1e6 * offset / gain:.3f}" in printed
+
+
+def test_stage_with_dead_common_mode_fails(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "cds_gain.txt", stage_record(20.0, common=4.9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        benches.main(["benches", "cds_gain"])
+    assert "output common mode" in capsys.readouterr().err
+
+
+def test_stage_record_missing_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        benches.main(["benches", "cds_gain"])
+    assert "no record" in capsys.readouterr().err
