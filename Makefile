@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tools venv rtl layout layout-png test chain signoff offset-corners clean
+.PHONY: all tools venv rtl layout layout-png test chain signoff offset-corners crossings leakage clean
 
 all: rtl layout
 
@@ -62,6 +62,18 @@ signoff: venv rtl layout
 offset-corners: venv rtl
 	signoff sim $(CONFIG) offset --corner slow_cold,fast_hot --samples 30 -j 4 --out build/offset_corners > build/offset_corners.log 2>&1; \
 	  status=$$?; tail -n 20 build/offset_corners.log; exit $$status
+
+crossings: venv rtl
+	mkdir -p build/crossings
+	signoff sim sweeps/crossings.toml chain offset --corner fs_cold,sf_cold,sf_hot,ss_cold,ff_hot -j 3 --out build/crossings/corners > build/crossings/corners.log 2>&1; \
+	  status=$$?; tail -n 20 build/crossings/corners.log; test $$status -eq 0
+	signoff sim sweeps/crossings.toml chain_skew offset_skew --corner tt -j 2 --out build/crossings/skew > build/crossings/skew.log 2>&1; \
+	  status=$$?; tail -n 20 build/crossings/skew.log; exit $$status
+
+leakage: venv rtl
+	mkdir -p build/crossings
+	signoff sim sweeps/crossings.toml offset_leak --corner fast_hot --at junction_scale=1,2 --schematic -j 2 --out build/crossings/leakage > build/crossings/leakage.log 2>&1; \
+	  status=$$?; tail -n 20 build/crossings/leakage.log; exit $$status
 
 clean:
 	rm -rf build

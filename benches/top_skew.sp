@@ -1,0 +1,37 @@
+* alfos_top with a long p1 wire to the spin matrix
+* ngspice keeps the first definition of a subcircuit and ignores a redefinition with a warning,
+* so a deck that includes this file ahead of harness.sp simulates this copy in place of
+* cells/alfos_top.sp. Keep it equal to that file apart from the p1 wire.
+* The p1b driver reads p1 at the near end of the wire, so p1 trails p1b at the spin gates.
+
+.param p1_wire_r = 2k
+.param p1_wire_c = 1p
+.csparam mid_rail = {vdd/2}
+
+.subckt alfos_top VDD VDD18 VSS IBIAS C1 C2 C3 C4 SPIN AZC AZA OUTP OUTN
+xbias VDD VSS IBIAS iplate vcm1 vcm2 ibcds ibamp alfos_bias
+xclkgen VDD VDD18 VSS SPIN AZC AZA p1 p1b p2 p2b pa pab pb pbb alfos_clkgen
+xspin VDD VSS iplate C1 C2 C3 C4 senp senn p1_spin p1b p2 p2b alfos_spin
+xcds VDD VSS senp senn cdsp cdsn vcm1 p1 p1b p2 p2b pa pab ibcds alfos_cds
+xgain5 VDD VSS cdsn cdsp OUTP OUTN vcm2 pb pbb ibamp alfos_gain5
+
+* P1 WIRE TO THE SPIN MATRIX
+rw_p1 p1 p1_spin {p1_wire_r}
+cw_p1_spin p1_spin VSS {p1_wire_c}
+
+* ESTIMATED WIRE LOADS
+cw_senp senp VSS 20f
+cw_senn senn VSS 20f
+cw_cdsp cdsp VSS 10f
+cw_cdsn cdsn VSS 10f
+cw_vcm1 vcm1 VSS 20f
+cw_vcm2 vcm2 VSS 20f
+cw_p1 p1 VSS 30f
+cw_p1b p1b VSS 30f
+cw_p2 p2 VSS 30f
+cw_p2b p2b VSS 30f
+cw_pa pa VSS 20f
+cw_pab pab VSS 20f
+cw_pb pb VSS 20f
+cw_pbb pbb VSS 20f
+.ends alfos_top
