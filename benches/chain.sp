@@ -10,7 +10,7 @@ vofs ofs 0 1
 .control
 set num_threads=1
 save outp outn sample vh field
-tran 2n 95.2u
+tran 10n 95.2u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -8,7 +8,7 @@ vofs ofs 0 1
 .control
 set num_threads=1
 save outp outn sample vh
-tran 2n 50.2u
+tran 10n 50.2u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -1,5 +1,7 @@
 * Shared chain testbench: supplies, reference current, sequencer, plate and converter load.
 * A deck sets the parameters below and drives the nets field and ofs before including this file.
+* Decks cap the time step at 10 ns. Finer caps moved offset and gain only within the solver's
+* own scatter at reltol = 1e-3 and cost up to six times the run time (recorded sweeps).
 .include ../cells/alfos_top.sp
 .include plate.sp
 
@@ -28,10 +30,15 @@ ibias ibias 0 10u
 * SEQUENCER
 * The sequencer RTL runs in Icarus. Its outputs leave through 1.8 V bridges with 1 ns edges
 * and two 1.8 V inverters each, so the clock generator sees real gates on VDD18.
+* The clock and reset inputs carry 1 pF of pin and wire. With bare straight edges, the edges, the
+* bridge delays and a 0.5 ns step fall on one time grid, and ngspice stops at a spin edge with
+* 'timestep too small' on whichever branch it names first.
 vclk clk_src 0 pulse(0 {vdd18} 0 1n 1n {tick/2 - 1n} {tick})
 rclk clk_src clk 50
+cclk clk 0 1p
 vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release + 2n} {vdd18})
 rrst rst_src rst_n 50
+crst rst_n 0 1p
 * One threshold, so an edge never passes through an unknown state that the RTL would take as a second edge.
 .model bridge_in adc_bridge(in_low = 0.9 in_high = 0.9)
 .model bridge_out dac_bridge(out_low = 0 out_high = 1.8 t_rise = 1n t_fall = 1n)

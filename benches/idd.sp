@@ -8,7 +8,7 @@ vofs ofs 0 1
 .control
 set num_threads=1
 save i(vdd)
-tran 2n 30u
+tran 10n 30u
 meas tran idd_avg avg i(vdd) from=20u to=30u
 if idd_avg > -1e-6
   echo "idd: no current measured"

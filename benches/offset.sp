@@ -9,7 +9,7 @@ vofs ofs 0 pwl(0 1 40u 1 40.1u -1)
 .control
 set num_threads=1
 save outp outn sample vh xtop.vcm2
-tran 2n 70.2u
+tran 10n 70.2u
 let vcm2 = v(xtop.vcm2)
 set wr_singlescale
 set wr_vecnames

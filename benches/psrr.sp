@@ -10,7 +10,7 @@ vofs ofs 0 1
 .control
 set num_threads=1
 save outp outn sample vh xtop.vcm2
-tran 2n 135.2u
+tran 10n 135.2u
 let vcm2 = v(xtop.vcm2)
 set wr_singlescale
 set wr_vecnames

@@ -11,7 +11,7 @@ vofs ofs 0 1
 .control
 set num_threads=1
 save outp outn sample vh
-tran 1n 65.2u
+tran 10n 65.2u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

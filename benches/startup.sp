@@ -14,7 +14,7 @@ vofs ofs 0 1
 .control
 set num_threads=1
 save outp outn sample vh
-tran 2n 115.2u
+tran 10n 115.2u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
