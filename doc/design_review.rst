@@ -81,3 +81,60 @@ The last column names the run or test that covers the case, and says where that 
      - medium
      - The project's own rows psrr_mismatch and rail18_mismatch run the same decks with fixed-seed device and capacitor mismatch, and `make offset-corners` runs the 30 offset mismatch samples at both extreme corners. The kit models no leakage mismatch, so a leakage difference on the virtual grounds is still not simulated.
      - psrr_mismatch and rail18_mismatch rows; make offset-corners, recorded in doc/sweeps.md
+
+Drawing the CDS stage and the model
+-----------------------------------
+
+The plans for the drawn CDS stage and for the behavioural model were given, with the specification, the plan above, the sign-off manual and the landed project, to one reviewer who had no part in them.
+It worked by reading and ran no simulation, except that the time-step figure of case 18 comes from a measured run of the gain bench.
+Cases 20 and 21 come from a review of the landed chain, which ran CI in a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - Once alfos_cds has its layout key every bench simulates the extracted stage, so a circuit fault patched into cells/alfos_cds.sp or alfos_ota_fc.sp reaches no simulation and is never caught.
+     - high
+     - Circuit faults are planted in blocks that stay schematic (miller_cap_small in alfos_ota_miller). A slip in the CDS stage is a layout fault that patches layout/alfos_cds.tcl and redraws it (cmc_via_missing).
+     - the faults check of signoff/alfos.toml (miller_cap_small, caught by amp_dm_pm) and of signoff/alfos_cds.toml (cmc_via_missing, caught by LVS)
+   * - 15
+     - A slip in a block that the model reads moves model and transistors together, so model_gain does not move, and a model that returns exactly 100 lies within 0.25% of every corner's transistor gain.
+     - high
+     - The model bench is to print its own gain under a project row of 97.5 to 102.5 V/V and the gain deficit of model and transistors side by side, and the model fault takes one Cs2 unit off one side of alfos_gain5.
+     - not built yet: the model, its rows and its fault stand in signoff/pending
+   * - 16
+     - A layout fault that moves one Cs unit to the other side keeps the differential gain at 10 and is missed unless the copy redraws the GDS.
+     - medium
+     - A layout fault's entry redraws the stage (build = "make layout", which always runs Magic), and LVS in the analog configuration compares device sizes within 1%.
+     - cmc_via_missing in signoff/alfos_cds.toml, caught by LVS after the redraw
+   * - 17
+     - After extraction $SIGNOFF_NETLIST holds one flat alfos_cds and no alfos_ota_fc, so a model deck of the CDS OTA alone stops on an unknown subcircuit.
+     - medium
+     - The model is to take the CDS parameters from decks around the whole extracted stage. The cds_gain bench already runs the extracted stage alone at every corner.
+     - cds_gain row of signoff/alfos_cds.toml; the model bench is not built yet
+   * - 18
+     - Magic extracts every finger as a device, so the chain grows and CI would pass 30 minutes, and a coarser time step had been measured on the gain bench only.
+     - medium
+     - The offset and gain benches were timed on the extracted stage at 0.5 to 20 ns and against reltol = 1e-4, with the offset check in microvolts. Every chain transient now caps its step at 10 ns.
+     - convergence check in doc/sweeps.md; CI time of each configuration, printed by .ci/run
+   * - 19
+     - The leakage check doubled the drain junction of the autozero switch, but the virtual ground is on its source, so the run would show no leakage effect.
+     - low
+     - The leakage bench doubles as and ps of XMAZNP, the virtual-ground side, and prints both switches' junction values and leakage.
+     - fast_hot leakage run in doc/sweeps.md
+   * - 20
+     - A clean clone ran CI in 1444 s on 8 cores, twice the figure in the README, and 44% of its CPU time went to the 30 offset samples.
+     - medium
+     - The transient benches cap their step at 10 ns (case 18), which roughly halves every chain run, and .ci/run prints the time of each configuration.
+     - CI time in README.md, from the clean-clone run
+   * - 21
+     - The chain harness run at tt with a 0.5 ns step stopped at the first spin edge with 'timestep too small' on the VDD18 source branch.
+     - medium
+     - The clock and reset inputs of the harness carry 1 pF of pin and wire, so their edges no longer fall on one time grid with the bridge delays.
+     - chain and offset runs at 0.5 ns in the convergence check

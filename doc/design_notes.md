@@ -16,6 +16,9 @@ Each entry is a failure met while designing, with its cause and the fix. Block f
 - **Loop gain without a break.** Every feedback net of both stages lies inside a cell, so the loop benches inject AC currents at two or three ports in turn and work the loop gain out of the impedance matrix. On copies of the cells with the nets brought out, this agreed with Tian's probe within 1 deg, except the gain-5 common-mode loop, which reads about 3 deg high because its sense gates sit on the outputs.
 - **Loop figures against the block runs.** The CDS autozero margin reads 93 to 102 deg in the chain against 74 to 77 deg in the block runs, because the real load (the gain-5 sampling capacitors behind its autozero switch) turns resistive above about 60 MHz.
 - **Sequencer bench blind to a decoded output.** A copy of the RTL that drove sample from combinational logic passed the zero-delay simulation. The logic runner now also synthesises the RTL and counts outputs that are not driven straight from a flip-flop.
+- **Chain stopped at a 0.5 ns step.** With its step cut to 0.5 ns the chain stopped at az_amp's first fall with 'timestep too small' on the VDD18 ramp branch. The straight 1 ns clock and reset edges, the bridges' 1 ns delays and the time step fell on one grid. Decoupling VDD18 only moved the stop to the next spin edge. The harness now puts 1 pF of pin and wire on the clock and reset inputs, and the chain runs at 0.5, 2, 10 and 20 ns.
+- **Finer step, larger offset error.** On the extracted stage the offset bench read +3 to +6 uV at a 0.5 ns step and -2.7 to +0.8 uV at 10 ns, against -2.8 to +0.5 uV with reltol = 1e-4. At the default tolerance a finer step lands further from the tight-tolerance run, which we take to be charge error that grows with the number of time points in a period. The chain decks cap their step at 10 ns, which also halves their run time (doc/sweeps.md).
+- **Sense-to-bias race at the fall of p1.** The orientation II bias switches close as the orientation I sense switches open, so senn dips to 0.08 V while the CDS holds. With p1 1.6 to 1.9 ns late at the spin gates the CDS outputs reach 1.13 and 3.22 V during the hold, and the offset of that crossing depends on the step (-26 to +8 uV between 2 and 0.25 ns). Not mended yet and listed in signoff/pending.
 
 ## CDS stage (alfos_cds, alfos_ota_fc)
 
@@ -25,6 +28,19 @@ Each entry is a failure met while designing, with its cause and the fix. Block f
 - **OTA gain at 125 C.** The sinks sat at the edge of saturation at sf, 125 C and 4.5 V (74.7 dB). A narrower bottom diode in the ncas stack lets the bias follow the sinks' overdrive. The gain is now at least 79.6 dB over the crossings run.
 - **Virtual-ground leakage.** A 2 um NMOS autozero switch leaked 16.6 pA per side at fast_hot. A 1 um switch halves it with no change in phase margin.
 - **Transient abort.** The block testbench stopped with "timestep too small" at the pa falling edge at slow_cold. That bench uses gear integration.
+
+## Drawn CDS stage (layout/alfos_cds.tcl)
+
+Figures in this section come from `signoff run` or `signoff extract` on scratch configurations of kind analog that list one part of the stage (OTA, capacitor array, switch row) or the whole stage, and from `signoff run signoff/alfos_cds.toml`.
+
+- **Devices off their rows.** The first extraction of the OTA failed LVS with four extra NMOS and seven extra nets, and Magic found 120 metal1 spacing errors along the IB strip. The kit's MOS generator centres a device on its whole outline, gate contacts included, so a device contacted on one side only has its diffusion 0.18 um (PMOS) or 0.155 um (NMOS) off the instance origin, and the straps drawn to the nominal row line missed their columns. The placement procedure now shifts such a device back by that amount.
+- **Via on a gate contact strip.** The via1 row on the gate contacts of the PMOS cascodes was taller than the contact metal, which broke metal1 enclosure of via1 (via.5a, 4 errors in KLayout and 8 in Magic). The contact strip now extends below the via.
+- **OTA outputs beside bias lines.** The first clean OTA extraction gave 2.5 fF from OUTP to IB, 1.7 fF from OUTN to CMREF and 4.0 fF from INP to the foldp bus, where those lines ran about 1 um apart. A VSS line now runs between each output and the bias lines, and a tail line separates the foldp bus from the gate tracks (0.67, 0.70 and 1.39 fF).
+- **MIM plates extracted as wiring.** Magic reports about 9.4 fF between the top and bottom plate of every cap_mim_m3_1 unit as wiring, on top of the device itself. Every unit carries the same amount, so Cs/Cf does not move, but vgn to OUTP reads 19.7 fF in the extracted stage. The coupling that counts against the gain budget is the excess over two units' share of vgn to INP, about 1.0 fF for the whole stage.
+- **Virtual ground to output in the switch row.** The first switch row gave 0.83 fF from vgn to OUTP, because the autozero pair's leads ran side by side up to a strap and the generator's full-length metal1 on the 4 um PMOS added 0.37 fF. The vgn strap now lands on the PMOS source and the PMOS has metal1 on the middle quarter of its diffusions only (0.46 fF).
+- **Erase took a via with it.** Opening the VSS shield round a vgn via stack with `erase metal3` also removed the stack's via2, because Magic erases a contact together with its residue layer. The NMOS source fell off vgn in LVS. The shield is now drawn round the opening.
+- **Mirrored half on the wrong side.** A sign error put each half of the switch row at the other half's position, and LVS reported vgn, vgp, OUTP and OUTN shorted. The P-side devices are placed at negative x and mirrored.
+- **Via3 too long at the virtual grounds.** The top cell first put a via3 on every top-plate net where it meets the switch row. The switch row already brings vgn and vgp up to its edge on metal4 with its own via3, and the two overlapping cuts failed via3.1_b (maximum via3 length) in KLayout. The top cell now places a via3 only on cmc, crcp and crcn.
 
 ## Gain-5 stage (alfos_gain5, alfos_ota_miller)
 

@@ -14,3 +14,149 @@ These runs are too long for CI and are made by hand with a make target. Figures 
 | fast_hot, no mismatch | -0.34 to -0.31 uV | 99.75 V/V |
 
 Every value lies within the specification's 100 uV. Note that the kit models no junction-leakage mismatch, so a leakage difference between the two CDS virtual grounds at 125 C is not in these figures.
+
+## Crossings of the ranges
+
+The chain and offset benches also run once at the crossings of the specification's ranges that the three sign-off corners leave out. `make crossings` runs them from sweeps/crossings.toml, which reuses the project's decks and post scripts under corners of its own, so CI never runs it. After the offset post script, `python3 -m sweeps.common_mode` prints the output common mode of the +50 mT segment and its distance from VCM2.
+
+| Crossing | Process | VDD | VDD18 | Temperature | Resistors and capacitors |
+|---|---|---|---|---|---|
+| fs_cold | fs | 5.5 V | 1.62 V | -40 C | high |
+| sf_cold | sf | 4.5 V | 1.62 V | -40 C | low |
+| sf_hot | sf | 4.5 V | 1.62 V | 125 C | high |
+| ss_cold | ss | 5.5 V | 1.62 V | -40 C | low |
+| ff_hot | ff | 4.5 V | 1.98 V | 125 C | high |
+| tt, p1 late | tt | 5.0 V | 1.8 V | 27 C | typical |
+
+In the last case p1 trails p1b at the spin matrix's gates. Copies of the chain and offset decks (benches/chain_skew.sp, benches/offset_skew.sp) include benches/top_skew.sp, a copy of alfos_top in which p1 reaches the spin matrix through a lumped wire of 2 kOhm and 1 pF, while p1b is still driven from the near end. Measured at mid-rail on the spin gates, p1 trails p1b by 1.93 ns at its rising edge and 1.56 ns at its falling edge, and the wire delays p1 by 2.58 ns. A capacitor on p1 alone can't do this, because the p1b driver takes its input from the same net: with 1, 2 and 4 pF on p1, p1b still trailed p1 by 0.55 to 1.52 ns. The copies run at a 0.5 ns step (see the time step section below).
+
+`make crossings` was run on 2026-12-23 from 03:06 to 03:14 UTC on commit d9eb216, with these files changed or added and not committed: benches/harness.sp (clock and reset load, see below), Makefile, sweeps/crossings.toml, sweeps/common_mode.py, benches/top_skew.sp, benches/chain_skew.sp and benches/offset_skew.sp. From the CDS layout work, cells/alfos_cds.sp and cells/alfos_ota_fc.sp were without their estimated wire loads, and benches/chain.sp and benches/offset.sp ran at a 10 ns step. Every crossing passed the function row (5 % of full scale), the offset row (+/-100 uV) and the offset bench's live-chain check (90 to 110 V/V, common mode within 0.2 V of VCM2).
+
+| Crossing | Chain error, % of full scale | Offset with +4.36 / -4.36 mV at the plate | Live-chain gain | Output common mode (from VCM2) | Run time, chain / offset |
+|---|---|---|---|---|---|
+| fs_cold | 0.168 | -0.26 / +0.08 uV | 99.84 V/V | 2.757 V (+7.4 mV) | 64 / 45 s |
+| sf_cold | 0.258 | -1.49 / -1.83 uV | 99.78 V/V | 2.244 V (-6.3 mV) | 65 / 49 s |
+| sf_hot | 0.308 | -0.12 / +0.00 uV | 99.70 V/V | 2.263 V (+12.8 mV) | 58 / 48 s |
+| ss_cold | 0.214 | -0.30 / -0.29 uV | 99.82 V/V | 2.752 V (+2.7 mV) | 61 / 56 s |
+| ff_hot | 0.324 | -0.22 / -0.23 uV | 99.68 V/V | 2.272 V (+22.1 mV) | 61 / 69 s |
+| tt, p1 late, 0.5 ns | 0.486 | +6.39 / +4.91 uV | 100.03 V/V | 2.513 V (+13.3 mV) | 260 / 197 s |
+
+Run times are wall-clock for one run on one thread, with three runs at a time. The same target on the committed tree (cells with their wire loads, decks and harness at 2 ns, only the new sweep files added), run at 02:09 UTC the same day, also passed:
+
+| Crossing | Chain error, % of full scale | Offset with +4.36 / -4.36 mV at the plate | Live-chain gain | Output common mode (from VCM2) |
+|---|---|---|---|---|
+| fs_cold | 0.301 | +4.60 / +3.40 uV | 99.86 V/V | 2.757 V (+7.5 mV) |
+| sf_cold | 0.195 | -0.62 / -0.83 uV | 99.81 V/V | 2.244 V (-6.2 mV) |
+| sf_hot | 0.308 | +0.20 / +0.13 uV | 99.69 V/V | 2.263 V (+12.9 mV) |
+| ss_cold | 0.207 | +1.45 / +0.52 uV | 99.83 V/V | 2.753 V (+2.8 mV) |
+| ff_hot | 0.323 | -0.12 / -0.06 uV | 99.68 V/V | 2.272 V (+22.2 mV) |
+| tt, p1 late, 2 ns | 0.692 | -21.6 and -25.7 uV | 99.57 V/V | 2.513 V (+13.4 mV) |
+
+Those runs took 76 to 82 s (chain) and 57 to 60 s (offset).
+
+The late p1 is the only case that moves the figures by more than a few microvolts. At p1's falling edge the orientation II bias switches close on the same edge that opens the orientation I sense switches, so for a moment the plate's source and sink drive the sense contacts. Even without skew, senn falls from 0.79 to 0.08 V (probe run at tt, 2 ns step). With p1 late at the spin gates, senn reaches 0.03 V, senp rises to 0.92 V, and the CDS outputs swing to 1.13 and 3.22 V while they hold. The held charge should come back exactly, but the offset of this case depends on the step, as the table below shows, so its figure is only good to a few microvolts. Against the same runs without skew, p1 late adds about +1 to +7 uV to the offset, which is of the order of the 5 uV that the offset budget allows for edge skew.
+
+| Step | Offset with +4.36 / -4.36 mV, p1 late | Without skew |
+|---|---|---|
+| 2 ns | -21.6 and -25.7 uV | -0.36 / -0.13 uV |
+| 0.5 ns | +6.39 / +4.91 uV | +1.74 / +1.82 uV |
+| 0.25 ns | +2.44 / +8.30 uV | +1.60 / +1.69 uV |
+
+The 2 ns skew figures are from the 02:09 run and the others from scratch copies of the offset decks with the step changed, on the tree of the 03:06 run. The chain error of this case moves the same way: 0.692 % at 2 ns, 0.486 % at 0.5 ns and 0.284 % at 0.25 ns (480 s of CPU time), against 0.218 % without skew at 0.5 ns.
+
+## Virtual-ground leakage at 125 C
+
+The offset budget gives 5 uV to switch leakage on the virtual grounds over 2.5 us at 125 C. The kit models no junction-leakage mismatch, so `make leakage` runs a copy of the offset bench (benches/offset_leak.sp) at fast_hot in which ngspice's `alter` scales the source junction of XMAZNP, the NMOS autozero switch whose source is vgn, by junction_scale (0.5 um2 and 3 um times the scale). It runs once at a scale of 1, the unmodified chain, and once at 2. The deck prints the junction that was simulated and the mean junction current (ibs, as ngspice reports it) of the four autozero switches from 30 to 40 us. It runs with `--schematic`, because `alter` names the device by its schematic instance.
+
+| junction_scale | XMAZNP source junction | NMOS junction current, vgn / vgp | PMOS junction current, vgn / vgp | Offset with +4.36 / -4.36 mV at the plate | Live-chain gain |
+|---|---|---|---|---|---|
+| 1 | 0.5 um2, 3 um | -12.31 / -12.31 pA | -4.69 / -4.69 pA | +0.10 / -0.35 uV | 99.757 V/V |
+| 2 | 1.0 um2, 6 um | -24.25 / -12.31 pA | -4.69 / -4.69 pA | +3.14 / +3.92 uV | 99.757 V/V |
+
+`make leakage` was run on 2026-12-23 at 03:14 UTC on the tree of the crossings run above (benches/offset_leak.sp at 2 ns), and took 75 and 82 s. Doubling one junction draws 11.9 pA more from vgn and moves the offset by +3.0 and +4.3 uV. By hand, 11.9 pA over the 2.8 us from pa falling to the sample, on Cf = 0.4 pF and divided by the CDS gain of 20, gives 4.2 uV. A scratch copy of the deck at a 0.5 ns step gave +0.39 / +0.40 uV and +3.93 / +4.64 uV, a shift of +3.5 and +4.2 uV, so the shift does not hang on the step. The leakage line of the budget now rests on this run for a 2:1 junction mismatch at 125 C.
+
+## Time step of the chain benches
+
+With its step cut to 0.5 ns, the chain deck stopped at tt at 2.1875 us, the seventh clock edge, where az_amp first falls, with 'timestep too small' (6.25e-22 s) on the branch of the VDD18 ramp source. The failure had nothing to do with VDD18. Scratch copies of the chain deck run to 12 us gave:
+
+- 100 nF on VDD18: past that edge, then stopped at 2.5 us, spin's first edge, on the spin bridge's output branch;
+- 100 pF on VDD18, or a bridge threshold of 0.85 V in place of 0.9 V: stopped at 2.1875 us as before;
+- a 0.25 ns step, 1.1 ns clock edges, or 1 pF on the clock input: ran.
+
+The clock and reset were straight 1 ns ramps from 50 Ohm into bridge inputs that load nothing, and the bridges add 1 ns delays and 1 ns ramps. With a 0.5 ns step the corners of those edges, the bridge events and the time points all fall on one grid, and a failing step of 6.25e-22 s is rounding at 2 us, so we take it that an event landed within rounding of an accepted time point. The harness now puts 1 pF of pin and wire on the clock and reset inputs. A board would also decouple VDD18, but a capacitor at the pin filters the rail18 bench's 10 MHz edges (0.5 Ohm and 100 nF make 50 ns), so VDD18 keeps its 0.5 Ohm and no capacitor.
+
+After the mend the chain runs at every step we tried. These are scratch copies of the chain deck with only the step changed, run at tt on 2026-12-23 between 02:41 and 03:00 UTC with the mended harness and the CDS cells without their wire loads.
+
+| Maximum step | Chain error, % of full scale | Transient CPU time | Time points | Largest output sample difference from the 0.5 ns run |
+|---|---|---|---|---|
+| 0.5 ns | 0.2176 | 254 s | 216971 | |
+| 2 ns | 0.1920 | 100 s | 78264 | 230 uV (2.3 uV at the plate) |
+| 10 ns | 0.2179 | 54 s | 40370 | 345 uV (3.5 uV at the plate) |
+| 20 ns | 0.2223 | 56 s | 39691 | 390 uV (3.9 uV at the plate) |
+
+The offset bench is more sensitive to the step than the chain error, because it reads microvolts. With the same cells and harness:
+
+| Maximum step | Offset at tt, +4.36 / -4.36 mV | Offset at fs_cold |
+|---|---|---|
+| 10 ns (deck as run by the crossings) | -0.22 / -0.48 uV | -0.26 / +0.08 uV |
+| 2 ns | -0.36 / -0.13 uV | +4.30 / +5.71 uV |
+| 0.5 ns | +1.74 / +1.82 uV | +5.96 / +5.87 uV |
+| 0.25 ns | +1.60 / +1.69 uV | |
+
+At fs_cold the 10 ns step reads about 6 uV below the 0.5 ns run, and 2 ns about 1.5 uV.
+
+The clock load moves the clock edges by about 50 ps, which no block of the chain should notice. Copies of the chain deck at 2 ns with the old and the mended harness, run side by side, gave 0.1908 and 0.1920 % at tt and 0.1879 and 0.1900 % at slow_cold, and no output sample moved by more than 99 uV at tt or 105 uV at slow_cold (1.05 uV at the plate). We take this as the numerical noise of a chain output sample. The rail18 bench's response is only tens to hundreds of microvolts at the output, and its two quiet reference periods alone differ by up to 100 uV. Copies of the rail18 deck with the old and the mended harness, run side by side, gave:
+
+| Run | Old harness | Mended harness |
+|---|---|---|
+| tt | 102.78 dB | 108.08 dB |
+| slow_cold | 96.24 dB | 98.73 dB |
+| tt, mismatch samples 1 to 3 | 118.68, 102.57, 95.66 dB | 122.44, 101.98, 93.34 dB |
+| slow_cold, mismatch samples 1 to 3 | 100.06, 95.96, 90.81 dB | 100.60, 95.29, 90.73 dB |
+
+The largest change of the disturbed samples is 50 uV at the output (tt, sample 3), inside the 99 to 105 uV by which the clock load moves the chain's samples, so the mend moves no rail18 figure beyond its noise.
+
+## Time step of the chain benches with the extracted CDS stage
+
+Once the CDS stage is drawn, every chain bench simulates its extraction, which holds every finger as a device and about 250 wiring capacitors, so a run at a 2 ns step took about twice as long as on the schematic. We timed the offset and gain benches at tt with the extracted stage and every step from 0.5 to 20 ns, and repeated 2 and 10 ns with reltol = 1e-4 as a reference. These are scratch copies of the committed decks with only the step (and the tolerance) changed, run with `signoff sim` on 2026-12-23 between 02:25 and 03:10 UTC, with the layout, cells and harness of the commit that drew the stage. Run times are wall-clock for one run on one thread, with two to four runs at a time.
+
+| Maximum step | Offset, +4.36 / -4.36 mV at the plate | Live-chain gain | Gain bench, +50 / -50 mT | Offset run | Gain run |
+|---|---|---|---|---|---|
+| 0.5 ns | +2.96 / +5.80 uV | 99.553 V/V | 99.503 / 99.593 V/V | 333 s | 235 s |
+| 1 ns | +0.53 / +3.40 uV | 99.537 V/V | 99.518 / 99.546 V/V | 191 s | 140 s |
+| 2 ns | -0.98 / +1.60 uV | 99.555 V/V | 99.525 / 99.529 V/V | 104 s | 74 s |
+| 5 ns | -0.82 / +1.54 uV | 99.538 V/V | 99.509 / 99.557 V/V | 89 s | 71 s |
+| 10 ns | -2.65 / +0.82 uV | 99.531 V/V | 99.480 / 99.577 V/V | 56 s | 41 s |
+| 20 ns | -2.76 / +0.19 uV | 99.534 V/V | 99.468 / 99.575 V/V | 50 s | 38 s |
+| 2 ns, reltol = 1e-4 | -2.19 / +0.53 uV | 99.572 V/V | | 165 s | |
+| 10 ns, reltol = 1e-4 | -2.81 / -0.04 uV | 99.572 V/V | 99.513 / 99.609 V/V | 121 s | 89 s |
+
+The figures do not converge as the step shrinks. At the default reltol of 1e-3 the 0.5 ns run lies furthest from the tighter-tolerance runs. We take this to be charge error that grows with the number of time points in a period, since the finer steps add time points and nothing else. The 10 ns run at the default tolerance lies within 0.9 uV of the reltol = 1e-4 runs, and every gain lies within 0.1% of every other. The fs_cold figures of the crossings section above, 6 uV apart between 10 and 0.5 ns, show the same drift. Every chain transient therefore caps its step at 10 ns. The remaining numerical scatter, about +/-3 uV in offset and +/-0.05% in gain, is small against the specification's 100 uV and 2.5%.
+
+The other transient benches at tt with the extracted stage, at the old and the new step:
+
+| Bench | Figure at 2 ns (rail18: 1 ns) | Figure at 10 ns | Run time at the old step | Run time at 10 ns |
+|---|---|---|---|---|
+| chain | 0.473 % | 0.504 % | 162 s | 101 s |
+| psrr | 97.6 dB | 95.9 dB | 229 s | 139 s |
+| step | 2 periods | 2 periods | 90 s | 54 s |
+| idd | 0.987 mA | 0.987 mA | 54 s | 34 s |
+| rail18 | 95.0 dB (99.3 dB at 2 ns) | 96.3 dB | 186 s | 75 s |
+| startup | 1 and 6 periods | 1 and 6 periods | 172 s | 118 s |
+| cds_gain (stage alone, 0.5 and 2 ns) | 19.933 / 19.933 V/V | 19.932 V/V | 65 / 18 s | 5 s |
+
+The rail18 figure is the response of a few tens of microvolts at the output and moves by a few dB between any two runs. It is a stretch row with 45 dB of margin.
+
+From these times a whole `signoff run signoff/alfos.toml` needs about 4,900 s of CPU time: about 620 s a corner for the three corners, 1,700 s for the 30 offset samples and 900 s for the psrr and rail18 mismatch samples, plus the flow and the logic bench. That is about 11 minutes on 8 cores and 45 minutes on 2. The time that `.ci/run` prints for each configuration is in the README.
+
+## Noise on the schematic and on the extracted stage
+
+The specification asks for the noise figure on the schematic and extracted. The noise bench was run with `signoff sim signoff/alfos.toml noise --corner tt,slow_cold,fast_hot --schematic` on 2026-12-23 at 02:50 UTC (the CDS cells without their estimated wire loads), and at tt on the extracted stage at 02:24 UTC.
+
+| Corner | Schematic | Extracted |
+|---|---|---|
+| tt | 15.74 nV/rtHz | 16.05 nV/rtHz |
+| slow_cold | 14.02 nV/rtHz | (CI run) |
+| fast_hot | 17.92 nV/rtHz | (CI run) |
+
+Both are .noise estimates in a frozen amplifying phase with the sense switches put back as 4kT Ron, and neither contains the sampled kT/C noise.
