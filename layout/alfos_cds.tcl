@@ -28,6 +28,15 @@ proc hwire {layer y x1 x2} {
     rect $layer [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.3}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.3}]
 }
 
+# Vertical on metal3 from (x1, y1) to a track, along the track, and down to (x2, y2)
+proc dogleg {cut layer x1 y1 track x2 y2} {
+    vwire metal3 $x1 $y1 $track
+    via $cut $x1 $track
+    hwire $layer $track $x1 $x2
+    via $cut $x2 $track
+    vwire metal3 $x2 $track $y2
+}
+
 proc port_label {net layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $net FreeSans 0.4um 0 0 0 c $layer
@@ -921,37 +930,17 @@ set yPin 68.8                ;# OTA pin stubs
 set ySw [expr {$ySwitch + 0.5}]
 foreach side {-1 1} {
     # virtual ground: switch row edge to the pair's gate
-    set xs [expr {$side * 63.67}]
-    set xo [expr {$side * 3.87}]
-    vwire metal3 $xs $ySw $tGround
-    via via3 $xs $tGround
-    hwire metal4 $tGround $xs $xo
-    via via3 $xo $tGround
-    vwire metal3 $xo $tGround $yPin
+    dogleg via3 metal4 [expr {$side * 63.67}] $ySw $tGround [expr {$side * 3.87}] $yPin
 
     # output: switch row centre to the OTA's outer column
-    set xs [expr {$side * 4.54}]
-    set xo [expr {$side * 58.0}]
-    vwire metal3 $xs $ySw $tOut
-    via via2 $xs $tOut
-    hwire metal2 $tOut $xs $xo
-    via via2 $xo $tOut
-    vwire metal3 $xo $tOut $yPin
-
-    # CMFB reference from both switch halves
-    set xs [expr {$side * 17.38}]
-    vwire metal3 $xs $ySw $tCmref
-    via via2 $xs $tCmref
+    dogleg via2 metal2 [expr {$side * 4.54}] $ySw $tOut [expr {$side * 58.0}] $yPin
 }
-hwire metal2 $tCmref -17.38 54.0
-via via2 54.0 $tCmref
-vwire metal3 54.0 $tCmref $yPin
 
-vwire metal3 0 $ySw $tCmc
-via via2 0 $tCmc
-hwire metal2 $tCmc 0 -54.0
-via via2 -54.0 $tCmc
-vwire metal3 -54.0 $tCmc $yPin
+# CMFB reference from both switch halves, and the hold node
+dogleg via2 metal2 -17.38 $ySw $tCmref 54.0 $yPin
+vwire metal3 17.38 $ySw $tCmref
+via via2 17.38 $tCmref
+dogleg via2 metal2 0 $ySw $tCmc -54.0 $yPin
 
 vwire metal3 -56.0 $yPin $tIb
 via via2 -56.0 $tIb
