@@ -8,8 +8,8 @@ ALFOS input-referred noise at 100 kHz, amplifying phase frozen, plate included
 .include plate.sp
 
 * Plain gmin stepping fails here, and ngspice's transient fallback leaves the 1 GH paths open,
-* so the operating point is found by gmin steps and source stepping alone. Which iteration limits
-* converge differs between corners, so the control section tries a second set.
+* so the operating point is found by gmin steps and source stepping alone. Which settings
+* converge differs between corners, so the control section tries two more.
 .option noopiter gminsteps=200
 
 * SUPPLIES AND STATIC PHASES
@@ -55,8 +55,15 @@ op
 let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
 let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
 if abs(cds_cm) > 0.05 | abs(gain5_cm) > 0.05
-  echo "noise: operating point off at the default iteration limits, trying itl1=500 itl6=500"
-  option itl1=500 itl6=500
+  echo "noise: operating point off, trying a junction gmin of 1e-10"
+  option gmin=1e-10
+  op
+  let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
+  let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
+end
+if abs(cds_cm) > 0.05 | abs(gain5_cm) > 0.05
+  echo "noise: operating point still off, trying itl1=500 itl6=500"
+  option gmin=1e-12 itl1=500 itl6=500
   op
   let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
   let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)

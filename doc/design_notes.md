@@ -16,6 +16,7 @@ Each entry is a failure met while designing, with its cause and the fix. Block f
 - **Loop gain without a break.** Every feedback net of both stages lies inside a cell, so the loop benches inject AC currents at two or three ports in turn and work the loop gain out of the impedance matrix. On copies of the cells with the nets brought out, this agreed with Tian's probe within 1 deg, except the gain-5 common-mode loop, which reads about 3 deg high because its sense gates sit on the outputs.
 - **Loop figures against the block runs.** The CDS autozero margin reads 93 to 102 deg in the chain against 74 to 77 deg in the block runs, because the real load (the gain-5 sampling capacitors behind its autozero switch) turns resistive above about 60 MHz.
 - **Sequencer bench blind to a decoded output.** A copy of the RTL that drove sample from combinational logic passed the zero-delay simulation. The logic runner now also synthesises the RTL and counts outputs that are not driven straight from a flip-flop.
+- **Frozen-phase operating points on the extracted stage.** With the extracted CDS stage the noise bench found no operating point at slow_cold and fast_hot, and both loop benches none at slow_cold (first clean-clone CI run of the drawn stage). Gmin and source stepping failed and the transient fallback left the DC paths open. Nodesets on the outputs, virtual grounds, cmc and cmref, a DC sweep of VDD before the operating point, and more gmin or source steps did not converge. A junction gmin of 1e-10 in place of 1e-12 converged at slow_cold and fast_hot, though not at tt, so it is now the second attempt in all three decks, after the default one.
 - **Chain stopped at a 0.5 ns step.** With its step cut to 0.5 ns the chain stopped at az_amp's first fall with 'timestep too small' on the VDD18 ramp branch. The straight 1 ns clock and reset edges, the bridges' 1 ns delays and the time step fell on one grid. Decoupling VDD18 only moved the stop to the next spin edge. The harness now puts 1 pF of pin and wire on the clock and reset inputs, and the chain runs at 0.5, 2, 10 and 20 ns.
 - **Finer step, larger offset error.** On the extracted stage the offset bench read +3 to +6 uV at a 0.5 ns step and -2.7 to +0.8 uV at 10 ns, against -2.8 to +0.5 uV with reltol = 1e-4. At the default tolerance a finer step lands further from the tight-tolerance run, which we take to be charge error that grows with the number of time points in a period. The chain decks cap their step at 10 ns, which also halves their run time (doc/sweeps.md).
 - **Sense-to-bias race at the fall of p1.** The orientation II bias switches close as the orientation I sense switches open, so senn dips to 0.08 V while the CDS holds. With p1 1.6 to 1.9 ns late at the spin gates the CDS outputs reach 1.13 and 3.22 V during the hold, and the offset of that crossing depends on the step (-26 to +8 uV between 2 and 0.25 ns). Not mended yet and listed in signoff/pending.

@@ -151,12 +151,12 @@ From these times a whole `signoff run signoff/alfos.toml` needs about 4,900 s of
 
 ## Noise on the schematic and on the extracted stage
 
-The specification asks for the noise figure on the schematic and extracted. The noise bench was run with `signoff sim signoff/alfos.toml noise --corner tt,slow_cold,fast_hot --schematic` on 2026-12-23 at 02:50 UTC (the CDS cells without their estimated wire loads), and at tt on the extracted stage at 02:24 UTC.
+The specification asks for the noise figure on the schematic and extracted. The noise bench was run with `signoff sim signoff/alfos.toml noise --corner tt,slow_cold,fast_hot --schematic` on 2026-12-23 at 02:46 UTC (the CDS cells without their estimated wire loads), and on the extracted stage with the same command without `--schematic` at 04:29 UTC, after the operating-point attempt with a junction gmin of 1e-10 was added to the deck (doc/design_notes.md).
 
 | Corner | Schematic | Extracted |
 |---|---|---|
 | tt | 15.74 nV/rtHz | 16.05 nV/rtHz |
-| slow_cold | 14.02 nV/rtHz | (CI run) |
-| fast_hot | 17.92 nV/rtHz | (CI run) |
+| slow_cold | 14.02 nV/rtHz | 14.29 nV/rtHz |
+| fast_hot | 17.92 nV/rtHz | 18.29 nV/rtHz |
 
 Both are .noise estimates in a frozen amplifying phase with the sense switches put back as 4kT Ron, and neither contains the sampled kT/C noise.
