@@ -11,7 +11,7 @@ ALFOS is the Hall-plate readout of an automotive linear current-sensor IC on SKY
                           `--- sample (converter strobe)
 ```
 
-The analog blocks are hand-written SPICE on the PDK's 5 V devices (g5v0d10v5) under `cells/`, one block a file. The sequencer is synthesisable SystemVerilog in `rtl/`, and the chain testbenches run it from the RTL in Icarus through ngspice's d_cosim. The plate is a bench model (`benches/plate.sp`) of eight resistors and four current-controlled sources, 7.5 kOhm across each contact pair, 0.082 /T, with +/-4.36 mV of offset at 200 uA.
+The analog blocks are hand-written SPICE on the PDK's 5 V devices (g5v0d10v5) under `cells/`, one block a file. The CDS stage is also drawn: `layout/alfos_cds.tcl` is one Magic script that places the kit's device generators (folded-cascode OTA with a common-centroid input pair, a common-centroid array of 48 MIM units in a dummy ring, the switch row) and routes them, and every chain testbench simulates its extraction. The sequencer is synthesisable SystemVerilog in `rtl/`, and the chain testbenches run it from the RTL in Icarus through ngspice's d_cosim. The plate is a bench model (`benches/plate.sp`) of eight resistors and four current-controlled sources, 7.5 kOhm across each contact pair, 0.082 /T, with +/-4.36 mV of offset at 200 uA.
 
 ## Results
 
@@ -51,27 +51,33 @@ Open items, including every row not met and every part of the specification not 
 
 ## Use
 
-The project needs ngspice, Icarus Verilog (iverilog), Python 3 with venv, and the sign-off command `signoff`, with the SKY130 PDK under `PDK_ROOT`. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+The project needs ngspice, Icarus Verilog (iverilog), Magic, netgen, KLayout with its Python module (`PYTHON_EXE`), Python 3 with venv, and the sign-off command `signoff`, with the SKY130 PDK under `PDK_ROOT`. `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make chain` | main job: builds the sequencer, runs the chain testbench at tt and writes `build/chain_tt.png` |
+| `make chain` | main job: builds the sequencer, draws the CDS stage, runs the chain testbench at tt and writes `build/chain_tt.png` |
 | `make test` | sets up a Python environment (numpy, scipy, matplotlib, pytest) and runs the measurement tests |
-| `make signoff` | `signoff run signoff/alfos.toml`, every testbench at every corner |
+| `make signoff` | draws the CDS stage and runs `signoff run signoff/alfos.toml`, every testbench at every corner; `CONFIG=signoff/alfos_cds.toml` signs off the drawn stage alone |
+| `make layout` | draws the CDS stage into `build/layout/alfos_cds.gds` (`make layout-png` also renews `doc/alfos_cds_layout.png`) |
 | `make offset-corners` | 30 offset mismatch samples at slow_cold and fast_hot, too long for CI (doc/sweeps.md) |
+| `make crossings` | chain and offset benches at the crossings of the ranges and with p1 late, outside CI (doc/sweeps.md) |
+| `make leakage` | offset at fast_hot with one virtual-ground junction doubled, outside CI (doc/sweeps.md) |
 
-`.ci/run` runs the tests, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and its own run time.
+`.ci/run` runs the tests, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`, the time of each configuration and its own.
 
 ## Files
 
 | Path | Content |
 |---|---|
 | `cells/` | the blocks, and `alfos_top.sp`, the analog chain |
+| `layout/alfos_cds.tcl` | Magic script that draws the CDS stage |
 | `rtl/alfos_seq.sv` | phase sequencer |
 | `rtl/tb/`, `scripts/logic.sh` | self-checking sequencer testbench and its runner |
 | `flow/` | OpenROAD flow script for the sequencer on sky130hd, with its constraints |
-| `benches/` | plate model, shared chain harness and one ngspice deck for each figure |
+| `benches/` | plate model, shared chain harness, one ngspice deck for each figure, the CDS stage bench and the copies used by the recorded sweeps |
+| `sweeps/` | corners of the crossings run and its common-mode print, outside CI |
 | `alfos/` | measurement code run after each deck (`python3 -m alfos.benches BENCH`) and the plot |
 | `tests/` | pytest cases of the measurement code (inputs in `tests/cases/`) and planted faults (`tests/faults/`) |
-| `signoff/` | the locked limits of the specification, the configuration and the pending list |
-| `doc/` | design review, design notes, datasheet, recorded sweeps |
+| `signoff/` | the locked limits of the specification, the configurations of the chain and of the drawn CDS stage, and the pending list |
+| `doc/` | design review, design notes, datasheet, recorded sweeps, layout picture |
+| `scripts/` | logic bench runner and the layout picture script |
