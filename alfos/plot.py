@@ -34,7 +34,7 @@ def main(argv):
     right.set_xlabel("sample time (us)")
     right.set_ylabel("error against 100 x V_H (mV)")
     right.grid(True)
-    figure.suptitle("ALFOS chain, schematic, tt, plate offset +4.36 mV", fontsize=10)
+    figure.suptitle("ALFOS chain, extracted CDS stage, tt, plate offset +4.36 mV", fontsize=10)
     figure.tight_layout()
     figure.savefig(argv[2])
     print(f"wrote {argv[2]} with {len(values)} samples")

@@ -38,30 +38,40 @@ The bias switches are driven by the complements of the other phase, so the plate
 
 ## Figures
 
-All figures are from `signoff run signoff/alfos.toml`, as run by `.ci/run` in a clean clone of commit a938f28 on 2026-12-22 (720 s on 8 cores), and its spec/table.md. The verdict of that run was SIGNOFF OPEN: model_gain is not measured and stands in signoff/pending.
+All figures are from `.ci/run` in a clean clone of commit 69caa99 on 2026-12-23 (745 s on 8 cores) and the spec/table.md of each configuration. Every chain figure is simulated with the extracted CDS stage in the whole chain, and the other blocks are schematic. The verdict of signoff/alfos.toml was SIGNOFF OPEN, because model_gain is not measured and stands in signoff/pending, and that of signoff/alfos_cds.toml was SIGNOFF PASS.
 
 | Row | Limit | Worst figure | From |
 |---|---|---|---|
-| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.189 % | schematic, tt |
-| Chain error at every corner (function) | at most 5 % | 0.252 % | schematic, fast_hot |
-| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -3.52 to +5.01 uV | schematic, tt |
-| Residual offset at the extremes (offset_corners) | within +/-100 uV | -0.34 to +0.50 uV | schematic, slow_cold and fast_hot |
-| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.755 to 99.843 V/V | schematic, all corners |
-| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 107.7 dB | schematic, slow_cold |
-| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 90.7 dB | schematic, tt |
-| Input-referred noise at 100 kHz, .noise estimate (noise) | at most 40 nV/rtHz | 17.9 nV/rtHz | schematic, fast_hot |
-| Step 0 to 50 mT (step) | at most 3 periods | 2 periods | schematic, all corners |
-| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.987 mA | schematic, tt |
-| Start-up, and VDD18 lost and restored (startup) | at most 10 periods | 6 and 1 periods | schematic, all corners |
-| CDS differential phase margin (cds_dm_pm) | at least 60 deg | 93.3 deg | schematic, fast_hot |
-| CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 85.1 deg | schematic, fast_hot |
-| Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 78.1 deg | schematic, fast_hot |
-| Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.8 deg | schematic, fast_hot |
-| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 100.8 dB, 92.8 dB with mismatch | schematic, slow_cold; tt |
+| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.504 % | extracted CDS stage, tt |
+| Chain error at every corner (function) | at most 5 % | 0.567 % | extracted CDS stage, fast_hot |
+| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -7.07 to +3.25 uV | extracted CDS stage, tt |
+| Residual offset at the extremes (offset_corners) | within +/-100 uV | -3.64 to +1.62 uV | extracted CDS stage, slow_cold and fast_hot |
+| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.40 to 99.62 V/V | extracted CDS stage, all corners |
+| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 91.7 dB | extracted CDS stage, fast_hot |
+| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 88.7 dB | extracted CDS stage, tt |
+| Input-referred noise at 100 kHz, .noise estimate (noise) | at most 40 nV/rtHz | 18.29 nV/rtHz (17.92 on the schematic) | extracted CDS stage, fast_hot; schematic in doc/sweeps.md |
+| Step 0 to 50 mT (step) | at most 3 periods | 2 periods | extracted CDS stage, all corners |
+| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.987 mA | extracted CDS stage, tt |
+| Start-up, and VDD18 lost and restored (startup) | at most 10 periods | 6 and 1 periods | extracted CDS stage, all corners |
+| CDS differential phase margin (cds_dm_pm) | at least 60 deg | 86.5 deg | extracted CDS stage, fast_hot |
+| CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 86.1 deg | extracted CDS stage, fast_hot |
+| Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 78.1 deg | schematic gain-5 stage, fast_hot |
+| Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.8 deg | schematic gain-5 stage, fast_hot |
+| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 93.3 dB, 91.0 dB with mismatch | extracted CDS stage, fast_hot; tt |
 | Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | not measured, no model yet | model |
 | Model against transistors on gain (model_gain) | within +/-0.5 % | not measured, no model yet | model |
 | Sequencer bench failures (logic) | 0 | 0 | RTL in Icarus |
 | Sequencer setup / hold slack, slow and fast, 5% derate | at least 0 ns | 248.0 / 0.233 ns | routed sky130hd netlist |
 | Sequencer routing violations (route_drc) | 0 | 0 | routed sky130hd netlist |
+| CDS stage alone, gain on V_H (cds_gain, own row) | 19.5 to 20.5 V/V | 19.92 to 19.94 V/V | extracted CDS stage, all corners |
+| CDS stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn CDS stage, 31,439 um2, 2,251 fF of extracted wiring |
 
-Analog figures are from the schematic with estimated wire loads. The noise figure is an estimate from .noise in a frozen amplifying phase, with the sense switches' channel noise put back as 4kT Ron because the PDK's fully-on 5 V NMOS gives undefined noise in .noise. It does not contain the sampled kT/C noise on Cs, about 32 uV rms per sample at the plate by hand calculation. The sequencer's input and output delays in the flow are a budget of 20% of the clock period each (flow/alfos_seq.sdc), since the specification gives none.
+The noise figure is an estimate from .noise in a frozen amplifying phase, with the sense switches' channel noise put back as 4kT Ron because the PDK's fully-on 5 V NMOS gives undefined noise in .noise. It does not contain the sampled kT/C noise on Cs, about 32 uV rms per sample at the plate by hand calculation. The sequencer's input and output delays in the flow are a budget of 20% of the clock period each (flow/alfos_seq.sdc), since the specification gives none.
+
+## Layout of the CDS stage
+
+The stage is 137 um wide and 229.5 um tall (31,439 um2). The folded-cascode OTA sits at the bottom with its input pair in a common-centroid row and its own n-well tied to the tail. The switch row lies above a routing channel, and the 48 MIM units form an 8 by 6 common-centroid array inside a ring of 32 dummy units at the top. Both halves are mirrored about the vertical centre line. The virtual grounds cross the outputs once in the channel, on metal4 over metal3, and the extraction gives about 1.0 fF from each virtual ground to its output beyond the feedback units, against the 2 fF of the gain budget. Ports are labelled on metal: the clocks, VCM1, IB, INP and INN at the left and right edges, VDD and VSS on the side straps, and OUTP and OUTN on their channel tracks.
+
+![CDS stage layout](alfos_cds_layout.png)
+
+The picture is made by `make layout-png` from the GDS that `make layout` draws.
