@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tools venv rtl layout layout-png test chain signoff offset-corners crossings leakage clean
+.PHONY: all tools venv rtl layout layout-png test chain signoff offset-corners crossings leakage model-temperature model-spectrum figures clean
 
 all: rtl layout
 
@@ -51,11 +51,19 @@ test: venv
 # The chain at the typical corner, and a plot of its output samples against the field.
 chain: venv rtl layout
 	signoff sim $(CONFIG) chain --corner tt
-	$(VPY) -m alfos.plot build/signoff/alfos.sim.chain/spec/chain/tt/chain.txt build/chain_tt.png
+	$(VPY) -m alfos.plot chain build/signoff/alfos.sim.chain/spec/chain/tt/chain.txt build/chain_tt.png
 
 # SIGN-OFF
 signoff: venv rtl layout
 	signoff run $(CONFIG)
+
+# DATASHEET PLOTS
+# From the records of one whole sign-off run (RUN), which the datasheet names.
+RUN ?= build/signoff/alfos
+figures: venv
+	$(VPY) -m alfos.plot chain $(RUN)/spec/chain/tt/chain.txt doc/chain_tt.png
+	$(VPY) -m alfos.plot step $(RUN)/spec/step/tt/step.txt doc/step_tt.png
+	$(VPY) -m alfos.plot offsets $(RUN)/spec/values.csv doc/offset_samples.png
 
 # RECORDED SWEEPS
 # Too long for CI. The result goes into doc/sweeps.md by hand, with the date of the run.
@@ -74,6 +82,19 @@ leakage: venv rtl
 	mkdir -p build/crossings
 	signoff sim sweeps/crossings.toml offset_leak --corner fast_hot --at junction_scale=1,2 --schematic -j 2 --out build/crossings/leakage > build/crossings/leakage.log 2>&1; \
 	  status=$$?; tail -n 20 build/crossings/leakage.log; exit $$status
+
+# The model's records: its offset over temperature with parameters from block runs at each
+# temperature, and a long output spectrum with its sampled noise at the typical corner.
+model-temperature: venv rtl layout
+	mkdir -p build/model
+	signoff sim $(CONFIG) model --corner tt --at temp=-40,0,27,85,125 -j 5 --out build/model/temperature > build/model/temperature.log 2>&1; \
+	  status=$$?; tail -n 12 build/model/temperature.log; exit $$status
+
+model-spectrum: venv rtl layout
+	mkdir -p build/model
+	signoff sim $(CONFIG) model --corner tt --out build/model/spectrum > build/model/spectrum.log 2>&1; \
+	  status=$$?; tail -n 6 build/model/spectrum.log; test $$status -eq 0
+	$(VPY) -m alfos.model spectrum build/model/spectrum/spec/model/tt/parameters.json doc/model_spectrum.png
 
 clean:
 	rm -rf build

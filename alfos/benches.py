@@ -99,14 +99,22 @@ def offset():
 
 
 def gain():
-    record = load("gain.txt", ["outp", "outn", "sample", "vh"], 50e-6)
+    for value in gain_figures(load("gain.txt", ["outp", "outn", "sample", "vh"], 50e-6)):
+        print(f"gain_vv = {value:.4f}")
+
+
+def gain_figures(record):
+    """Gain at +50 mT and at -50 mT, each from two periods."""
+    measure.require_span(record["time"], 50e-6)
     found = samples_by_period(record, range(4, 10))
+    figures = []
     for periods in ((5, 6), (8, 9)):
         ratios = []
         for period in periods:
             instant, value = found[period]
             ratios.append(value / (hall_reference(record, instant) / CHAIN_GAIN))
-        print(f"gain_vv = {float(np.mean(ratios)):.4f}")
+        figures.append(float(np.mean(ratios)))
+    return figures
 
 
 def psrr():

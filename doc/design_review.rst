@@ -106,8 +106,8 @@ Cases 20 and 21 come from a review of the landed chain, which ran CI in a clean 
    * - 15
      - A slip in a block that the model reads moves model and transistors together, so model_gain does not move, and a model that returns exactly 100 lies within 0.25% of every corner's transistor gain.
      - high
-     - The model bench is to print its own gain under a project row of 97.5 to 102.5 V/V and the gain deficit of model and transistors side by side, and the model fault takes one Cs2 unit off one side of alfos_gain5.
-     - not built yet: the model, its rows and its fault stand in signoff/pending
+     - The model bench prints its own gain under the project row model_gain_vv (97.5 to 102.5 V/V), and the gain deficit 100 - G of model and transistors side by side, judged as their ratio by the project row model_deficit (0.7 to 1.3). The model fault gain5_cs2_short takes one Cs2 unit off the OUTP side of alfos_gain5.
+     - model_gain_vv and model_deficit rows at every corner; the faults check of signoff/alfos.toml (gain5_cs2_short, caught by model_gain_vv)
    * - 16
      - A layout fault that moves one Cs unit to the other side keeps the differential gain at 10 and is missed unless the copy redraws the GDS.
      - medium
@@ -116,8 +116,8 @@ Cases 20 and 21 come from a review of the landed chain, which ran CI in a clean 
    * - 17
      - After extraction $SIGNOFF_NETLIST holds one flat alfos_cds and no alfos_ota_fc, so a model deck of the CDS OTA alone stops on an unknown subcircuit.
      - medium
-     - The model is to take the CDS parameters from decks around the whole extracted stage. The cds_gain bench already runs the extracted stage alone at every corner.
-     - cds_gain row of signoff/alfos_cds.toml; the model bench is not built yet
+     - The model takes the CDS parameters from decks around the whole extracted stage (benches/model): a DC sweep of the OTA in the held amplifying phase, a transient in the running phases for the closed-loop gain, the injection step and the settling, and a .noise run. Only the gain-5 OTA is run alone, because it stays schematic.
+     - model bench at every corner; cds_gain row of signoff/alfos_cds.toml
    * - 18
      - Magic extracts every finger as a device, so the chain grows and CI would pass 30 minutes, and a coarser time step had been measured on the gain bench only.
      - medium

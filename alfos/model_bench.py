@@ -1,0 +1,442 @@
+"""Command bench `model`: `python3 -m alfos.model_bench`, run by signoff at each corner and sample.
+
+It simulates the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in the decks under
+benches/model, reads the capacitors of both stages from the netlist, builds the model's
+parameters, and runs the gain deck on transistors, which the model is compared with.
+Every parameter goes to the log and to parameters.json in $SIGNOFF_DIR.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy.optimize import brentq
+
+from alfos import benches, measure, model
+from alfos.measure import MeasureError
+
+ROOT = os.getcwd()
+TICK = model.TICK
+PERIOD = model.PERIOD
+GAP = model.GAP
+UNIT = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+CDS_FIT_RANGE = 0.3         # V differential, over twice the CDS output at full scale
+GAIN5_FIT_RANGE = 1.0       # V differential, over the 615 mV of full scale
+TRANSFER_DEGREE = 5
+
+
+# ENVIRONMENT AND DECKS
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"${name} is not set, so the bench was not started by signoff")
+    return value
+
+
+def expand(path, skipped):
+    """Deck lines with .include expanded, leaving out the files of cells that the netlist holds."""
+    lines = []
+    for line in open(path):
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if not match:
+            lines.append(line.rstrip("\n").replace("$ROOT", ROOT))
+            continue
+        target = os.path.normpath(os.path.join(os.path.dirname(path), match.group(1)))
+        if os.path.splitext(os.path.basename(target))[0].lower() in skipped:
+            continue
+        lines.extend(expand(target, skipped))
+    return lines
+
+
+def run_deck(name, lines, outputs):
+    """Writes the deck behind the header and netlist, runs ngspice in $SIGNOFF_DIR, fails on any error."""
+    folder = environment("SIGNOFF_DIR")
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(lines[0] + "\n")
+        handle.write(f".include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n")
+        handle.write("\n".join(lines[1:]) + "\n.end\n")
+    for output in outputs:
+        path = os.path.join(folder, output)
+        if os.path.exists(path):
+            os.remove(path)
+    result = subprocess.run(["ngspice", "-b", deck, "-o", log], cwd=folder, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    text = open(log, errors="replace").read() if os.path.exists(log) else ""
+    problems = [line for line in text.splitlines()
+                if re.search(r"\berror\b|timestep too small|aborted|singular matrix|no convergence", line, re.IGNORECASE)]
+    if result.returncode != 0 or problems:
+        raise MeasureError(f"{name}: ngspice failed (exit {result.returncode}): {'; '.join(problems[:3]) or 'see ' + log}")
+    for output in outputs:
+        if not os.path.exists(os.path.join(folder, output)):
+            raise MeasureError(f"{name}: ngspice wrote no {output}")
+    return folder
+
+
+def block_deck(name, outputs, extra=()):
+    """A deck of benches/model, with extra lines ahead of its control section."""
+    lines = expand(os.path.join(ROOT, "benches", "model", f"{name}.sp"), set())
+    control = next(index for index, line in enumerate(lines) if line.strip().lower() == ".control")
+    return run_deck(name, lines[:control] + list(extra) + lines[control:], outputs)
+
+
+# NETLIST
+
+def value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise MeasureError(f"netlist: can't read the value {text}")
+    return float(match.group(1)) * UNIT.get(match.group(2) or "", 1.0)
+
+
+def read_netlist(path):
+    """{subcircuit: [element fields]}, continuation lines joined and case folded."""
+    cells, current, lines = {}, None, []
+    for raw in open(path):
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = words[1]
+            cells[current] = []
+        elif words[0] == ".ends":
+            current = None
+        elif current:
+            cells[current].append(words)
+    return cells
+
+
+def capacitors(elements, unit_values):
+    """(node, node, farads) of every MIM device and wiring capacitor of a subcircuit."""
+    found = []
+    for words in elements:
+        if words[0].startswith("c"):
+            found.append((words[1], words[2], value(words[3])))
+        elif words[0].startswith("x") and "sky130_fd_pr__cap_mim_m3_1" in words:
+            size = mim_size(words)
+            found.append((words[1], words[2], unit_values[size]))
+    return found
+
+
+def mim_size(words):
+    settings = dict(word.split("=", 1) for word in words if "=" in word)
+    multiplier = value(settings.get("m", "1")) * value(settings.get("mf", "1"))
+    return value(settings["w"]), value(settings["l"]), multiplier
+
+
+def unit_capacitances(cells):
+    """Capacitance of each MIM size in the netlist, from an AC run of the kit's model."""
+    sizes = sorted({mim_size(words) for elements in cells.values() for words in elements
+                    if words[0].startswith("x") and "sky130_fd_pr__cap_mim_m3_1" in words})
+    lines = ["ALFOS model parameters: MIM capacitance of each size in the netlist"]
+    for index, (width, length, multiplier) in enumerate(sizes):
+        lines += [f"vcap{index} top{index} 0 dc 0 ac 1",
+                  f"xcap{index} top{index} 0 sky130_fd_pr__cap_mim_m3_1 w={width:g} l={length:g} m={multiplier:g}"]
+    lines += [".control", "set num_threads=1", "ac lin 1 1meg 1meg"]
+    lines += [f"let c{index} = abs(imag(i(vcap{index})))/(2*pi*1e6)" for index in range(len(sizes))]
+    lines += [f"print {' '.join(f'c{index}' for index in range(len(sizes)))} > capacitors.txt", ".endc"]
+    run_deck("capacitors", lines, ["capacitors.txt"])
+    values = read_prints("capacitors.txt")
+    return {size: values[f"c{index}"] for index, size in enumerate(sizes)}
+
+
+def read_prints(name):
+    """Scalars that a deck printed as `name = value`."""
+    path = os.path.join(environment("SIGNOFF_DIR"), name)
+    found = {}
+    for line in open(path):
+        if "=" in line:
+            key, text = line.split("=", 1)
+            try:
+                found[key.strip()] = float(text.split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"{path}: unreadable line {line.strip()}") from None
+    if not found:
+        raise MeasureError(f"{path}: no values")
+    return found
+
+
+def stage_capacitors(found, sides, clock_steps):
+    """Cs, Cf, parasitic, bridge and coupled clock charge of a stage's two virtual grounds.
+
+    sides holds (virtual ground, input, feedback plate) for side p and side n.
+    """
+    grounds = [side[0] for side in sides]
+    result = {"sampling": [0.0, 0.0], "feedback": [0.0, 0.0], "parasitic": [0.0, 0.0], "bridge": 0.0,
+              "clock_charge": [0.0, 0.0]}
+    for first, second, farads in found:
+        if set((first, second)) == set(grounds):
+            result["bridge"] += farads
+            continue
+        for index, (ground, source, plate) in enumerate(sides):
+            if ground not in (first, second) or first == second:
+                continue
+            other = second if first == ground else first
+            if other == source:
+                result["sampling"][index] += farads
+            elif other == plate:
+                result["feedback"][index] += farads
+            else:
+                result["parasitic"][index] += farads
+                result["clock_charge"][index] += farads * clock_steps.get(other, 0.0)
+    for key in ("sampling", "feedback"):
+        if min(result[key]) <= 0:
+            raise MeasureError(f"netlist: no {key} capacitor found on {grounds}")
+    return result
+
+
+# BLOCK RECORDS
+
+def transfer_fit(path, fit_range, label):
+    """Polynomial of the OTA input needed for each differential output, from a DC sweep."""
+    record = measure.load_record(path)
+    vid = record["v(id)"]
+    output = record["v(outp)"] - record["v(outn)"]
+    if not (output.min() < -fit_range and output.max() > fit_range):
+        raise MeasureError(f"{label}: the sweep reaches {output.min():.3f} to {output.max():.3f} V, not +/-{fit_range} V")
+    chosen = np.abs(output) <= fit_range
+    if np.count_nonzero(chosen) < 4 * TRANSFER_DEGREE:
+        raise MeasureError(f"{label}: only {np.count_nonzero(chosen)} sweep points within +/-{fit_range} V")
+    coefficients = np.polynomial.polynomial.polyfit(output[chosen], vid[chosen], TRANSFER_DEGREE)
+    residual = vid[chosen] - np.polynomial.polynomial.polyval(output[chosen], coefficients)
+    return [float(c) for c in coefficients], float(np.max(np.abs(residual)))
+
+
+def hold_level(path):
+    record = measure.load_record(path)
+    output = record["v(outp)"] - record["v(outn)"]
+    return float(np.interp(0.0, output, record["v(xcds.cmc)"]))
+
+
+def at(record, name, instants):
+    return measure.sample(record["time"], record[name], np.asarray(instants))
+
+
+def settling_tau(record, start, end, final, label):
+    """Time constant of the approach to final, fitted on the part where it is between 50% and 0.1% of the step."""
+    chosen = (record["time"] >= start) & (record["time"] <= end)
+    time = record["time"][chosen]
+    output = record["outp"][chosen] - record["outn"][chosen]
+    error = np.abs(output - final)
+    step = error[0]
+    window = (error < 0.5 * step) & (error > 1e-3 * step)
+    first = np.argmax(window)
+    last = first + np.argmin(window[first:]) if not window[first:].all() else len(window)
+    if last - first < 8:
+        raise MeasureError(f"{label}: too few points to fit the settling ({last - first})")
+    slope, _ = np.polyfit(time[first:last], np.log(error[first:last]), 1)
+    if slope >= 0:
+        raise MeasureError(f"{label}: the output does not settle after the step")
+    return -1 / slope
+
+
+def stage_record(path, columns, freeze_at, reference_at, edge_at, periods, label):
+    """Closed-loop gain, output steps at the opening of the autozero, output common mode and settling."""
+    record = measure.load_record(path, ["time", "outp", "outn", *columns])
+    measure.require_span(record["time"], 5 * PERIOD, path)
+    start = np.array(periods) * PERIOD
+    sample_at = start + 15 * TICK
+    source = record[columns[0]] - record[columns[1]]
+    record["source"] = source
+    output = record["outp"] - record["outn"]
+    record["output"] = output
+    steps, taus = [], []
+    for index in (0, 1):
+        change = at(record, "output", sample_at[index]) - at(record, "output", start[index] + reference_at)
+        applied = at(record, "source", sample_at[index]) - at(record, "source", start[index] + reference_at)
+        steps.append(change / applied)
+        taus.append(settling_tau(record, start[index] + edge_at, sample_at[index],
+                                 at(record, "output", sample_at[index]), label))
+    all_starts = np.arange(1, 5) * PERIOD
+    before = all_starts + freeze_at - 10e-9
+    after = all_starts + reference_at
+    injection = [float(np.mean(at(record, side, after) - at(record, side, before))) for side in ("outp", "outn")]
+    common = float(np.mean((at(record, "outp", sample_at) + at(record, "outn", sample_at)) / 2))
+    inputs = {"reference": [[at(record, columns[k], start[i] + reference_at) for k in (0, 1)] for i in (0, 1)],
+              "sample": [[at(record, columns[k], sample_at[i]) for k in (0, 1)] for i in (0, 1)]}
+    return {"gain": float(np.mean(steps)), "tau": float(np.mean(taus)), "injection": injection,
+            "common": common, "inputs": inputs, "settle": float(15 * TICK - edge_at)}
+
+
+def noise_density(path, frequency=1e6):
+    record = measure.load_record(path, finite=False)
+    index = int(np.argmin(np.abs(record["frequency"] - frequency)))
+    density = float(record["inoise_spectrum"][index])
+    if not math.isfinite(density) or density <= 0:
+        raise MeasureError(f"{path}: input noise {density} at {record['frequency'][index]:.0f} Hz")
+    return density
+
+
+# PARAMETERS
+
+def make_stage(capacitance, transfer, record, reset_level, density):
+    return model.Stage(sampling=capacitance["sampling"], feedback=capacitance["feedback"],
+                       parasitic=list(capacitance["parasitic"]), bridge=capacitance["bridge"],
+                       clock_charge=capacitance["clock_charge"], transfer=transfer,
+                       output_common=record["common"], reset_level=reset_level,
+                       injection=[-c * step for c, step in zip(capacitance["feedback"], record["injection"])],
+                       tau=record["tau"], noise_density=density, bandwidth=0.0)
+
+
+def closed_loop(stage, record):
+    """The stage's gain in the model over the same inputs and instants as its block run."""
+    gains = []
+    for index in (0, 1):
+        reference = record["inputs"]["reference"][index]
+        final_inputs = record["inputs"]["sample"][index]
+        charge = model.freeze(stage, reference)
+        before = model.amplify(stage, charge, reference, clock=False)
+        final = model.amplify(stage, charge, final_inputs)
+        change = (final[0] - final[1]) - (before[0] - before[1])
+        change *= 1 - model.settled_fraction(stage.tau, record["settle"])
+        gains.append(change / ((final_inputs[0] - final_inputs[1]) - (reference[0] - reference[1])))
+    return float(np.mean(gains))
+
+
+def fit_device_capacitance(stage, record, label):
+    """Capacitance that the OTA's devices add between each virtual ground and the output side.
+
+    The netlist gives every drawn capacitor but not the gate-drain overlap of the input pair,
+    whose drain follows the output through the next gain stage. It acts as a little more Cf, and
+    it is the one parameter fitted to the block run's closed-loop gain.
+    """
+    drawn = list(stage.feedback)
+
+    def error(extra):
+        stage.feedback = [c + extra for c in drawn]
+        return abs(closed_loop(stage, record)) - abs(record["gain"])
+
+    low, high = -0.05 * min(drawn), 0.05 * min(drawn)
+    if error(low) * error(high) > 0:
+        raise MeasureError(f"{label}: no device capacitance from {low:.3g} to {high:.3g} F gives the "
+                           f"block's closed-loop gain of {record['gain']:.5f}")
+    extra = brentq(error, low, high, xtol=1e-20)
+    stage.feedback = [c + extra for c in drawn]
+    return extra
+
+
+def finish_stage(stage, input_density):
+    """OTA input noise and unity-gain bandwidth from the stage's feedback factor."""
+    total = [stage.sampling[s] + stage.feedback[s] + stage.parasitic[s] + 2 * stage.bridge for s in (0, 1)]
+    beta = float(np.mean([stage.feedback[s] / total[s] for s in (0, 1)]))
+    stage.noise_density = input_density * float(np.mean([stage.sampling[s] / total[s] for s in (0, 1)]))
+    stage.bandwidth = 1 / (2 * math.pi * beta * stage.tau)
+    return beta
+
+
+def parameters():
+    vdd = float(environment("SIGNOFF_VDD"))
+    temperature = float(environment("SIGNOFF_TEMP"))
+    cells = read_netlist(environment("SIGNOFF_NETLIST"))
+    for cell in ("alfos_cds", "alfos_gain5", "alfos_bias", "alfos_spin"):
+        if cell not in cells:
+            raise MeasureError(f"netlist: no subcircuit {cell}")
+    units = unit_capacitances(cells)
+    cds_caps = stage_capacitors(capacitors(cells["alfos_cds"], units),
+                                [("vgn", "inp", "outp"), ("vgp", "inn", "outn")],
+                                {"p1": -vdd, "p1b": vdd, "p2": vdd, "p2b": -vdd})
+    gain5_caps = stage_capacitors(capacitors(cells["alfos_gain5"], units),
+                                  [("groundn", "inp", "platep"), ("groundp", "inn", "platen")], {})
+
+    block_deck("bias", ["bias.txt", "ron_p.txt", "ron_n.txt"])
+    bias = read_prints("bias.txt")
+    switches = read_prints("ron_p.txt")["ron_p"] + read_prints("ron_n.txt")["ron_n"]
+
+    block_deck("cds_open_loop", ["cds_open_loop.txt"])
+    cds_transfer, cds_residual = transfer_fit(os.path.join(environment("SIGNOFF_DIR"), "cds_open_loop.txt"),
+                                              CDS_FIT_RANGE, "cds_open_loop")
+    # The CMFB hold node has no DC path, so the transient starts it where the DC run settled.
+    hold = hold_level(os.path.join(environment("SIGNOFF_DIR"), "cds_open_loop.txt"))
+    folder = block_deck("cds_transient", ["cds_transient.txt"], [f".ic v(xcds.cmc)={hold:.6f}"])
+    cds_record = stage_record(os.path.join(folder, "cds_transient.txt"), ["platep", "platen"],
+                              6 * TICK, 7 * TICK, 8 * TICK + GAP, (2, 3), "cds_transient")
+    block_deck("cds_noise", ["cds_noise.txt"])
+    cds_density = noise_density(os.path.join(folder, "cds_noise.txt"))
+
+    block_deck("gain5_open_loop", ["gain5_open_loop.txt"])
+    gain5_transfer, gain5_residual = transfer_fit(os.path.join(folder, "gain5_open_loop.txt"),
+                                                  GAIN5_FIT_RANGE, "gain5_open_loop")
+    block_deck("gain5_transient", ["gain5_transient.txt"])
+    gain5_record = stage_record(os.path.join(folder, "gain5_transient.txt"), ["sourcep", "sourcen"],
+                                7 * TICK, 8 * TICK, 8 * TICK + GAP, (2, 3), "gain5_transient")
+    block_deck("gain5_noise", ["gain5_noise.txt"])
+    gain5_density = noise_density(os.path.join(folder, "gain5_noise.txt"))
+
+    for label, record, reference in (("cds_transient", cds_record, 0.4 * vdd), ("gain5_transient", gain5_record, 0.5 * vdd)):
+        if abs(record["common"] - reference) > benches.CM_TOLERANCE:
+            raise MeasureError(f"{label}: output common mode {record['common']:.3f} V against {reference:.3f} V, "
+                               "so the block run is not the running stage")
+
+    cds = make_stage(cds_caps, cds_transfer, cds_record, math.nan, cds_density)
+    gain5 = make_stage(gain5_caps, gain5_transfer, gain5_record, bias["vcm2"], gain5_density)
+    cds_device = fit_device_capacitance(cds, cds_record, "cds_transient")
+    gain5_device = fit_device_capacitance(gain5, gain5_record, "gain5_transient")
+    cds_beta = finish_stage(cds, cds_density)
+    gain5_beta = finish_stage(gain5, gain5_density)
+    plate = model.Plate(sensitivity=0.082, resistance=7.5e3, current=bias["iplate"],
+                        common_mode=bias["plate_common"], source_resistance=7.5e3 + switches)
+    result = model.Parameters(corner=environment("SIGNOFF_CORNER"), temperature=temperature,
+                              plate=plate, cds=cds, gain5=gain5)
+
+    print("model parameters from the block runs:")
+    print(f"  MIM units: {', '.join(f'{w:g} x {l:g} um: {1e15 * c:.2f} fF' for (w, l, _), c in units.items())}")
+    print(f"  plate: {1e6 * plate.current:.2f} uA, common mode {plate.common_mode:.4f} V, sense switches {switches:.1f} Ohm")
+    for name, stage, device, beta, residual, record in (
+            ("cds", cds, cds_device, cds_beta, cds_residual, cds_record),
+            ("gain5", gain5, gain5_device, gain5_beta, gain5_residual, gain5_record)):
+        print(f"  {name}: Cs {fmt(stage.sampling)} fF, Cf {fmt(stage.feedback)} fF with {1e15 * device:.3f} fF of devices, "
+              f"parasitic {fmt(stage.parasitic)} fF, bridge {1e15 * stage.bridge:.2f} fF")
+        print(f"  {name}: block closed-loop gain {record['gain']:.5f}, feedback factor {beta:.4f}, "
+              f"open-loop gain {1 / stage.transfer[1]:.0f}, input offset {1e6 * stage.transfer[0]:.2f} uV, "
+              f"fit residual {1e9 * residual:.1f} nV")
+        print(f"  {name}: transfer c0..c{TRANSFER_DEGREE} = {', '.join(f'{c:.4e}' for c in stage.transfer)}")
+        print(f"  {name}: tau {1e9 * stage.tau:.1f} ns, unity-gain bandwidth {1e-6 * stage.bandwidth:.2f} MHz, "
+              f"output common mode {stage.output_common:.4f} V, injection {fmt(stage.injection, 1e15)} fC, "
+              f"clock charge {fmt(stage.clock_charge, 1e15)} fC, OTA noise {1e9 * stage.noise_density:.2f} nV/rtHz")
+    return result
+
+
+def fmt(pair, scale=1e15):
+    return " / ".join(f"{scale * c:.2f}" for c in pair)
+
+
+# TRANSISTOR GAIN
+
+def transistor_gain():
+    """The gain deck on transistors at the same corner, read as the gain bench reads it."""
+    cells = {name for name in read_netlist(environment("SIGNOFF_NETLIST"))}
+    folder = run_deck("gain", expand(os.path.join(ROOT, "benches", "gain.sp"), cells), ["gain.txt"])
+    return benches.gain_figures(measure.load_record(os.path.join(folder, "gain.txt"), ["time", "outp", "outn", "sample", "vh"]))
+
+
+def main():
+    try:
+        chosen = parameters()
+        model.save_parameters(chosen, os.path.join(environment("SIGNOFF_DIR"), "parameters.json"))
+        figures = model.report(chosen)
+        modelled = model.gain(chosen)
+        transistors = np.array(transistor_gain())
+    except (MeasureError, model.ModelError) as error:
+        measure.fail(str(error))
+    errors = 100 * (modelled - transistors) / transistors
+    print("\n".join(figures))
+    print(f"transistor_gain_vv = {float(np.mean(transistors)):.4f}")
+    print(f"gain_error_pct = {measure.worst(errors):.4f}")
+    deficit_model = 100 - float(np.mean(modelled))
+    deficit_transistors = 100 - float(np.mean(transistors))
+    print(f"deficit_model_vv = {deficit_model:.4f}")
+    print(f"deficit_transistor_vv = {deficit_transistors:.4f}")
+    print(f"deficit_ratio = {deficit_model / deficit_transistors:.4f}")
+
+
+if __name__ == "__main__":
+    main()

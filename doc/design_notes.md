@@ -63,3 +63,13 @@ Figures in this section come from `signoff run` or `signoff extract` on scratch 
 - **Supply detector current.** The detector drew 2.2 uA at fast_hot. The weak pull-up's gates moved from VSS to VDD18 (0.93 uA).
 - **Non-overlap gap.** The gap was only 9.2 to 10.0 ns at the three corners. The delay inverters went from L = 8 um to 12 um (16.4 to 17.5 ns). The gap spreads about 2x between fs at -40 C and sf at 125 C, and sf, 125 C, 4.5 V gives 23.9 ns, above the 20 ns aimed at. Widening either delay device did not change the ratio. At fs, -40 C, 5.5 V and VDD18 = 1.62 V, the level shifters' worst case, the gap is 11.7 ns and the shifters still switch with VDD18 lowered to 1.2 V (block runs of alfos_clkgen with the spin matrix and 0.2 pF per output as load).
 - **Bench time step.** An ideal 1 ns edge driving a buffer on a 0 V rail stopped the VDD18-absent bench. That bench has 1 kOhm in series with each stimulus.
+
+## Behavioural model (alfos/model.py, alfos/model_bench.py)
+
+Figures in this section come from `signoff sim` runs of the model bench at tt on a scratch configuration with the same cells and the bench as committed, made while it was built.
+
+- **Open-loop sweep in the rails.** The first DC decks swept the OTA input from -200 to +200 uV. With an open-loop gain of about 28,000 (CDS) and 34,000 (gain-5) both OTAs were in their rails beyond about 20 uV, the CDS sweep took 133 s, and the gain-5 outputs jumped between operating points (both high at +100 uV), because inputs tied to the output common mode close the positive common-mode path of autozero. The fitted transfer of the gain-5 OTA came out with the wrong sign. A bench loop now drives the inputs about VCM1 or VCM2 so that the differential output follows a swept target, which keeps the OTA in its linear range at any offset (18 s and 3 s).
+- **Block transient far from its common mode.** The CMFB hold node of the CDS stage has no DC path, so the operating point of the transient put it near 0 V and the outputs at 3.97 V. The common mode halved its error every period and was still 0.3 to 0.9 V high in the periods that were read, where the OTA has less gain, and the closed-loop gain read 0.107% short of the capacitor ratio. The deck now starts cmc at the level that the DC run settles to (`.ic`), and the outputs start within 3 mV of VCM1.
+- **Fitted capacitance on the wrong side.** The gain-5 block's closed-loop gain was 0.098% short of its ratio, where its open-loop gain of 33,800 and feedback factor of 0.166 give 0.018%. Fitting the rest as device capacitance from the virtual grounds to ground needed 5.4 pF and found no root within the bounds. The input pair's gate-drain overlap ends on drains that follow the output through the second stage, so it acts as a little more Cf. Fitted there, it is 0.16 fF for the gain-5 stage and 0.14 fF for the CDS stage.
+- **Sampled noise that cancels.** The first noise model read the CDS stage's kT/C on Cs into the output. The charge that the CDS autozero stores is in both readings that the gain-5 stage takes, so it cancels, and what is read twice is the plate and the CDS OTA through the closed-loop bandwidth, at the gain-5 reference and at the sample. A pytest case checks the cancellation.
+- **Model gain under the model fault.** With one Cs2 unit left out on the OUTP side, the model gave 88.77 V/V and the transistors 87.42 V/V at tt, and at the worse of the two field signs they differed by 3.99%, past the 0.5% of model_gain. The model holds each stage's output common mode where the block run found it, so a common-mode movement of the CDS output between the two readings, which unequal Cs2 would turn into a differential error, is not in it. We have not checked that this is the cause. The fault is aimed at model_gain_vv, which it fails by more than 8 V/V.
