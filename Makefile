@@ -67,7 +67,7 @@ figures: venv
 
 # RECORDED SWEEPS
 # Too long for CI. The result goes into doc/sweeps.md by hand, with the date of the run.
-offset-corners: venv rtl
+offset-corners: venv rtl layout
 	signoff sim $(CONFIG) offset --corner slow_cold,fast_hot --samples 30 -j 4 --out build/offset_corners > build/offset_corners.log 2>&1; \
 	  status=$$?; tail -n 20 build/offset_corners.log; exit $$status
 

@@ -15,9 +15,9 @@ The analog blocks are hand-written SPICE on the PDK's 5 V devices (g5v0d10v5) un
 
 ## Results
 
-The CDS stage is drawn, and every chain figure below is simulated with its extraction (capacitance only, from `signoff extract`) in the whole chain. The other blocks are schematic with estimated wire loads and junction areas on every MOS. No figure is from the model, which does not exist yet. The noise figure is an estimate from .noise in a frozen amplifying phase, because ngspice has no periodic noise analysis. It leaves out sampled kT/C noise and puts back the channel noise of the two sense switches as 4kT Ron, since the PDK's fully-on 5 V NMOS gives undefined noise.
+The CDS stage is drawn, and every chain figure below is simulated with its extraction (capacitance only, from `signoff extract`) in the whole chain. The other blocks are schematic with estimated wire loads and junction areas on every MOS. The model rows come from the behavioural model (`alfos/model.py`), whose parameters its bench takes from block runs at the same corner. The noise figure is an estimate from .noise in a frozen amplifying phase, because ngspice has no periodic noise analysis. It leaves out sampled noise and puts back the channel noise of the two sense switches as 4kT Ron, since the PDK's fully-on 5 V NMOS gives undefined noise. The model gives the sampled noise instead (doc/datasheet.md).
 
-All figures are from `.ci/run` in a clean clone of commit 69caa99 on 2026-12-23, with an empty HOME, which took 745 s on 8 cores (707 s for signoff/alfos.toml, 13 s for signoff/alfos_cds.toml), and from the spec/table.md of each configuration. The verdicts were SIGNOFF OPEN for signoff/alfos.toml, because model_gain is not measured and stands in signoff/pending, and SIGNOFF PASS for signoff/alfos_cds.toml. Both planted faults of the chain (a gain-5 Miller capacitor a decade small, the logic fault) and the layout fault of the drawn stage (a missing via3 on cmc) were caught.
+All figures are from `.ci/run` in a clean clone of commit 56ed8b1 on 2026-12-23, with an empty HOME, which took 1131 s on 8 cores (1085 s for signoff/alfos.toml, 16 s for signoff/alfos_cds.toml), and from the spec/table.md of each configuration. Both configurations ended with SIGNOFF PASS. The three planted faults of the chain (a gain-5 Miller capacitor a decade small, one Cs2 unit missing on one side of the gain-5 stage, the logic fault) and the layout fault of the drawn stage (a missing via3 on cmc) were caught.
 
 | Row | Limit | Worst figure | From |
 |---|---|---|---|
@@ -37,21 +37,23 @@ All figures are from `.ci/run` in a clean clone of commit 69caa99 on 2026-12-23,
 | Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 78.1 deg | schematic gain-5 stage, fast_hot |
 | Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.8 deg | schematic gain-5 stage, fast_hot |
 | Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 93.3 dB, 91.0 dB with mismatch | extracted CDS stage, fast_hot; tt |
-| Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | not measured, no model yet | model |
-| Model against transistors on gain (model_gain) | within +/-0.5 % | not measured, no model yet | model |
+| Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | 0.00063 % | model, slow_cold |
+| Model against transistors on gain (model_gain) | within +/-0.5 % | 0.098 % | model and extracted CDS stage, tt |
+| Model gain (model_gain_vv, own row) | 97.5 to 102.5 V/V | 99.48 to 99.62 V/V | model, all corners |
+| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.893 to 0.927 | model and extracted CDS stage, all corners |
 | Sequencer bench failures (logic) | 0 | 0 | RTL in Icarus |
 | Sequencer setup / hold slack, slow and fast, 5% derate | at least 0 ns | 248.0 / 0.233 ns | routed sky130hd netlist |
 | Sequencer routing violations (route_drc) | 0 | 0 | routed sky130hd netlist |
 | CDS stage alone, gain on V_H (cds_gain, own row) | 19.5 to 20.5 V/V | 19.92 to 19.94 V/V | extracted CDS stage, all corners |
 | CDS stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn CDS stage, 31,439 um2, 2,251 fF of extracted wiring |
 
-The chain run also noted that ngspice's transient fallback gave an operating point in some runs of the offset, noise and loop benches. In the frozen-phase benches that is an attempt that their common-mode and held-node checks reject before the next attempt, and the offset bench checks the live chain's gain and common mode in every run. The crossings of the ranges, the virtual-ground leakage run, the time-step check and the noise on the schematic are recorded in doc/sweeps.md, outside CI.
+The chain run also noted that ngspice's transient fallback gave an operating point in some runs of the offset, noise and loop benches. In the frozen-phase benches that is an attempt that their common-mode and held-node checks reject before the next attempt, and the offset bench checks the live chain's gain and common mode in every run. The crossings of the ranges, the virtual-ground leakage run, the time-step check, the noise on the schematic and the model's offset over temperature and output spectrum are recorded in doc/sweeps.md, outside CI.
 
 The output samples of the chain at tt against the field, from the chain run of the same CI run (extracted CDS stage):
 
 ![chain at tt](doc/chain_tt.png)
 
-Open items, including every row not met and every part of the specification not built yet, are listed in `signoff/pending`.
+Every row of the specification was met in this run. The open items in `signoff/pending` are the project's own: block figures that miss what the design aimed at, with no row of the specification on them.
 
 ## Use
 
@@ -60,12 +62,15 @@ The project needs ngspice, Icarus Verilog (iverilog), Magic, netgen, KLayout wit
 | Command | What it does |
 |---|---|
 | `make chain` | main job: builds the sequencer, draws the CDS stage, runs the chain testbench at tt and writes `build/chain_tt.png` |
-| `make test` | sets up a Python environment (numpy, scipy, matplotlib, pytest) and runs the measurement tests |
+| `make test` | sets up a Python environment (numpy, scipy, matplotlib, pytest) and runs the tests of the measurement code and the model |
 | `make signoff` | draws the CDS stage and runs `signoff run signoff/alfos.toml`, every testbench at every corner; `CONFIG=signoff/alfos_cds.toml` signs off the drawn stage alone |
 | `make layout` | draws the CDS stage into `build/layout/alfos_cds.gds` (`make layout-png` also renews `doc/alfos_cds_layout.png`) |
 | `make offset-corners` | 30 offset mismatch samples at slow_cold and fast_hot, too long for CI (doc/sweeps.md) |
 | `make crossings` | chain and offset benches at the crossings of the ranges and with p1 late, outside CI (doc/sweeps.md) |
 | `make leakage` | offset at fast_hot with one virtual-ground junction doubled, outside CI (doc/sweeps.md) |
+| `make model-temperature` | the model bench at tt from -40 to 125 C, block runs at each temperature (doc/sweeps.md) |
+| `make model-spectrum` | the model bench at tt, then `doc/model_spectrum.png`, the model's output spectrum over 2^16 samples |
+| `make figures RUN=FOLDER` | the datasheet plots of the chain, the offset samples and the step, from one sign-off run's records |
 
 `.ci/run` runs the tests, then `signoff run` on each configuration in `signoff/`, prints `signoff/pending`, the time of each configuration and its own.
 
@@ -78,10 +83,10 @@ The project needs ngspice, Icarus Verilog (iverilog), Magic, netgen, KLayout wit
 | `rtl/alfos_seq.sv` | phase sequencer |
 | `rtl/tb/`, `scripts/logic.sh` | self-checking sequencer testbench and its runner |
 | `flow/` | OpenROAD flow script for the sequencer on sky130hd, with its constraints |
-| `benches/` | plate model, shared chain harness, one ngspice deck for each figure, the CDS stage bench and the copies used by the recorded sweeps |
+| `benches/` | plate model, shared chain harness, one ngspice deck for each figure, the CDS stage bench, the copies used by the recorded sweeps, and the model's block decks (`benches/model/`) |
 | `sweeps/` | corners of the crossings run and its common-mode print, outside CI |
-| `alfos/` | measurement code run after each deck (`python3 -m alfos.benches BENCH`) and the plot |
-| `tests/` | pytest cases of the measurement code (inputs in `tests/cases/`) and planted faults (`tests/faults/`) |
+| `alfos/` | measurement code run after each deck (`python3 -m alfos.benches BENCH`), the behavioural model and its bench (`model.py`, `model_bench.py`), and the plots |
+| `tests/` | pytest cases of the measurement code and the model (inputs in `tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | the locked limits of the specification, the configurations of the chain and of the drawn CDS stage, and the pending list |
-| `doc/` | design review, design notes, datasheet, recorded sweeps, layout picture |
+| `doc/` | design review, design notes, datasheet with its plots, recorded sweeps |
 | `scripts/` | logic bench runner and the layout picture script |

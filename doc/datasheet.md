@@ -1,46 +1,64 @@
 # ALFOS datasheet
 
-ALFOS reads a silicon Hall plate that is spun orthogonally at 200 kHz. The plate is biased with 200 uA from a cascoded PMOS source, and its sense contacts are reversed in the second orientation, so the Hall voltage changes sign between the phases and the plate offset does not. The CDS stage takes its reference in orientation I and amplifies the change in orientation II, which subtracts the two readings and removes the plate offset and the offset of its own amplifier together. The gain-5 stage stores its own offset on its feedback capacitor while it autozeroes. The converter reads OUTP - OUTN at the falling edge of the sample strobe, one tick before the plate switches back, and sees 100 times the plate's Hall voltage.
+ALFOS reads a silicon Hall plate for a linear current sensor. The plate is biased with 200 uA from a cascoded PMOS source and spun orthogonally at 200 kHz, and its sense contacts are reversed in the second orientation, so the Hall voltage changes sign between the phases and the plate offset does not. The CDS stage takes its reference in orientation I and amplifies the change in orientation II, which subtracts the two readings and removes the plate offset and the offset of its own amplifier together, with a gain of 20 on one orientation's Hall voltage. The gain-5 stage stores its own offset on its feedback capacitor while it autozeroes and takes its reference one tick after the CDS autozero opens, so the charge that the CDS switch injects is cancelled. The converter reads OUTP - OUTN at the falling edge of the sample strobe, one tick before the plate switches back, and sees 100 times the plate's Hall voltage.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| VDD | 4.5 to 5.5 V (5 V devices, g5v0d10v5) |
+| VDD18 | 1.62 to 1.98 V |
+| Temperature | -40 to 125 C |
+| Reference current out of IBIAS | 10 uA |
+| Sequencer clock | 3.2 MHz, one tick of 312.5 ns, 16 ticks a period |
+| Plate | 7.5 kOhm across each contact pair, 0.082 /T, 200 uA, offset up to +/-4.36 mV |
+| Field | +/-50 mT, full scale 6.15 mV of Hall voltage and 615 mV at the output |
+| Converter load | 2 pF per side |
 
 ## Pins of alfos_top
 
 | Pin | Direction | Function |
 |---|---|---|
-| VDD | supply | 4.5 to 5.5 V, 5 V devices (g5v0d10v5) |
-| VDD18 | supply | 1.62 to 1.98 V, clock inputs and their level shifters |
+| VDD | supply | 5 V supply |
+| VDD18 | supply | clock inputs and their level shifters. Every 5 V phase is low while it is absent |
 | VSS | supply | ground |
 | IBIAS | input | reference current, 10 uA drawn out of the pin |
 | C1 to C4 | analog | Hall plate contacts, in order round the plate |
 | SPIN | input, 1.8 V | orientation II when high |
 | AZC | input, 1.8 V | CDS autozero, gated with orientation I inside |
 | AZA | input, 1.8 V | gain-5 autozero, gated with orientation I inside |
-| OUTP, OUTN | output | differential output, common mode 0.5 VDD, for a converter of 2 pF per side |
+| OUTP, OUTN | output | differential output, common mode 0.5 VDD |
 
-The sequencer alfos_seq (rtl/alfos_seq.sv) drives SPIN, AZC and AZA from a 3.2 MHz clock and gives the converter strobe.
+## Sequencer alfos_seq
 
-| Sequencer port | Function |
+The sequencer (rtl/alfos_seq.sv) drives SPIN, AZC and AZA from the clock and gives the converter its strobe.
+
+| Port | Function |
 |---|---|
-| clk | 3.2 MHz, one tick of 312.5 ns |
+| clk | 3.2 MHz |
 | rst_n | asynchronous reset, active low: tick 0, spin low, both autozeros high, no strobe |
 | spin | high in ticks 8 to 15 |
 | az_cds | high in ticks 1 to 5 |
 | az_amp | high in ticks 1 to 6 |
 | sample | high in tick 14, read at its falling edge, from the fifth period after reset |
 
-## Orientations
+## Phase timing
 
-| Phase | Bias current | Sense, + and - | Plate reading |
-|---|---|---|---|
-| p1 (orientation I) | C1 to C3 | C2, C4 | V_H + V_off |
-| p2 (orientation II) | C2 to C4 | C1, C3 | -V_H + V_off |
+| Phase at 5 V | High during | Function |
+|---|---|---|
+| p1 | ticks 0 to 7 | orientation I: bias C1 to C3, sense C2 (+) and C4 (-), the plate reads V_H + V_off |
+| p2 | ticks 8 to 15 | orientation II: bias C2 to C4, sense C1 (+) and C3 (-), the plate reads -V_H + V_off |
+| pa | ticks 1 to 5, and p1 | CDS autozero |
+| pb | ticks 1 to 6, and p1 | gain-5 autozero, Cf2's output plate at VCM2 |
+| sample | tick 14 | read at its falling edge, one tick before the spin edge |
 
-The bias switches are driven by the complements of the other phase, so the plate current always has a path through the non-overlap gap.
+The non-overlap gap between p1 and p2 is made at the 5 V gates, 16.4 to 17.5 ns at the three sign-off corners, 11.7 ns at fs, -40 C, 5.5 V and VDD18 = 1.62 V, and 23.9 ns at sf, 125 C and 4.5 V (block runs of alfos_clkgen, doc/design_notes.md). The sense switches break before they make. The bias switches are driven by the complements of the other phase, so the plate current always has a path through the gap. Every sampling instant lies a full tick from every plate switching edge.
 
 ## Figures
 
-All figures are from `.ci/run` in a clean clone of commit 69caa99 on 2026-12-23 (745 s on 8 cores) and the spec/table.md of each configuration. Every chain figure is simulated with the extracted CDS stage in the whole chain, and the other blocks are schematic. The verdict of signoff/alfos.toml was SIGNOFF OPEN, because model_gain is not measured and stands in signoff/pending, and that of signoff/alfos_cds.toml was SIGNOFF PASS.
+Every figure in this section is from `.ci/run` in a clean clone of commit 56ed8b1 on 2026-12-23, with an empty HOME (1131 s on 8 cores, 1085 s of it for signoff/alfos.toml), read from the spec/table.md and spec/values.csv of each configuration. Both configurations ended with SIGNOFF PASS, and all four planted faults were caught. The source column says whether a figure comes from a transistor run with the extracted CDS stage in the whole chain (the other blocks schematic, with estimated wire loads), from the schematic alone, or from the model. Rows marked as the project's own are not rows of the specification.
 
-| Row | Limit | Worst figure | From |
+| Row | Limit | Worst figure | Source |
 |---|---|---|---|
 | Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.504 % | extracted CDS stage, tt |
 | Chain error at every corner (function) | at most 5 % | 0.567 % | extracted CDS stage, fast_hot |
@@ -49,24 +67,62 @@ All figures are from `.ci/run` in a clean clone of commit 69caa99 on 2026-12-23 
 | Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.40 to 99.62 V/V | extracted CDS stage, all corners |
 | Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 91.7 dB | extracted CDS stage, fast_hot |
 | Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 88.7 dB | extracted CDS stage, tt |
-| Input-referred noise at 100 kHz, .noise estimate (noise) | at most 40 nV/rtHz | 18.29 nV/rtHz (17.92 on the schematic) | extracted CDS stage, fast_hot; schematic in doc/sweeps.md |
+| Input-referred noise at 100 kHz, .noise estimate (noise) | at most 40 nV/rtHz | 18.29 nV/rtHz | extracted CDS stage, fast_hot |
+| Same on the schematic | at most 40 nV/rtHz | 17.92 nV/rtHz | schematic, fast_hot, recorded run in doc/sweeps.md |
 | Step 0 to 50 mT (step) | at most 3 periods | 2 periods | extracted CDS stage, all corners |
 | Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.987 mA | extracted CDS stage, tt |
 | Start-up, and VDD18 lost and restored (startup) | at most 10 periods | 6 and 1 periods | extracted CDS stage, all corners |
 | CDS differential phase margin (cds_dm_pm) | at least 60 deg | 86.5 deg | extracted CDS stage, fast_hot |
 | CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 86.1 deg | extracted CDS stage, fast_hot |
-| Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 78.1 deg | schematic gain-5 stage, fast_hot |
-| Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.8 deg | schematic gain-5 stage, fast_hot |
-| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 93.3 dB, 91.0 dB with mismatch | extracted CDS stage, fast_hot; tt |
-| Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | not measured, no model yet | model |
-| Model against transistors on gain (model_gain) | within +/-0.5 % | not measured, no model yet | model |
+| Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 78.1 deg | schematic gain-5 stage in the chain, fast_hot |
+| Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.8 deg | schematic gain-5 stage in the chain, fast_hot |
+| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 93.3 dB | extracted CDS stage, fast_hot |
+| Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 91.0 dB | extracted CDS stage, tt |
+| Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | 0.00063 % | model, slow_cold |
+| Model against transistors on gain (model_gain) | within +/-0.5 % | 0.098 % | model and extracted CDS stage, tt |
+| Model gain (model_gain_vv, own row) | 97.5 to 102.5 V/V | 99.48 to 99.62 V/V | model, all corners |
+| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.893 to 0.927 | model and extracted CDS stage, all corners |
 | Sequencer bench failures (logic) | 0 | 0 | RTL in Icarus |
 | Sequencer setup / hold slack, slow and fast, 5% derate | at least 0 ns | 248.0 / 0.233 ns | routed sky130hd netlist |
 | Sequencer routing violations (route_drc) | 0 | 0 | routed sky130hd netlist |
 | CDS stage alone, gain on V_H (cds_gain, own row) | 19.5 to 20.5 V/V | 19.92 to 19.94 V/V | extracted CDS stage, all corners |
-| CDS stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn CDS stage, 31,439 um2, 2,251 fF of extracted wiring |
+| CDS stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn CDS stage |
 
-The noise figure is an estimate from .noise in a frozen amplifying phase, with the sense switches' channel noise put back as 4kT Ron because the PDK's fully-on 5 V NMOS gives undefined noise in .noise. It does not contain the sampled kT/C noise on Cs, about 32 uV rms per sample at the plate by hand calculation. The sequencer's input and output delays in the flow are a budget of 20% of the clock period each (flow/alfos_seq.sdc), since the specification gives none.
+The noise row is an estimate from .noise in a frozen amplifying phase, with the sense switches' channel noise put back as 4kT Ron, because the PDK's fully-on 5 V NMOS gives undefined noise in .noise. It does not contain sampled noise, which the model gives below. The sequencer's input and output delays in the flow are a budget of 20% of the clock period each (flow/alfos_seq.sdc), since the specification gives none.
+
+## Behavioural model
+
+The model (alfos/model.py) solves both switched-capacitor stages once per period, side by side, from charge conservation on their virtual grounds between the opening of each autozero and the sample. Each OTA needs the input that its open-loop transfer gives for the differential output, so finite gain and its dependence on swing are in it. Settling is that of two first-order stages in cascade from the spin edge to the sample. The charge that each autozero switch leaves, the charge that the phase lines couple onto the virtual grounds, kT/C on every sampling capacitor, and white OTA and plate noise read through the closed-loop bandwidth are in it too. Its parameters come from the model bench at the same corner, which reads every capacitor of both stages from the netlist that is signed off (the extracted CDS stage and the schematic gain-5 stage) and runs the decks of benches/model: the plate current, common mode and sense switches from the bias block and spin matrix, a DC sweep of each OTA's open-loop transfer in its stage, a transient of each stage in its running phases for the closed-loop gain, the injection step and the settling, and a .noise run of each stage. One parameter is fitted: the capacitance that the OTA's input devices add on the output side of each virtual ground, 0.13 to 0.22 fF, so that the model reproduces each stage's closed-loop gain in its block run. It takes no mismatch.
+
+The model's figures from the same CI run, in its bench's log at each corner:
+
+| Corner | Model gain | Transistor gain deck | model_gain | Deficit, model / transistors | Nonlinearity | Offset, both signs | Noise per output sample at the plate |
+|---|---|---|---|---|---|---|---|
+| tt | 99.586 V/V | 99.536 V/V | +0.098 % | 0.414 / 0.464 V/V | 0.00013 % | -0.008 uV | 17.7 uV rms (144 uT) |
+| slow_cold | 99.624 V/V | 99.579 V/V | +0.081 % | 0.376 / 0.421 V/V | 0.00063 % | -0.006 uV | 15.1 uV rms (123 uT) |
+| fast_hot | 99.485 V/V | 99.444 V/V | +0.081 % | 0.515 / 0.556 V/V | 0.00019 % | -0.010 uV | 21.0 uV rms (171 uT) |
+
+The noise per output sample is the rms of 4096 seeded samples at zero field, referred to the plate. Spread over the 100 kHz below half the sample rate it is 48 to 66 nV/rtHz, 3.3 to 3.6 times the .noise estimate, because the output is a sample and the noise of the cascade's closed-loop bandwidth, about 3 MHz, folds into it. The model's offset is the asymmetry of the drawn stage alone, since it takes no mismatch. Its offset over temperature and its spectrum are recorded in doc/sweeps.md.
+
+The model's output spectrum at tt over 2^16 samples, with a 20 mT sine at 1010 Hz and every noise source on (`make model-spectrum`, run on 2026-12-23 on commit 56ed8b1, doc/sweeps.md). The floor is the noise per sample spread over the 100 kHz below half the sample rate, and no harmonic of the tone stands above it:
+
+![model spectrum](model_spectrum.png)
+
+## Plots
+
+Each plot is made by a committed script. `make figures RUN=FOLDER` draws the first three from the records of one whole sign-off run, here the CI run above (extracted CDS stage, tt).
+
+The output samples of the chain against the field (function_tt), and their error against 100 times the plate's own Hall voltage:
+
+![chain at tt](chain_tt.png)
+
+The residual offset of the 30 mismatch samples of the offset row, for both plate-offset signs:
+
+![offset of the mismatch samples](offset_samples.png)
+
+The step from 0 to 50 mT (step row). The field rises in 1 us from tick 10 of period 5, and the first sample after the step subtracts a reading taken before it:
+
+![step response](step_tt.png)
 
 ## Layout of the CDS stage
 

@@ -1,10 +1,10 @@
 # Recorded sweeps
 
-These runs are too long for CI and are made by hand with a make target. Figures are from the schematic.
+These runs are too long for CI and are made by hand with a make target. Each section says whether it ran the schematic, the extracted CDS stage or the model.
 
 ## Offset with mismatch at the extreme corners
 
-`make offset-corners`, run on 2026-12-22 with the cells, offset deck, harness and post script as committed in 57ff385. It runs the offset bench with 30 fixed-seed mismatch samples at slow_cold and at fast_hot, both plate-offset signs in each run, so 120 values in all.
+`make offset-corners`, run on 2026-12-22 with the cells, offset deck, harness and post script as committed in 57ff385. It ran the offset bench on the schematic, before the CDS stage was drawn, with 30 fixed-seed mismatch samples at slow_cold and at fast_hot, both plate-offset signs in each run, so 120 values in all.
 
 | Corner | Residual offset at the plate, least to greatest | Live-chain gain |
 |---|---|---|
@@ -160,3 +160,37 @@ The specification asks for the noise figure on the schematic and extracted. The 
 | fast_hot | 17.92 nV/rtHz | 18.29 nV/rtHz |
 
 Both are .noise estimates in a frozen amplifying phase with the sense switches put back as 4kT Ron, and neither contains the sampled kT/C noise.
+
+## Model records
+
+The behavioural model (alfos/model.py) takes its parameters from the block decks that its bench (alfos/model_bench.py) runs at the corner and temperature given, and the same bench runs the gain deck on transistors beside it. These records are outside CI. Both targets were run on 2026-12-23 between 06:06 and 06:10 UTC on commit 56ed8b1, whose CI run in a clean clone gave the model figures of the three sign-off corners (README and datasheet).
+
+### Gain and offset over temperature
+
+`make model-temperature` runs the model bench at tt (5.0 V, VDD18 1.8 V) at five temperatures, so every block deck and the transistor gain deck run at that temperature.
+
+| Temperature | Model gain | Transistor gain deck | model_gain | Deficit ratio | Nonlinearity | Offset, +4.36 / -4.36 mV | CDS / gain-5 open-loop gain | Noise per output sample |
+|---|---|---|---|---|---|---|---|---|
+| -40 C | 99.621 V/V | 99.559 V/V | +0.118 % | 0.860 | 0.00006 % | -0.008 / -0.008 uV | 42,472 / 42,837 | 16.1 uV (131 uT) |
+| 0 C | 99.601 V/V | 99.541 V/V | +0.115 % | 0.870 | 0.00014 % | -0.008 / -0.008 uV | 34,035 / 37,067 | 17.1 uV (139 uT) |
+| 27 C | 99.586 V/V | 99.536 V/V | +0.098 % | 0.893 | 0.00013 % | -0.008 / -0.008 uV | 28,520 / 33,829 | 17.7 uV (144 uT) |
+| 85 C | 99.544 V/V | 99.499 V/V | +0.085 % | 0.909 | 0.00016 % | -0.008 / -0.008 uV | 18,989 / 27,412 | 18.9 uV (153 uT) |
+| 125 C | 99.504 V/V | 99.475 V/V | +0.067 % | 0.945 | 0.00019 % | -0.008 / -0.008 uV | 13,256 / 23,692 | 19.5 uV (159 uT) |
+
+The gain falls by 0.12 V/V from -40 to 125 C in the model and by 0.08 V/V on transistors. In the model about half of the fall comes from the CDS OTA, which loses two thirds of its gain, and most of the rest from the fitted device capacitance and the gain-5 OTA. The model's offset is -0.008 uV at every temperature. Without mismatch the two halves of both stages are equal in the netlist but for the drawn wiring at the CDS virtual grounds (117.8 and 116.8 fF to quiet nodes), the plate common mode is the same in both orientations, and the injection and clock charges that the block runs give are equal on both sides, so the model has almost nothing to turn into offset. It takes no mismatch: its capacitor unit comes from one kit capacitor, and its block decks run without mismatch. The offset with mismatch therefore stays with the transistor runs (offset row and `make offset-corners`). The one fitted parameter, the capacitance of the input devices on the output side of each virtual ground, came out at 0.12 to 0.19 fF (CDS) and 0.14 to 0.20 fF (gain-5) over these temperatures.
+
+### Long output spectrum
+
+`make model-spectrum` runs the model bench at tt and then `python3 -m alfos.model spectrum`, which drives the model with a 20 mT sine at 1010 Hz (331 cycles in 2^16 samples) and every noise source on, and plots the plate-referred density of the output samples with a Hann window (doc/model_spectrum.png). The floor is white at about 35 dB above 1 nV/rtHz, near the 55.9 nV/rtHz that the noise per sample gives, and no harmonic of the tone stands above it, as the nonlinearity of 0.00013 % leads one to expect. The model's OTA noise is white, because the autozero removes the flicker part below the spin rate, so the spectrum shows no rise at low frequency.
+
+### Noise per output sample against the .noise estimate
+
+The model bench prints the rms of 4096 seeded output samples at zero field, referred to the plate. These figures are from the CI run of commit 56ed8b1, beside the noise row of the same run.
+
+| Corner | Per sample, at the plate | In field | Spread over 0 to 100 kHz | .noise at 100 kHz (noise row) |
+|---|---|---|---|---|
+| tt | 17.66 uV rms | 143.5 uT rms | 55.9 nV/rtHz | 16.05 nV/rtHz |
+| slow_cold | 15.09 uV rms | 122.6 uT rms | 47.7 nV/rtHz | 14.29 nV/rtHz |
+| fast_hot | 21.00 uV rms | 170.5 uT rms | 66.4 nV/rtHz | 18.29 nV/rtHz |
+
+A sample holds the plate's and the CDS OTA's noise twice over the cascade's closed-loop bandwidth of about 3 MHz (at the gain-5 reference and at the sample) and the kT/C of the gain-5 sampling capacitors, so it carries 3.3 to 3.6 times the density that .noise gives at 100 kHz. The kT/C that the CDS autozero leaves on Cs, about 22 uV rms at the plate at tt by hand, is in both readings of the gain-5 stage and cancels, which a pytest case of the model checks.
