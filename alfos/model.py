@@ -38,7 +38,7 @@ class Stage:
     parasitic: list         # virtual ground to quiet nodes, wiring and devices (F)
     bridge: float           # between the two virtual grounds (F)
     clock_charge: list      # charge that the phase lines couple onto each virtual ground from freeze to sample (C)
-    transfer: list          # OTA input vgn - vgp needed for a differential output v, as polynomial coefficients c0, c1 ... (V)
+    transfer: list          # OTA input needed for a differential output v, side n's virtual ground less side p's, as polynomial coefficients c0, c1 ... (V)
     output_common: float    # output common mode held by the CMFB (V)
     reset_level: float      # level of Cf's output plate during autozero, or nan where the autozero shorts Cf (V)
     injection: list         # charge that the opening autozero switch leaves on each virtual ground (C)
@@ -162,7 +162,7 @@ def amplify(stage, charge, inputs, noise=0.0, clock=True):
     """Outputs (p, n) for given input plates and frozen charge, solving the OTA's transfer.
 
     Given the differential output v, the two charge equations are linear in the virtual grounds,
-    so vgn - vgp = a + b v, and the OTA needs g(v) = a + b v - noise.
+    so side n's less side p's is a + b v, and the OTA needs g(v) = a + b v - noise.
     """
     cs, cf, cp, cb = stage.sampling, stage.feedback, stage.parasitic, stage.bridge
     coupled = stage.clock_charge if clock else (0.0, 0.0)

@@ -10,7 +10,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 
 import numpy as np
 from scipy.optimize import brentq
@@ -57,10 +56,11 @@ def run_deck(name, lines, outputs):
     folder = environment("SIGNOFF_DIR")
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     with open(deck, "w") as handle:
         handle.write(lines[0] + "\n")
         handle.write(f".include {environment('SIGNOFF_HEADER')}\n.include {environment('SIGNOFF_NETLIST')}\n")
-        handle.write("\n".join(lines[1:]) + "\n.end\n")
+        handle.write("\n".join(body) + "\n.end\n")
     for output in outputs:
         path = os.path.join(folder, output)
         if os.path.exists(path):
@@ -334,6 +334,7 @@ def finish_stage(stage, input_density):
 
 
 def parameters():
+    folder = environment("SIGNOFF_DIR")
     vdd = float(environment("SIGNOFF_VDD"))
     temperature = float(environment("SIGNOFF_TEMP"))
     cells = read_netlist(environment("SIGNOFF_NETLIST"))
@@ -352,11 +353,10 @@ def parameters():
     switches = read_prints("ron_p.txt")["ron_p"] + read_prints("ron_n.txt")["ron_n"]
 
     block_deck("cds_open_loop", ["cds_open_loop.txt"])
-    cds_transfer, cds_residual = transfer_fit(os.path.join(environment("SIGNOFF_DIR"), "cds_open_loop.txt"),
-                                              CDS_FIT_RANGE, "cds_open_loop")
+    cds_transfer, cds_residual = transfer_fit(os.path.join(folder, "cds_open_loop.txt"), CDS_FIT_RANGE, "cds_open_loop")
     # The CMFB hold node has no DC path, so the transient starts it where the DC run settled.
-    hold = hold_level(os.path.join(environment("SIGNOFF_DIR"), "cds_open_loop.txt"))
-    folder = block_deck("cds_transient", ["cds_transient.txt"], [f".ic v(xcds.cmc)={hold:.6f}"])
+    hold = hold_level(os.path.join(folder, "cds_open_loop.txt"))
+    block_deck("cds_transient", ["cds_transient.txt"], [f".ic v(xcds.cmc)={hold:.6f}"])
     cds_record = stage_record(os.path.join(folder, "cds_transient.txt"), ["platep", "platen"],
                               6 * TICK, 7 * TICK, 8 * TICK + GAP, (2, 3), "cds_transient")
     block_deck("cds_noise", ["cds_noise.txt"])
@@ -413,7 +413,7 @@ def fmt(pair, scale=1e15):
 
 def transistor_gain():
     """The gain deck on transistors at the same corner, read as the gain bench reads it."""
-    cells = {name for name in read_netlist(environment("SIGNOFF_NETLIST"))}
+    cells = set(read_netlist(environment("SIGNOFF_NETLIST")))
     folder = run_deck("gain", expand(os.path.join(ROOT, "benches", "gain.sp"), cells), ["gain.txt"])
     return benches.gain_figures(measure.load_record(os.path.join(folder, "gain.txt"), ["time", "outp", "outn", "sample", "vh"]))
 
@@ -421,7 +421,10 @@ def transistor_gain():
 def main():
     try:
         chosen = parameters()
-        model.save_parameters(chosen, os.path.join(environment("SIGNOFF_DIR"), "parameters.json"))
+        path = os.path.join(environment("SIGNOFF_DIR"), "parameters.json")
+        model.save_parameters(chosen, path)
+        print(f"every parameter as used, also in {path}:")
+        print(open(path).read())
         figures = model.report(chosen)
         modelled = model.gain(chosen)
         transistors = np.array(transistor_gain())
