@@ -14,9 +14,9 @@ from dataclasses import asdict, dataclass, fields
 
 import numpy as np
 
+from alfos.measure import PERIOD, TICK
+
 BOLTZMANN = 1.380649e-23
-TICK = 312.5e-9
-PERIOD = 16 * TICK
 GAP = 15e-9                                   # p1 to p2 at the 5 V gates
 SETTLING = 15 * TICK - (8 * TICK + GAP)        # spin edge to the falling edge of sample
 SAMPLE_RATE = 1 / PERIOD
@@ -326,7 +326,7 @@ def sample_noise(parameters, count=4096, seed=1):
 
 
 def spectrum(parameters, count=2 ** 16, amplitude=0.02, cycles=331, seed=1):
-    """Output record of a field sine with noise: (frequency, plate-referred density in V/rtHz, record)."""
+    """Output spectrum of a field sine with noise: (frequency, plate-referred density in V/rtHz)."""
     rng = np.random.default_rng(seed)
     time = np.arange(count) * PERIOD
     field = amplitude * np.sin(2 * math.pi * cycles * time / (count * PERIOD))
@@ -336,7 +336,7 @@ def spectrum(parameters, count=2 ** 16, amplitude=0.02, cycles=331, seed=1):
     transform = np.fft.rfft((referred - np.mean(referred)) * window)
     density = np.abs(transform) * math.sqrt(2 / (SAMPLE_RATE * np.sum(window ** 2)))
     frequency = np.fft.rfftfreq(count, PERIOD)
-    return frequency, density, output
+    return frequency, density
 
 
 def report(parameters):
@@ -360,7 +360,7 @@ def plot_spectrum(parameters, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    frequency, density, _ = spectrum(parameters)
+    frequency, density = spectrum(parameters)
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axes.semilogx(frequency[1:], 20 * np.log10(density[1:] / 1e-9), linewidth=0.6)
     axes.set_xlabel("Frequency (Hz)")

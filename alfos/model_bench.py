@@ -145,24 +145,7 @@ def unit_capacitances(cells):
     lines += [f"let c{index} = abs(imag(i(vcap{index})))/(2*pi*1e6)" for index in range(len(sizes))]
     lines += [f"print {' '.join(f'c{index}' for index in range(len(sizes)))} > capacitors.txt", ".endc"]
     run_deck("capacitors", lines, ["capacitors.txt"])
-    values = read_prints("capacitors.txt")
-    return {size: values[f"c{index}"] for index, size in enumerate(sizes)}
-
-
-def read_prints(name):
-    """Scalars that a deck printed as `name = value`."""
-    path = os.path.join(environment("SIGNOFF_DIR"), name)
-    found = {}
-    for line in open(path):
-        if "=" in line:
-            key, text = line.split("=", 1)
-            try:
-                found[key.strip()] = float(text.split()[0])
-            except (ValueError, IndexError):
-                raise MeasureError(f"{path}: unreadable line {line.strip()}") from None
-    if not found:
-        raise MeasureError(f"{path}: no values")
-    return found
+    return {size: benches.read_scalar("capacitors.txt", f"c{index}") for index, size in enumerate(sizes)}
 
 
 def stage_capacitors(found, sides, clock_steps):
@@ -278,13 +261,13 @@ def noise_density(path, frequency=1e6):
 
 # PARAMETERS
 
-def make_stage(capacitance, transfer, record, reset_level, density):
+def make_stage(capacitance, transfer, record, reset_level):
     return model.Stage(sampling=capacitance["sampling"], feedback=capacitance["feedback"],
                        parasitic=list(capacitance["parasitic"]), bridge=capacitance["bridge"],
                        clock_charge=capacitance["clock_charge"], transfer=transfer,
                        output_common=record["common"], reset_level=reset_level,
                        injection=[-c * step for c, step in zip(capacitance["feedback"], record["injection"])],
-                       tau=record["tau"], noise_density=density, bandwidth=0.0)
+                       tau=record["tau"], noise_density=0.0, bandwidth=0.0)
 
 
 def closed_loop(stage, record):
@@ -349,8 +332,8 @@ def parameters():
                                   [("groundn", "inp", "platep"), ("groundp", "inn", "platen")], {})
 
     block_deck("bias", ["bias.txt", "ron_p.txt", "ron_n.txt"])
-    bias = read_prints("bias.txt")
-    switches = read_prints("ron_p.txt")["ron_p"] + read_prints("ron_n.txt")["ron_n"]
+    bias = {name: benches.read_scalar("bias.txt", name) for name in ("iplate", "plate_common", "vcm2")}
+    switches = benches.read_scalar("ron_p.txt", "ron_p") + benches.read_scalar("ron_n.txt", "ron_n")
 
     block_deck("cds_open_loop", ["cds_open_loop.txt"])
     cds_transfer, cds_residual = transfer_fit(os.path.join(folder, "cds_open_loop.txt"), CDS_FIT_RANGE, "cds_open_loop")
@@ -376,8 +359,8 @@ def parameters():
             raise MeasureError(f"{label}: output common mode {record['common']:.3f} V against {reference:.3f} V, "
                                "so the block run is not the running stage")
 
-    cds = make_stage(cds_caps, cds_transfer, cds_record, math.nan, cds_density)
-    gain5 = make_stage(gain5_caps, gain5_transfer, gain5_record, bias["vcm2"], gain5_density)
+    cds = make_stage(cds_caps, cds_transfer, cds_record, math.nan)
+    gain5 = make_stage(gain5_caps, gain5_transfer, gain5_record, bias["vcm2"])
     cds_device = fit_device_capacitance(cds, cds_record, "cds_transient")
     gain5_device = fit_device_capacitance(gain5, gain5_record, "gain5_transient")
     cds_beta = finish_stage(cds, cds_density)
