@@ -34,14 +34,21 @@ rtl: build/rtl/alfos_seq.vvp
 
 # LAYOUT
 # Rebuilt on every call: it takes seconds, and a planted layout fault must never meet a stale GDS.
+DRAWN := alfos_cds alfos_gain5
+
 layout: | tools
 	mkdir -p build/layout
-	rm -f build/layout/alfos_cds.gds
-	$(MAGIC) layout/alfos_cds.tcl < /dev/null > build/layout/alfos_cds.log 2>&1
-	@test -s build/layout/alfos_cds.gds || { tail -n 20 build/layout/alfos_cds.log; echo "layout: Magic wrote no GDS" >&2; exit 1; }
+	@for cell in $(DRAWN); do \
+	  rm -f build/layout/$$cell.gds; \
+	  echo "$(MAGIC) layout/$$cell.tcl"; \
+	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; echo "layout: Magic wrote no GDS for $$cell" >&2; exit 1; }; \
+	done
 
 layout-png: layout
-	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/alfos_cds.gds doc/alfos_cds_layout.png
+	@for cell in $(DRAWN); do \
+	  $(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # TESTS
 test: venv
@@ -71,10 +78,12 @@ offset-corners: venv rtl layout
 	signoff sim $(CONFIG) offset --corner slow_cold,fast_hot --samples 30 -j 4 --out build/offset_corners > build/offset_corners.log 2>&1; \
 	  status=$$?; tail -n 20 build/offset_corners.log; exit $$status
 
-crossings: venv rtl
+crossings: venv rtl layout
 	mkdir -p build/crossings
-	signoff sim sweeps/crossings.toml chain offset --corner fs_cold,sf_cold,sf_hot,ss_cold,ff_hot -j 3 --out build/crossings/corners > build/crossings/corners.log 2>&1; \
+	signoff sim sweeps/crossings.toml chain offset range clkgen_gap --corner fs_cold,sf_cold,sf_hot,ss_cold,ff_hot -j 3 --out build/crossings/corners > build/crossings/corners.log 2>&1; \
 	  status=$$?; tail -n 20 build/crossings/corners.log; test $$status -eq 0
+	signoff sim sweeps/crossings.toml offset --corner fs_cold,sf_cold,sf_hot,ss_cold,ff_hot --at range_mode=1 --samples 0 -j 3 --out build/crossings/range_offset > build/crossings/range_offset.log 2>&1; \
+	  status=$$?; tail -n 20 build/crossings/range_offset.log; test $$status -eq 0
 	signoff sim sweeps/crossings.toml chain_skew offset_skew --corner tt -j 2 --out build/crossings/skew > build/crossings/skew.log 2>&1; \
 	  status=$$?; tail -n 20 build/crossings/skew.log; exit $$status
 

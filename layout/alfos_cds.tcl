@@ -1,97 +1,6 @@
-# GEOMETRY
-
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Square via centred on (x, y) with its two metals
-proc via {via x y} {
-    set layers [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}} $via]
-    foreach layer $layers {
-        rect $layer [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-    }
-    rect $via [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-}
-
-# Wires of width 0.6 between two centre points
-proc vwire {layer x y1 y2} {
-    rect $layer [expr {$x - 0.3}] [expr {min($y1, $y2) - 0.3}] [expr {$x + 0.3}] [expr {max($y1, $y2) + 0.3}]
-}
-
-proc hwire {layer y x1 x2} {
-    rect $layer [expr {min($x1, $x2) - 0.3}] [expr {$y - 0.3}] [expr {max($x1, $x2) + 0.3}] [expr {$y + 0.3}]
-}
-
-# Vertical on metal3 from (x1, y1) to a track, along the track, and down to (x2, y2)
-proc dogleg {cut layer x1 y1 track x2 y2} {
-    vwire metal3 $x1 $y1 $track
-    via $cut $x1 $track
-    hwire $layer $track $x1 $x2
-    via $cut $x2 $track
-    vwire metal3 $x2 $track $y2
-}
-
-proc port_label {net layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $net FreeSans 0.4um 0 0 0 c $layer
-    port make
-}
+source [file join [file dirname [info script]] geometry.tcl]
 
 # OTA
-
-# Metal is painted before the cut so that the cut keeps its contact type.
-proc ota_via1 {x1 y1 x2 y2 {grow 0.05}} {
-    rect m1 [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    rect m2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect via1 $x1 $y1 $x2 $y2
-}
-
-proc ota_via2 {x1 y1 x2 y2} {
-    rect m2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect m3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect via2 $x1 $y1 $x2 $y2
-}
-
-# Kit device without its own guard ring, diffusion centred on (x, y).
-# The generator centres the device with its gate contacts on the origin, so a
-# device contacted on one side only is shifted back by half the contact reach.
-proc ota_dev {name model x y args} {
-    set shift [expr {$model eq "pfet" ? 0.18 : 0.155}]
-    set side [expr {[dict get $args topc] - [dict get $args botc]}]
-    set y [expr {$y + $side * $shift}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__${model}_g5v0d10v5 guard 0 {*}$args]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-}
-
-# Diffusion column k and finger f of a device centred on xc
-proc ota_col {xc nf l k} {expr {$xc + ($k - $nf / 2.0) * ($l + 0.29)}}
-proc ota_fin {xc nf l f} {expr {$xc + ($f - ($nf - 1) / 2.0) * ($l + 0.29)}}
-
-# Tap ring on centre lines x1..x2, y1..y2, with a 1 um metal1 ring over it
-proc ota_ring {x1 y1 x2 y2 tap contact} {
-    set sides [list \
-        [list $x1 $y1 $x2 $y1 h] [list $x1 $y2 $x2 $y2 h] \
-        [list $x1 $y1 $x1 $y2 v] [list $x2 $y1 $x2 $y2 v]]
-    foreach side $sides {
-        lassign $side a b c d dir
-        foreach {layer half inset} [list $tap 0.25 -0.25 li 0.165 -0.165 m1 0.5 -0.5 \
-                                        $contact 0.085 0.6 mcon 0.085 0.6] {
-            if {$dir eq "h"} {
-                rect $layer [expr {$a + $inset}] [expr {$b - $half}] [expr {$c - $inset}] [expr {$d + $half}]
-            } else {
-                rect $layer [expr {$a - $half}] [expr {$b + $inset}] [expr {$c + $half}] [expr {$d - $inset}]
-            }
-        }
-    }
-}
 
 # Pin stub on metal3
 proc ota_pin {net x1 y1 x2 y2} {
@@ -100,9 +9,9 @@ proc ota_pin {net x1 y1 x2 y2} {
 
 # Side-channel metal1 line brought up to a pin at the top edge
 proc ota_top_pin {net x half ytop} {
-    ota_via1 [expr {$x - 0.15}] [expr {$ytop - 1.9}] [expr {$x + 0.15}] [expr {$ytop - 1.6}]
+    via1_box [expr {$x - 0.15}] [expr {$ytop - 1.9}] [expr {$x + 0.15}] [expr {$ytop - 1.6}]
     rect m2 [expr {$x - $half}] [expr {$ytop - 1.95}] [expr {$x + $half}] $ytop
-    ota_via2 [expr {$x - 0.2}] [expr {$ytop - 0.8}] [expr {$x + 0.2}] [expr {$ytop - 0.4}]
+    via2_box [expr {$x - 0.2}] [expr {$ytop - 0.8}] [expr {$x + 0.2}] [expr {$ytop - 0.4}]
     ota_pin $net [expr {$x - 0.4}] [expr {$ytop - 1.0}] [expr {$x + 0.4}] $ytop
 }
 
@@ -129,143 +38,143 @@ proc draw_ota {} {
 
     # GUARD RINGS AND WELLS
     rect nwell -29.1 [expr {$yP - 6.7}] 29.1 [expr {$yP + 9.3}]
-    ota_ring -28.4 [expr {$yP - 6.0}] 28.4 [expr {$yP + 8.6}] mvnsubdiff mvnsubdiffcont
+    tap_ring -28.4 [expr {$yP - 6.0}] 28.4 [expr {$yP + 8.6}] mvnsubdiff mvnsubdiffcont
     rect nwell -49.0 [expr {$yS - 12.8}] 49.0 [expr {$yP - 8.9}]
-    ota_ring -48.3 [expr {$yS - 12.1}] 48.3 [expr {$yP - 9.6}] mvnsubdiff mvnsubdiffcont
-    ota_ring -50.3 0.5 50.3 [expr {$yS - 14.0}] mvpsubdiff mvpsubdiffcont
+    tap_ring -48.3 [expr {$yS - 12.1}] 48.3 [expr {$yP - 9.6}] mvnsubdiff mvnsubdiffcont
+    tap_ring -50.3 0.5 50.3 [expr {$yS - 14.0}] mvpsubdiff mvpsubdiffcont
 
     # INPUT PAIR
     # Units of two fingers around one drain, ABBA order, A = XMP1 (gate INP,
     # drain foldn), B = XMP2 (gate INN, drain foldp); one dummy at each end.
     set nf 42
-    ota_dev xmp pfet 0 $yP w 10 l 1 nf $nf topc 1 botc 0
+    place_device xmp pfet 0 $yP w 10 l 1 nf $nf topc 1 botc 0
     set yg [expr {$yP + 5.32}]            ;# gate contact centre
     foreach c {0 42} f {0 41} {
-        set xc [ota_col 0 $nf 1 $c]
-        set xf [ota_fin 0 $nf 1 $f]
+        set xc [column_x 0 $nf 1 $c]
+        set xf [finger_x 0 $nf 1 $f]
         set x1 [expr {min($xc - 0.115, $xf - 0.2)}]
         set x2 [expr {max($xc + 0.115, $xf + 0.2)}]
         rect m1 $x1 [expr {$yP + 4.8}] $x2 [expr {$yg + 0.115}]
     }
     for {set c 0} {$c <= $nf} {incr c} {
         if {$c % 2 || $c == 0 || $c == $nf} {
-            set x [ota_col 0 $nf 1 $c]
-            ota_via1 [expr {$x - 0.13}] [expr {$yP - 1.1}] [expr {$x + 0.13}] [expr {$yP + 1.1}]
+            set x [column_x 0 $nf 1 $c]
+            via1_box [expr {$x - 0.13}] [expr {$yP - 1.1}] [expr {$x + 0.13}] [expr {$yP + 1.1}]
         }
     }
     for {set u 0} {$u < 20} {incr u} {
-        set x [ota_col 0 $nf 1 [expr {2 * $u + 2}]]
-        set xl [expr {[ota_fin 0 $nf 1 [expr {2 * $u + 1}]] - 0.48}]
-        set xr [expr {[ota_fin 0 $nf 1 [expr {2 * $u + 2}]] + 0.48}]
+        set x [column_x 0 $nf 1 [expr {2 * $u + 2}]]
+        set xl [expr {[finger_x 0 $nf 1 [expr {2 * $u + 1}]] - 0.48}]
+        set xr [expr {[finger_x 0 $nf 1 [expr {2 * $u + 2}]] + 0.48}]
         if {$u % 4 == 0 || $u % 4 == 3} {
-            ota_via1 [expr {$x - 0.13}] [expr {$yP - 4.0}] [expr {$x + 0.13}] [expr {$yP - 2.3}]
+            via1_box [expr {$x - 0.13}] [expr {$yP - 4.0}] [expr {$x + 0.13}] [expr {$yP - 2.3}]
             rect m1 $xl [expr {$yg - 0.115}] $xr [expr {$yP + 6.2}]
-            ota_via1 [expr {$x - 0.4}] [expr {$yP + 5.77}] [expr {$x + 0.4}] [expr {$yP + 6.03}]
+            via1_box [expr {$x - 0.4}] [expr {$yP + 5.77}] [expr {$x + 0.4}] [expr {$yP + 6.03}]
         } else {
-            ota_via1 [expr {$x - 0.13}] [expr {$yP + 2.3}] [expr {$x + 0.13}] [expr {$yP + 4.0}]
+            via1_box [expr {$x - 0.13}] [expr {$yP + 2.3}] [expr {$x + 0.13}] [expr {$yP + 4.0}]
             rect m1 $xl [expr {$yg - 0.115}] $xr [expr {$yg + 0.115}]
             rect m1 [expr {$x - 0.25}] [expr {$yg - 0.115}] [expr {$x + 0.25}] [expr {$yP + 7.2}]
-            ota_via1 [expr {$x - 0.13}] [expr {$yP + 6.77}] [expr {$x + 0.13}] [expr {$yP + 7.03}]
+            via1_box [expr {$x - 0.13}] [expr {$yP + 6.77}] [expr {$x + 0.13}] [expr {$yP + 7.03}]
         }
     }
     rect m2 -28.9 [expr {$yP - 1.2}] 28.9 [expr {$yP + 1.2}]
     foreach x {-28.4 28.4} {
-        ota_via1 [expr {$x - 0.4}] [expr {$yP - 1.1}] [expr {$x + 0.4}] [expr {$yP + 1.1}]
+        via1_box [expr {$x - 0.4}] [expr {$yP - 1.1}] [expr {$x + 0.4}] [expr {$yP + 1.1}]
     }
-    set xa [ota_col 0 $nf 1 2]
-    set xb [ota_col 0 $nf 1 38]
+    set xa [column_x 0 $nf 1 2]
+    set xb [column_x 0 $nf 1 38]
     rect m2 [expr {-$xfold - $hfold}] [expr {$yP + 2.2}] [expr {$xb + 0.3}] [expr {$yP + 4.1}]
     rect m2 [expr {$xa - 0.3}] [expr {$yP - 4.1}] [expr {$xfold + $hfold}] [expr {$yP - 2.2}]
     # Tail line between the foldp bus and the gate tracks
     rect m2 -28.9 [expr {$yP + 4.4}] 28.9 [expr {$yP + 4.7}]
     foreach x {-28.4 28.4} {
-        ota_via1 [expr {$x - 0.4}] [expr {$yP + 4.42}] [expr {$x + 0.4}] [expr {$yP + 4.68}]
+        via1_box [expr {$x - 0.4}] [expr {$yP + 4.42}] [expr {$x + 0.4}] [expr {$yP + 4.68}]
     }
     rect m2 -28.9 [expr {$yP + 5.6}] 28.9 [expr {$yP + 6.2}]
     rect m2 -28.9 [expr {$yP + 6.6}] 28.9 [expr {$yP + 7.2}]
 
     # Gate pins straight above the pair; INP climbs on metal1 past the INN track
-    set xin [ota_col 0 $nf 1 24]
+    set xin [column_x 0 $nf 1 24]
     rect m1 [expr {$xin - 0.25}] [expr {$yP + 5.5}] [expr {$xin + 0.25}] [expr {$yP + 7.8}]
-    ota_via1 [expr {$xin - 0.13}] [expr {$yP + 7.45}] [expr {$xin + 0.13}] [expr {$yP + 7.71}]
+    via1_box [expr {$xin - 0.13}] [expr {$yP + 7.45}] [expr {$xin + 0.13}] [expr {$yP + 7.71}]
     rect m2 [expr {$xin - 0.25}] [expr {$yP + 7.4}] [expr {$xin + 0.25}] $ytop
     rect m2 [expr {-$xin - 0.25}] [expr {$yP + 6.6}] [expr {-$xin + 0.25}] $ytop
     foreach net {INN INP} x [list [expr {-$xin}] $xin] {
-        ota_via2 [expr {$x - 0.2}] [expr {$ytop - 0.8}] [expr {$x + 0.2}] [expr {$ytop - 0.4}]
+        via2_box [expr {$x - 0.2}] [expr {$ytop - 0.8}] [expr {$x + 0.2}] [expr {$ytop - 0.4}]
         ota_pin $net [expr {$x - 0.4}] [expr {$ytop - 1.0}] [expr {$x + 0.4}] $ytop
     }
 
     # TAIL SOURCE AND REFERENCE
     # One row: XMPB (finger 0, drain IB), XMPT (fingers 1-20), XMPL1 (finger 21).
     set nf 22
-    ota_dev xmpt pfet 0 $yT w 8 l 4 nf $nf topc 0 botc 1
+    place_device xmpt pfet 0 $yT w 8 l 4 nf $nf topc 0 botc 1
     set ytt [expr {$yT + 4.0}]
     for {set c 1} {$c < $nf} {incr c} {
-        set x [ota_col 0 $nf 4 $c]
+        set x [column_x 0 $nf 4 $c]
         if {$c % 2} {
             rect m1 [expr {$x - 0.115}] $ytt [expr {$x + 0.115}] [expr {$yP - 9.6}]
         } else {
             rect m1 [expr {$x - 0.115}] $ytt [expr {$x + 0.115}] [expr {$yT + 5.5}]
-            ota_via1 [expr {$x - 0.13}] [expr {$yT + 4.4}] [expr {$x + 0.13}] [expr {$yT + 5.4}]
+            via1_box [expr {$x - 0.13}] [expr {$yT + 4.4}] [expr {$x + 0.13}] [expr {$yT + 5.4}]
         }
     }
-    set xt [ota_col 0 $nf 4 20]
+    set xt [column_x 0 $nf 4 20]
     rect m2 [expr {-$xt - 0.3}] [expr {$yT + 4.3}] [expr {$xt + 0.3}] [expr {$yT + 5.5}]
     foreach x {-18 -6 6 18} {
         rect m2 [expr {$x - 1.0}] [expr {$yT + 4.3}] [expr {$x + 1.0}] [expr {$yP - 5.5}]
-        ota_via1 [expr {$x - 0.9}] [expr {$yP - 6.4}] [expr {$x + 0.9}] [expr {$yP - 5.6}]
+        via1_box [expr {$x - 0.9}] [expr {$yP - 6.4}] [expr {$x + 0.9}] [expr {$yP - 5.6}]
     }
 
     # IB strip under the row touches every gate contact
-    set x0 [ota_col 0 $nf 4 0]
-    set xf [expr {[ota_fin 0 $nf 4 21] + 1.98}]
+    set x0 [column_x 0 $nf 4 0]
+    set xf [expr {[finger_x 0 $nf 4 21] + 1.98}]
     rect m1 [expr {$x0 - 0.115}] [expr {$yT - 5.2}] $xf [expr {$yT - 4.205}]
     rect m1 [expr {$x0 - 0.115}] [expr {$yT - 4.3}] [expr {$x0 + 0.115}] [expr {$yT - 3.9}]
-    ota_via1 [expr {$x0 + 0.1}] [expr {$yT - 5.1}] [expr {$x0 + 0.7}] [expr {$yT - 4.3}]
+    via1_box [expr {$x0 + 0.1}] [expr {$yT - 5.1}] [expr {$x0 + 0.7}] [expr {$yT - 4.3}]
     rect m2 [expr {-$xib - 0.25}] [expr {$yT - 5.15}] [expr {$x0 + 0.75}] [expr {$yT - 4.25}]
-    ota_via1 [expr {-$xib - 0.15}] [expr {$yT - 5.05}] [expr {-$xib + 0.15}] [expr {$yT - 4.35}]
+    via1_box [expr {-$xib - 0.15}] [expr {$yT - 5.05}] [expr {-$xib + 0.15}] [expr {$yT - 4.35}]
 
     # CMREF leaves the drain of XMPL1 to the right channel
-    set x22 [ota_col 0 $nf 4 22]
-    ota_via1 [expr {$x22 - 0.13}] [expr {$yT - 1.3}] [expr {$x22 + 0.13}] [expr {$yT - 0.7}]
+    set x22 [column_x 0 $nf 4 22]
+    via1_box [expr {$x22 - 0.13}] [expr {$yT - 1.3}] [expr {$x22 + 0.13}] [expr {$yT - 0.7}]
     rect m2 [expr {$x22 - 0.18}] [expr {$yT - 1.4}] [expr {$xcmc + 0.25}] [expr {$yT - 0.6}]
-    ota_via1 [expr {$xcmc - 0.15}] [expr {$yT - 1.3}] [expr {$xcmc + 0.15}] [expr {$yT - 0.7}]
+    via1_box [expr {$xcmc - 0.15}] [expr {$yT - 1.3}] [expr {$xcmc + 0.15}] [expr {$yT - 0.7}]
 
     # TOP SOURCES
     # XMPS1 (A, ptopn) and XMPS2 (B, ptopp) in ABBA units, dummies at both ends;
     # the PMOS cascodes sit at the row ends.
     set nf 18
-    ota_dev xmps pfet 0 $yS w 8 l 4 nf $nf topc 1 botc 0
+    place_device xmps pfet 0 $yS w 8 l 4 nf $nf topc 1 botc 0
     set ygs [expr {$yS + 4.32}]
     foreach c {0 18} f {0 17} {
-        set xc [ota_col 0 $nf 4 $c]
-        set xf [ota_fin 0 $nf 4 $f]
+        set xc [column_x 0 $nf 4 $c]
+        set xf [finger_x 0 $nf 4 $f]
         rect m1 [expr {min($xc - 0.115, $xf - 0.2)}] [expr {$yS + 3.8}] \
             [expr {max($xc + 0.115, $xf + 0.2)}] [expr {$ygs + 0.115}]
     }
     for {set f 1} {$f < 17} {incr f} {
-        set x [ota_fin 0 $nf 4 $f]
+        set x [finger_x 0 $nf 4 $f]
         rect m1 [expr {$x - 0.5}] [expr {$ygs - 0.115}] [expr {$x + 0.5}] [expr {$yT - 5.1}]
     }
     for {set c 0} {$c <= $nf} {incr c} {
-        set x [ota_col 0 $nf 4 $c]
+        set x [column_x 0 $nf 4 $c]
         if {$c % 2 || $c == 0 || $c == $nf} {
             rect m1 [expr {$x - 0.115}] [expr {$yS - 5.4}] [expr {$x + 0.115}] [expr {$yS - 4.0}]
         } elseif {($c / 2 - 1) % 4 == 0 || ($c / 2 - 1) % 4 == 3} {
-            ota_via1 [expr {$x - 0.13}] [expr {$yS + 0.6}] [expr {$x + 0.13}] [expr {$yS + 3.4}]
+            via1_box [expr {$x - 0.13}] [expr {$yS + 0.6}] [expr {$x + 0.13}] [expr {$yS + 3.4}]
         } else {
-            ota_via1 [expr {$x - 0.13}] [expr {$yS - 3.4}] [expr {$x + 0.13}] [expr {$yS - 0.6}]
+            via1_box [expr {$x - 0.13}] [expr {$yS - 3.4}] [expr {$x + 0.13}] [expr {$yS - 0.6}]
         }
     }
-    set xa [ota_col 0 $nf 4 2]
-    set xb [ota_col 0 $nf 4 14]
+    set xa [column_x 0 $nf 4 2]
+    set xb [column_x 0 $nf 4 14]
     set xcas 42.48
     set xo [expr {$xcas + 2.58 + 0.3}]
     rect m2 [expr {$xa - 0.3}] [expr {$yS + 0.5}] $xo [expr {$yS + 3.5}]
     rect m2 [expr {-$xo}] [expr {$yS - 3.5}] [expr {$xb + 0.3}] [expr {$yS - 0.5}]
 
     # VDD strip with an n-tap under it keeps the row within latch-up reach
-    set xv [expr {[ota_col 0 $nf 4 0] - 0.115}]
+    set xv [expr {[column_x 0 $nf 4 0] - 0.115}]
     rect m1 $xv [expr {$yS - 6.0}] [expr {-$xv}] [expr {$yS - 4.8}]
     rect mvnsubdiff -38.0 [expr {$yS - 5.65}] 38.0 [expr {$yS - 5.15}]
     rect li -37.9 [expr {$yS - 5.565}] 37.9 [expr {$yS - 5.235}]
@@ -278,62 +187,62 @@ proc draw_ota {} {
     # PMOS cascodes: sources on even columns, drains (outputs) on odd ones
     foreach side {-1 1} name {xmpc2 xmpc1} {
         set xc [expr {$side * $xcas}]
-        ota_dev $name pfet $xc [expr {$yS - 1.0}] w 10 l 1 nf 4 topc 0 botc 1
+        place_device $name pfet $xc [expr {$yS - 1.0}] w 10 l 1 nf 4 topc 0 botc 1
         for {set k 0} {$k <= 4} {incr k} {
-            set x [ota_col $xc 4 1 $k]
+            set x [column_x $xc 4 1 $k]
             if {$k % 2 == 0} {
                 set y1 [expr {$side < 0 ? $yS - 3.4 : $yS + 0.6}]
             } else {
                 set y1 [expr {$side < 0 ? $yS + 0.6 : $yS - 3.4}]
             }
-            ota_via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + 2.8}]
+            via1_box [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + 2.8}]
         }
-        set xl [expr {[ota_fin $xc 4 1 0] - 0.48}]
-        set xr [expr {[ota_fin $xc 4 1 3] + 0.48}]
+        set xl [expr {[finger_x $xc 4 1 0] - 0.48}]
+        set xr [expr {[finger_x $xc 4 1 3] + 0.48}]
         rect m1 $xl [expr {$yS - 6.6}] $xr [expr {$yS - 6.205}]
-        ota_via1 [expr {$xl + 0.2}] [expr {$yS - 6.5}] [expr {$xr - 0.2}] [expr {$yS - 6.24}] 0
+        via1_box [expr {$xl + 0.2}] [expr {$yS - 6.5}] [expr {$xr - 0.2}] [expr {$yS - 6.24}] 0
     }
     rect m2 [expr {-$xo}] [expr {$yS + 0.5}] [expr {-$xcas + 1.59}] [expr {$yS + 3.5}]
     rect m2 [expr {$xcas - 1.59}] [expr {$yS - 3.5}] $xo [expr {$yS - 0.5}]
     rect m2 [expr {-$xout - $hout}] [expr {$yS + 1.5}] [expr {-$xo}] [expr {$yS + 2.5}]
     rect m2 $xo [expr {$yS - 2.5}] [expr {$xout + $hout}] [expr {$yS - 1.5}]
-    ota_via1 [expr {-$xout - 0.4}] [expr {$yS + 1.6}] [expr {-$xout + 0.4}] [expr {$yS + 2.4}]
-    ota_via1 [expr {$xout - 0.4}] [expr {$yS - 2.4}] [expr {$xout + 0.4}] [expr {$yS - 1.6}]
+    via1_box [expr {-$xout - 0.4}] [expr {$yS + 1.6}] [expr {-$xout + 0.4}] [expr {$yS + 2.4}]
+    via1_box [expr {$xout - 0.4}] [expr {$yS - 2.4}] [expr {$xout + 0.4}] [expr {$yS - 1.6}]
     rect m2 -45.0 [expr {$yS - 6.55}] 45.0 [expr {$yS - 6.05}]
 
     # PMOS BIAS
     set yl2 [expr {$yS - 8.8}]
-    ota_dev xmpl2 pfet -12 $yl2 w 4 l 4 nf 1 topc 0 botc 1
+    place_device xmpl2 pfet -12 $yl2 w 4 l 4 nf 1 topc 0 botc 1
     set yb2 [expr {$yS - 7.3}]
-    ota_dev xmpb2 pfet 12 $yb2 w 1 l 12 nf 1 topc 0 botc 1
-    foreach x [list [ota_col -12 1 4 0] [ota_col 12 1 12 0]] {
+    place_device xmpb2 pfet 12 $yb2 w 1 l 12 nf 1 topc 0 botc 1
+    foreach x [list [column_x -12 1 4 0] [column_x 12 1 12 0]] {
         rect m1 [expr {$x - 0.115}] [expr {$yS - 7.0}] [expr {$x + 0.115}] [expr {$yS - 5.0}]
     }
-    set xn [ota_col -12 1 4 1]
-    ota_via1 [expr {$xn - 0.13}] [expr {$yl2 - 1.8}] [expr {$xn + 0.13}] [expr {$yl2 + 1.8}]
+    set xn [column_x -12 1 4 1]
+    via1_box [expr {$xn - 0.13}] [expr {$yl2 - 1.8}] [expr {$xn + 0.13}] [expr {$yl2 + 1.8}]
     rect m2 [expr {$xn - 0.35}] [expr {$yN - 0.3}] [expr {$xn + 0.35}] [expr {$yl2 + 1.9}]
     set ypad [expr {$yl2 - 2.32}]
-    ota_via1 -13.0 [expr {$ypad - 0.18}] -11.0 [expr {$ypad + 0.08}] 0
+    via1_box -13.0 [expr {$ypad - 0.18}] -11.0 [expr {$ypad + 0.08}] 0
     rect m2 [expr {-$xib - 0.25}] [expr {$ypad - 0.3}] -11.0 [expr {$ypad + 0.25}]
-    ota_via1 [expr {-$xib - 0.15}] [expr {$ypad - 0.2}] [expr {-$xib + 0.15}] [expr {$ypad + 0.15}]
-    set xp [ota_col 12 1 12 1]
+    via1_box [expr {-$xib - 0.15}] [expr {$ypad - 0.2}] [expr {-$xib + 0.15}] [expr {$ypad + 0.15}]
+    set xp [column_x 12 1 12 1]
     rect m1 17.7 [expr {$yb2 - 0.935}] [expr {$xp + 0.115}] [expr {$yb2 - 0.35}]
-    ota_via1 [expr {$xp - 0.13}] [expr {$yb2 - 0.4}] [expr {$xp + 0.13}] [expr {$yb2 + 0.4}]
+    via1_box [expr {$xp - 0.13}] [expr {$yb2 - 0.4}] [expr {$xp + 0.13}] [expr {$yb2 + 0.4}]
     rect m2 [expr {$xp - 0.35}] [expr {$yN + 0.5}] [expr {$xp + 0.35}] [expr {$yS - 6.05}]
 
     # NMOS BIAS
     # Gate contacts of the row sit on yN, over the ncas track.
-    ota_dev xmnb2 nfet -22 [expr {$yN + 2.275}] w 4 l 4 nf 1 topc 0 botc 1
-    ota_dev xmnb1 nfet -12 [expr {$yN + 2.775}] w 5 l 4 nf 2 topc 0 botc 1
-    ota_dev xmnr nfet 2 [expr {$yN + 1.275}] w 2 l 4 nf 1 topc 0 botc 1
-    ota_dev xmnrc nfet 8 [expr {$yN + 1.275}] w 2 l 2 nf 1 topc 0 botc 1
-    ota_dev xmnl3 nfet 16 [expr {$yN + 0.775}] w 1 l 4 nf 1 topc 0 botc 1
+    place_device xmnb2 nfet -22 [expr {$yN + 2.275}] w 4 l 4 nf 1 topc 0 botc 1
+    place_device xmnb1 nfet -12 [expr {$yN + 2.775}] w 5 l 4 nf 2 topc 0 botc 1
+    place_device xmnr nfet 2 [expr {$yN + 1.275}] w 2 l 4 nf 1 topc 0 botc 1
+    place_device xmnrc nfet 8 [expr {$yN + 1.275}] w 2 l 2 nf 1 topc 0 botc 1
+    place_device xmnl3 nfet 16 [expr {$yN + 0.775}] w 1 l 4 nf 1 topc 0 botc 1
     set ybot [expr {$yN + 0.275}]
     set yring [expr {$yS - 14.0}]
-    foreach x [list [ota_col -22 1 4 0] [ota_col 2 1 4 0] [ota_col 16 1 4 0]] {
+    foreach x [list [column_x -22 1 4 0] [column_x 2 1 4 0] [column_x 16 1 4 0]] {
         rect m1 [expr {$x - 0.115}] [expr {$yN + 1.0}] [expr {$x + 0.115}] $yring
     }
-    foreach x [list [ota_col -22 1 4 1] [ota_col -12 2 4 1]] {
+    foreach x [list [column_x -22 1 4 1] [column_x -12 2 4 1]] {
         rect m1 [expr {$x - 0.115}] [expr {$yN + 3.0}] [expr {$x + 0.115}] [expr {$yN + 5.9}]
     }
     rect m1 -19.97 [expr {$yN + 5.5}] -11.885 [expr {$yN + 5.9}]
@@ -343,15 +252,15 @@ proc draw_ota {} {
     rect m1 4.03 [expr {$yN + 1.9}] 6.97 [expr {$yN + 2.6}]
     rect m1 9.03 $ybot 10.2 [expr {$ybot + 0.6}]
     rect m1 9.7 [expr {$yS1 + 2.1}] 10.2 [expr {$ybot + 0.6}]
-    ota_via1 9.8 [expr {$yS1 + 2.2}] 10.1 [expr {$yS1 + 2.5}]
+    via1_box 9.8 [expr {$yS1 + 2.2}] 10.1 [expr {$yS1 + 2.5}]
     foreach x {2.0 16.0} {
         rect m1 [expr {$x - 0.25}] [expr {$yS1 + 2.1}] [expr {$x + 0.25}] $yN
-        ota_via1 [expr {$x - 0.15}] [expr {$yS1 + 2.2}] [expr {$x + 0.15}] [expr {$yS1 + 2.5}]
+        via1_box [expr {$x - 0.15}] [expr {$yS1 + 2.2}] [expr {$x + 0.15}] [expr {$yS1 + 2.5}]
     }
     foreach x {-14.145 -9.855 8.0} {
-        ota_via1 [expr {$x - 0.8}] [expr {$yN - 0.16}] [expr {$x + 0.8}] [expr {$yN + 0.1}] 0
+        via1_box [expr {$x - 0.8}] [expr {$yN - 0.16}] [expr {$x + 0.8}] [expr {$yN + 0.1}] 0
     }
-    ota_via1 [expr {$xp - 0.13}] [expr {$yN + 0.6}] [expr {$xp + 0.13}] [expr {$yN + 1.2}]
+    via1_box [expr {$xp - 0.13}] [expr {$yN + 0.6}] [expr {$xp + 0.13}] [expr {$yN + 1.2}]
     rect m2 -49.2 [expr {$yN - 0.3}] 49.2 [expr {$yN + 0.3}]
 
     # FOLDING SINKS
@@ -360,52 +269,52 @@ proc draw_ota {} {
     set nf 20
     foreach row {1 2} y [list $yS1 $yS2] {
         set s [expr {$row == 1 ? 1 : -1}]
-        ota_dev xmns$row nfet 0 $y w 2 l 4 nf $nf topc [expr {$row == 1}] botc [expr {$row == 2}]
+        place_device xmns$row nfet 0 $y w 2 l 4 nf $nf topc [expr {$row == 1}] botc [expr {$row == 2}]
         set yg [expr {$y + $s * 1.275}]
         foreach c {0 20} f {0 19} {
-            set xc [ota_col 0 $nf 4 $c]
-            set xf [ota_fin 0 $nf 4 $f]
+            set xc [column_x 0 $nf 4 $c]
+            set xf [finger_x 0 $nf 4 $f]
             set ya [expr {$y + $s * 0.9}]
             set yb [expr {$yg + $s * 0.115}]
             rect m1 [expr {min($xc - 0.115, $xf - 0.2)}] [expr {min($ya, $yb)}] \
                 [expr {max($xc + 0.115, $xf + 0.2)}] [expr {max($ya, $yb)}]
         }
         for {set u 0} {$u < 9} {incr u} {
-            set x [ota_col 0 $nf 4 [expr {2 * $u + 2}]]
+            set x [column_x 0 $nf 4 [expr {2 * $u + 2}]]
             set foldn [expr {($u + $row) % 2}]
             set yv [expr {$foldn == ($row == 1) ? $y + 0.25 : $y - 0.75}]
-            ota_via1 [expr {$x - 0.13}] $yv [expr {$x + 0.13}] [expr {$yv + 0.5}]
+            via1_box [expr {$x - 0.13}] $yv [expr {$x + 0.13}] [expr {$yv + 0.5}]
             if {$u < 4 || ($u == 4 && $row == 1)} {set first CMREF} else {set first CMC}
             foreach f [list [expr {2 * $u + 1}] [expr {2 * $u + 2}]] {
-                set xf [ota_fin 0 $nf 4 $f]
+                set xf [finger_x 0 $nf 4 $f]
                 if {($f % 2 == 1) == ($first eq "CMC")} {
                     set yv [expr {$row == 1 ? $y + 1.2 : $y - 1.46}]
-                    ota_via1 [expr {$xf - 0.8}] $yv [expr {$xf + 0.8}] [expr {$yv + 0.26}] 0
+                    via1_box [expr {$xf - 0.8}] $yv [expr {$xf + 0.8}] [expr {$yv + 0.26}] 0
                 } else {
                     set ya [expr {$yg - $s * 0.115}]
                     set yb [expr {$y + $s * 2.6}]
                     rect m1 [expr {$xf - 0.3}] [expr {min($ya, $yb)}] [expr {$xf + 0.3}] [expr {max($ya, $yb)}]
                     set yv [expr {$row == 1 ? $y + 2.2 : $y - 2.5}]
-                    ota_via1 [expr {$xf - 0.15}] $yv [expr {$xf + 0.15}] [expr {$yv + 0.3}]
+                    via1_box [expr {$xf - 0.15}] $yv [expr {$xf + 0.15}] [expr {$yv + 0.3}]
                 }
             }
         }
     }
     for {set c 0} {$c <= $nf} {incr c} {
         if {$c % 2 || $c == 0 || $c == $nf} {
-            set x [ota_col 0 $nf 4 $c]
+            set x [column_x 0 $nf 4 $c]
             rect m1 [expr {$x - 0.115}] [expr {$yS2 + 0.9}] [expr {$x + 0.115}] [expr {$yS1 - 0.9}]
         }
     }
-    set x0 [ota_col 0 $nf 4 0]
+    set x0 [column_x 0 $nf 4 0]
     rect m1 [expr {$x0 - 0.115}] [expr {$yS1 - 2.4}] [expr {-$x0 + 0.115}] [expr {$yS1 - 1.2}]
 
     # Fold buses: foldp leaves left, foldn right; gate tracks reach the links
     set xcn 46.935
-    set xa1 [expr {[ota_col 0 $nf 4 2] - 0.3}]
-    set xb1 [expr {[ota_col 0 $nf 4 16] + 0.3}]
-    set xa2 [expr {[ota_col 0 $nf 4 4] - 0.3}]
-    set xb2 [expr {[ota_col 0 $nf 4 18] + 0.3}]
+    set xa1 [expr {[column_x 0 $nf 4 2] - 0.3}]
+    set xb1 [expr {[column_x 0 $nf 4 16] + 0.3}]
+    set xa2 [expr {[column_x 0 $nf 4 4] - 0.3}]
+    set xb2 [expr {[column_x 0 $nf 4 18] + 0.3}]
     rect m2 $xa1 [expr {$yS1 + 0.15}] [expr {$xcn + 2.59}] [expr {$yS1 + 0.85}]
     rect m2 [expr {-$xcn - 2.59}] [expr {$yS1 - 0.85}] $xb1 [expr {$yS1 - 0.15}]
     rect m2 $xa2 [expr {$yS2 - 0.85}] [expr {$xfold + $hfold}] [expr {$yS2 - 0.15}]
@@ -420,45 +329,45 @@ proc draw_ota {} {
         rect m1 [expr {$x - 0.25}] [expr {$yS2 - 2.6}] [expr {$x + 0.25}] [expr {$yS1 + 2.6}]
     }
     foreach y [list [expr {$yS1 + 1.25}] [expr {$yS2 - 1.6}] [expr {$yS2 - 0.75}]] {
-        ota_via1 [expr {-$xlink - 0.15}] $y [expr {-$xlink + 0.15}] [expr {$y + 0.35}]
+        via1_box [expr {-$xlink - 0.15}] $y [expr {-$xlink + 0.15}] [expr {$y + 0.35}]
     }
     foreach y [list [expr {$yS1 + 2.15}] [expr {$yS2 - 2.55}] [expr {$yS2 + 0.25}]] {
-        ota_via1 [expr {$xlink - 0.15}] $y [expr {$xlink + 0.15}] [expr {$y + 0.35}]
+        via1_box [expr {$xlink - 0.15}] $y [expr {$xlink + 0.15}] [expr {$y + 0.35}]
     }
     rect m2 [expr {-$xcmc - 0.25}] [expr {$yS2 - 0.85}] [expr {-$xlink + 0.25}] [expr {$yS2 - 0.15}]
-    ota_via1 [expr {-$xcmc - 0.15}] [expr {$yS2 - 0.75}] [expr {-$xcmc + 0.15}] [expr {$yS2 - 0.25}]
+    via1_box [expr {-$xcmc - 0.15}] [expr {$yS2 - 0.75}] [expr {-$xcmc + 0.15}] [expr {$yS2 - 0.25}]
     rect m2 [expr {$xlink - 0.25}] [expr {$yS2 + 0.15}] [expr {$xcmc + 0.25}] [expr {$yS2 + 0.85}]
-    ota_via1 [expr {$xcmc - 0.15}] [expr {$yS2 + 0.25}] [expr {$xcmc + 0.15}] [expr {$yS2 + 0.75}]
+    via1_box [expr {$xcmc - 0.15}] [expr {$yS2 + 0.25}] [expr {$xcmc + 0.15}] [expr {$yS2 + 0.75}]
 
     # VSS strip between the sink rows reaches the ring on metal2
     foreach side {-1 1} {
         set xs [expr {$side * 42.4}]
-        ota_via1 [expr {$xs - 0.4}] [expr {$yS1 - 2.3}] [expr {$xs + 0.4}] [expr {$yS1 - 1.3}]
+        via1_box [expr {$xs - 0.4}] [expr {$yS1 - 2.3}] [expr {$xs + 0.4}] [expr {$yS1 - 1.3}]
         rect m2 [expr {min($xs, $side * 50.8)}] [expr {$yS1 - 2.4}] [expr {max($xs, $side * 50.8)}] [expr {$yS1 - 1.2}]
         set xr [expr {$side * 50.3}]
-        ota_via1 [expr {$xr - 0.4}] [expr {$yS1 - 2.3}] [expr {$xr + 0.4}] [expr {$yS1 - 1.3}]
+        via1_box [expr {$xr - 0.4}] [expr {$yS1 - 2.3}] [expr {$xr + 0.4}] [expr {$yS1 - 1.3}]
     }
 
     # NMOS CASCODES
     # Drain (output) on the middle column, sources on the fold buses
     foreach side {-1 1} name {xmnc2 xmnc1} {
         set xc [expr {$side * $xcn}]
-        ota_dev $name nfet $xc [expr {$yN - 5.275}] w 10 l 2 nf 2 topc 1 botc 0
+        place_device $name nfet $xc [expr {$yN - 5.275}] w 10 l 2 nf 2 topc 1 botc 0
         foreach k {0 2} {
-            set x [ota_col $xc 2 2 $k]
+            set x [column_x $xc 2 2 $k]
             set y1 [expr {$yS1 + $side * 0.5 - 0.25}]
             set y2 [expr {$yS2 - $side * 0.5 - 0.25}]
-            ota_via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + 0.5}]
-            ota_via1 [expr {$x - 0.13}] $y2 [expr {$x + 0.13}] [expr {$y2 + 0.5}]
+            via1_box [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + 0.5}]
+            via1_box [expr {$x - 0.13}] $y2 [expr {$x + 0.13}] [expr {$y2 + 0.5}]
         }
         foreach f {0 1} {
-            set x [ota_fin $xc 2 2 $f]
-            ota_via1 [expr {$x - 0.5}] [expr {$yN - 0.1}] [expr {$x + 0.5}] [expr {$yN + 0.16}] 0
+            set x [finger_x $xc 2 2 $f]
+            via1_box [expr {$x - 0.5}] [expr {$yN - 0.1}] [expr {$x + 0.5}] [expr {$yN + 0.16}] 0
         }
         set y1 [expr {$yS1 - $side * 0.5 - 0.25}]
-        ota_via1 [expr {$xc - 0.13}] $y1 [expr {$xc + 0.13}] [expr {$y1 + 0.5}]
+        via1_box [expr {$xc - 0.13}] $y1 [expr {$xc + 0.13}] [expr {$y1 + 0.5}]
         rect m2 [expr {min($xc, $side * $xout)}] [expr {$y1 - 0.1}] [expr {max($xc, $side * $xout)}] [expr {$y1 + 0.6}]
-        ota_via1 [expr {$side * $xout - 0.4}] $y1 [expr {$side * $xout + 0.4}] [expr {$y1 + 0.5}]
+        via1_box [expr {$side * $xout - 0.4}] $y1 [expr {$side * $xout + 0.4}] [expr {$y1 + 0.5}]
     }
 
     # SIDE CHANNELS
@@ -467,8 +376,8 @@ proc draw_ota {} {
         set ya [expr {$side < 0 ? $yS2 + 0.15 : $yS2 - 0.85}]
         set yb [expr {$side < 0 ? $yP + 4.1 : $yP - 2.2}]
         rect m1 [expr {$x - $hfold}] $ya [expr {$x + $hfold}] $yb
-        ota_via1 [expr {$x - 0.4}] [expr {$ya + 0.1}] [expr {$x + 0.4}] [expr {$ya + 0.6}]
-        ota_via1 [expr {$x - 0.4}] [expr {$yb - 1.8}] [expr {$x + 0.4}] [expr {$yb - 0.1}]
+        via1_box [expr {$x - 0.4}] [expr {$ya + 0.1}] [expr {$x + 0.4}] [expr {$ya + 0.6}]
+        via1_box [expr {$x - 0.4}] [expr {$yb - 1.8}] [expr {$x + 0.4}] [expr {$yb - 0.1}]
         set x [expr {$side * $xout}]
         rect m1 [expr {$x - $hout}] [expr {$yS1 - 0.85}] [expr {$x + $hout}] [expr {$ytop - 1.5}]
         rect m1 [expr {$side * $xcmc - 0.25}] [expr {$yS2 - 0.85}] [expr {$side * $xcmc + 0.25}] [expr {$ytop - 1.5}]
@@ -483,42 +392,25 @@ proc draw_ota {} {
     foreach side {-1 1} {
         set xr [expr {$side * 48.3}]
         set y [expr {$yT + 2.0}]
-        ota_via1 [expr {$xr - 0.4}] [expr {$y - 0.4}] [expr {$xr + 0.4}] [expr {$y + 0.4}]
+        via1_box [expr {$xr - 0.4}] [expr {$y - 0.4}] [expr {$xr + 0.4}] [expr {$y + 0.4}]
         rect m2 [expr {min($xr, $side * $xe)}] [expr {$y - 0.5}] [expr {max($xr, $side * $xe)}] [expr {$y + 0.5}]
         set xp [expr {$side * ($xe - 0.5)}]
-        ota_via2 [expr {$xp - 0.3}] [expr {$y - 0.4}] [expr {$xp + 0.3}] [expr {$y + 0.4}]
+        via2_box [expr {$xp - 0.3}] [expr {$y - 0.4}] [expr {$xp + 0.3}] [expr {$y + 0.4}]
         ota_pin VDD [expr {$xp - 0.5}] [expr {$y - 0.6}] [expr {$xp + 0.5}] [expr {$y + 0.6}]
         set xr [expr {$side * 50.3}]
         set y [expr {$yN + 2.3}]
-        ota_via1 [expr {$xr - 0.4}] [expr {$y - 0.4}] [expr {$xr + 0.4}] [expr {$y + 0.4}]
+        via1_box [expr {$xr - 0.4}] [expr {$y - 0.4}] [expr {$xr + 0.4}] [expr {$y + 0.4}]
         set xs [expr {$side * ($xout - 1.1)}]
         rect m1 [expr {$xs - 0.2}] [expr {$y - 0.5}] [expr {$xs + 0.2}] [expr {$ytop - 1.5}]
-        ota_via1 [expr {$xs - 0.15}] [expr {$y - 0.4}] [expr {$xs + 0.15}] [expr {$y + 0.4}]
+        via1_box [expr {$xs - 0.15}] [expr {$y - 0.4}] [expr {$xs + 0.15}] [expr {$y + 0.4}]
         rect m2 [expr {min($xr, $side * $xe)}] [expr {$y - 0.5}] [expr {max($xr, $side * $xe)}] [expr {$y + 0.5}]
-        ota_via2 [expr {$xp - 0.3}] [expr {$y - 0.4}] [expr {$xp + 0.3}] [expr {$y + 0.4}]
+        via2_box [expr {$xp - 0.3}] [expr {$y - 0.4}] [expr {$xp + 0.3}] [expr {$y + 0.4}]
         ota_pin VSS [expr {$xp - 0.5}] [expr {$y - 0.6}] [expr {$xp + 0.5}] [expr {$y + 0.6}]
     }
     select clear
 }
 
 # CAPACITOR ARRAY
-
-# One 9.85 um unit centred on (x, y), its bottom-plate tab turned north or south.
-proc caps_unit {name x y tab} {
-    if {$tab eq "S"} {
-        set bottom [expr {$y - 6.585}]
-        set angle 90
-    } else {
-        set bottom [expr {$y - 5.125}]
-        set angle 270
-    }
-    set left [expr {$x - 5.125}]
-    box [um $left] [um $bottom] [um $left] [um $bottom]
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 9.85 l 9.85
-    select cell $name
-    rotate $angle
-    select clear
-}
 
 # Bottom-plate net and role of the active unit in column c (-4..-1, 1..4) and row r (1..6).
 proc caps_role {c r} {
@@ -572,7 +464,7 @@ proc draw_caps {} {
                 }
                 set role($c,$r) $kind
             }
-            caps_unit $name $xc($c) $yc($r) $tab($r)
+            mim_unit $name $xc($c) $yc($r) $tab($r)
         }
     }
 
