@@ -15,7 +15,8 @@ from alfos.measure import PERIOD, TICK, MeasureError
 
 STROBE_THRESHOLD = 0.9
 CHAIN_GAIN = 100.0
-GAIN_RANGE = (90.0, 110.0)     # live-chain check
+RANGE_GAIN = 25.0              # chain gain in the +/-200 mT range
+GAIN_RANGE = (0.9, 1.1)        # live-chain check, against the nominal gain
 CM_TOLERANCE = 0.2
 
 
@@ -49,26 +50,40 @@ def series(found, periods):
     return instants, values
 
 
-def hall_reference(record, instant):
-    """100 x the plate's open-circuit Hall voltage, averaged over the two orientations of a period."""
+def hall_reference(record, instant, gain=CHAIN_GAIN):
+    """gain x the plate's open-circuit Hall voltage, averaged over the two orientations of a period."""
     both = measure.sample(record["time"], record["vh"], np.array([instant - 8 * TICK, instant]))
-    return CHAIN_GAIN * float(np.mean(both))
+    return gain * float(np.mean(both))
 
 
-def live_check(record, found, periods, zero_periods):
+def range_levels(record, found, periods):
+    """True where the sequencer's range output was high at each period's sample."""
+    instants = np.array([found[period][0] for period in periods])
+    return measure.sample(record["time"], record["range"], instants) > STROBE_THRESHOLD
+
+
+def nominal_gain(record, found, periods):
+    """Nominal chain gain of a record that keeps one range throughout."""
+    levels = range_levels(record, found, periods)
+    if levels.any() != levels.all():
+        raise MeasureError(f"range changes within periods {periods[0]} to {periods[-1]}")
+    return RANGE_GAIN if levels.all() else CHAIN_GAIN
+
+
+def live_check(record, found, periods, zero_periods, nominal=CHAIN_GAIN):
     """Gain and output common mode of a +50 mT segment against a zero-field one."""
     gains = []
     for period, zero in zip(periods, zero_periods):
         instant, value = found[period]
-        reference = hall_reference(record, instant) / CHAIN_GAIN
+        reference = hall_reference(record, instant, 1.0)
         gains.append((value - found[zero][1]) / reference)
         common = measure.sample(record["time"], (record["outp"] + record["outn"]) / 2, instant)
         vcm2 = measure.sample(record["time"], record["vcm2"], instant)
         if abs(common - vcm2) > CM_TOLERANCE:
             raise MeasureError(f"dead chain: output common mode {common:.3f} V against VCM2 {vcm2:.3f} V")
     gain = float(np.mean(gains))
-    if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
-        raise MeasureError(f"dead chain: +50 mT segment gain {gain:.2f} V/V")
+    if not GAIN_RANGE[0] * nominal <= gain <= GAIN_RANGE[1] * nominal:
+        raise MeasureError(f"dead chain: +50 mT segment gain {gain:.2f} V/V against {nominal:.0f}")
     print(f"live_gain_vv = {gain:.4f}")
     return gain
 
@@ -90,9 +105,9 @@ def chain():
 
 
 def offset():
-    record = load("offset.txt", ["outp", "outn", "sample", "vh", "vcm2"], 70e-6)
+    record = load("offset.txt", ["outp", "outn", "sample", "vh", "vcm2", "range"], 70e-6)
     found = samples_by_period(record, range(4, 14))
-    gain = live_check(record, found, (12, 13), (9, 10))
+    gain = live_check(record, found, (12, 13), (9, 10), nominal_gain(record, found, range(4, 14)))
     for periods in ((6, 7), (9, 10)):
         output = np.mean([found[period][1] for period in periods])
         print(f"offset_uv = {1e6 * float(measure.referred(output, gain)):.3f}")
@@ -240,8 +255,82 @@ def cds_gain():
     print(f"offset_uv = {1e6 * (found[4][1] + found[8][1]) / 2 / gain:.3f}")
 
 
+def gain5_gain():
+    """Gain of the gain-5 stage alone in both ranges, from input steps of either sign.
+
+    The stage inverts, so the gain is reported with its sign turned, and a stage wired the
+    wrong way round reads negative.
+    """
+    record = load("gain5_gain.txt", ["outp", "outn", "inp", "inn", "sample", "vcm2"], 60e-6)
+    found = samples_by_period(record, (2, 5, 8, 11))
+    for name, (first, second) in (("gain_vv", (2, 5)), ("range_gain_vv", (8, 11))):
+        inputs = [measure.sample(record["time"], record["inp"] - record["inn"], found[period][0]) for period in (first, second)]
+        if not inputs[0] > 0 > inputs[1]:
+            raise MeasureError(f"input steps {inputs} do not change sign between periods {first} and {second}")
+        for period in (first, second):
+            instant = found[period][0]
+            common = measure.sample(record["time"], (record["outp"] + record["outn"]) / 2, instant)
+            vcm2 = measure.sample(record["time"], record["vcm2"], instant)
+            if abs(common - vcm2) > CM_TOLERANCE:
+                raise MeasureError(f"output common mode {common:.3f} V against VCM2 {vcm2:.3f} V in period {period}")
+        gain = -(found[first][1] - found[second][1]) / (inputs[0] - inputs[1])
+        print(f"{name} = {gain:.4f}")
+
+
+# Periods of the range bench; see benches/range.sp.
+RANGE_LEVELS = ((range(5, 17), True), (range(17, 27), False), (range(27, 30), True))
+RANGE_VALUES = ((7, 8), (10, 11), (13, 14))        # +200, 0 and -200 mT in range mode
+RANGE_CHANGES = ((range(16, 20), 81.25e-6, CHAIN_GAIN), (range(26, 30), 131.25e-6, RANGE_GAIN))
+OVERRANGE = (range(23, 27), 115e-6, (20, 21, 22))
+
+
+def settled_count(record, found, periods, event, nominal):
+    """Periods from an event until the samples of periods settle within 1% of their final value.
+
+    The final value, the mean of the last two samples, must lie within 5% of nominal x V_H, so
+    that a chain that never reached the expected range or field can't settle on a wrong value.
+    """
+    instants, values = series(found, periods)
+    final = float(np.mean(values[-2:]))
+    expected = hall_reference(record, instants[-1], nominal)
+    if abs(final - expected) > 0.05 * abs(expected):
+        raise MeasureError(f"settled output {final:.4f} V is not near {nominal:.0f} x V_H = {expected:.4f} V")
+    return measure.settle_periods(instants, values, event, final, 0.01 * abs(final))
+
+
+def range_mode():
+    record = load("range.txt", ["outp", "outn", "sample", "vh", "range"], 150e-6)
+    found = samples_by_period(record, range(5, 30))
+    for periods, high in RANGE_LEVELS:
+        levels = range_levels(record, found, periods)
+        if not np.all(levels == high):
+            raise MeasureError(f"range is not {'high' if high else 'low'} throughout periods {periods[0]} to {periods[-1]}")
+
+    full_scale = float(np.mean([hall_reference(record, found[period][0], RANGE_GAIN) for period in RANGE_VALUES[0]]))
+    if full_scale <= 0:
+        raise MeasureError(f"full scale {full_scale} is not positive, so the field is wrong")
+    count = measure.settle_periods(*series(found, range(5, 9)), 4.8e-6,
+                                   float(np.mean([found[period][1] for period in RANGE_VALUES[0]])), 0.01 * full_scale)
+    print(f"startup_periods = {count}")
+
+    errors = [found[period][1] - hall_reference(record, found[period][0], RANGE_GAIN)
+              for periods in RANGE_VALUES for period in periods]
+    print(f"error_pct = {100 * abs(measure.worst(errors)) / full_scale:.4f}")
+    for periods in (RANGE_VALUES[0], RANGE_VALUES[2]):
+        ratios = [found[period][1] / hall_reference(record, found[period][0], 1.0) for period in periods]
+        print(f"gain_vv = {float(np.mean(ratios)):.4f}")
+
+    for periods, event, nominal in RANGE_CHANGES:
+        print(f"change_periods = {settled_count(record, found, periods, event, nominal)}")
+
+    periods, event, clipped = OVERRANGE
+    peak = max(found[period][1] / hall_reference(record, found[period][0], CHAIN_GAIN) for period in clipped)
+    print(f"overrange_fraction = {peak:.4f}")
+    print(f"overrange_periods = {settled_count(record, found, periods, event, CHAIN_GAIN)}")
+
+
 BENCHES = {"chain": chain, "offset": offset, "gain": gain, "psrr": psrr, "step": step, "rail18": rail18, "noise": noise, "startup": startup,
-           "cds_gain": cds_gain}
+           "cds_gain": cds_gain, "range": range_mode, "gain5_gain": gain5_gain}
 
 
 def main(argv):

@@ -43,6 +43,7 @@ ibias ibias 0 10u
 vspin spin 0 0
 vazc az_cds 0 {vdd18}
 vaza az_amp 0 {vdd18}
+vrange range 0 0
 
 * PLATE
 * zero field and no offset, so the two halves match and the modes stay apart
@@ -55,7 +56,7 @@ cwell3 c3 0 0.3p
 cwell4 c4 0 0.3p
 
 * CHAIN AND CONVERTER LOAD
-xtop vdd vdd18 0 ibias c1 c2 c3 c4 spin az_cds az_amp outp outn alfos_top
+xtop vdd vdd18 0 ibias c1 c2 c3 c4 spin az_cds az_amp range outp outn alfos_top
 cloadp outp 0 2p
 cloadn outn 0 2p
 
@@ -82,8 +83,8 @@ iinput_p 0 xtop.xgain5.groundp dc 0 ac 0
 iinput_n xtop.xgain5.groundn 0 dc 0 ac 0
 ioutput_p 0 outp dc 0 ac 0
 ioutput_n outn 0 dc 0 ac 0
-ifirst_p 0 xtop.xgain5.xota.drivep dc 0 ac 0
-ifirst_n xtop.xgain5.xota.driven 0 dc 0 ac 0
+ifirst_p 0 xtop.xgain5.drivep dc 0 ac 0
+ifirst_n xtop.xgain5.driven 0 dc 0 ac 0
 ireference 0 xtop.vcm2 dc 0 ac 0
 ioutcm_p 0 outp dc 0 ac 0
 ioutcm_n 0 outn dc 0 ac 0
@@ -160,7 +161,7 @@ foreach amplifying 1 0
     quit 1
   end
   let port_in = v(xtop.xgain5.groundp) - v(xtop.xgain5.groundn)
-  let port_first = v(xtop.xgain5.xota.drivep) - v(xtop.xgain5.xota.driven)
+  let port_first = v(xtop.xgain5.drivep) - v(xtop.xgain5.driven)
   let port_out = v(outp) - v(outn)
   set run_in = $curplot
   alter iinput_p acmag = 0
@@ -174,7 +175,7 @@ foreach amplifying 1 0
     quit 1
   end
   let port_in = v(xtop.xgain5.groundp) - v(xtop.xgain5.groundn)
-  let port_first = v(xtop.xgain5.xota.drivep) - v(xtop.xgain5.xota.driven)
+  let port_first = v(xtop.xgain5.drivep) - v(xtop.xgain5.driven)
   let port_out = v(outp) - v(outn)
   set run_first = $curplot
   alter ifirst_p acmag = 0
@@ -188,7 +189,7 @@ foreach amplifying 1 0
     quit 1
   end
   let port_in = v(xtop.xgain5.groundp) - v(xtop.xgain5.groundn)
-  let port_first = v(xtop.xgain5.xota.drivep) - v(xtop.xgain5.xota.driven)
+  let port_first = v(xtop.xgain5.drivep) - v(xtop.xgain5.driven)
   let port_out = v(outp) - v(outn)
   alter ioutput_p acmag = 0
   alter ioutput_n acmag = 0

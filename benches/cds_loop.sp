@@ -34,6 +34,7 @@ ibias ibias 0 10u
 vspin spin 0 0
 vazc az_cds 0 {vdd18}
 vaza az_amp 0 {vdd18}
+vrange range 0 0
 
 * PLATE
 * zero field and no offset, so the two halves match and the modes stay apart
@@ -46,7 +47,7 @@ cwell3 c3 0 0.3p
 cwell4 c4 0 0.3p
 
 * CHAIN AND CONVERTER LOAD
-xtop vdd vdd18 0 ibias c1 c2 c3 c4 spin az_cds az_amp outp outn alfos_top
+xtop vdd vdd18 0 ibias c1 c2 c3 c4 spin az_cds az_amp range outp outn alfos_top
 cloadp outp 0 2p
 cloadn outn 0 2p
 

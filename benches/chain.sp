@@ -6,6 +6,7 @@ ALFOS chain, field -50, 0 and +50 mT with the +4.36 mV plate offset
 * FIELD, CHANGING AT TICK 0
 vfield field 0 pwl(0 -50m 45u -50m 45.1u 0 70u 0 70.1u 50m)
 vofs ofs 0 1
+vrange range_pin 0 0
 
 .control
 set num_threads=1

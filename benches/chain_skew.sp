@@ -7,6 +7,7 @@ ALFOS chain with p1 trailing p1b at the spin matrix, field -50, 0 and +50 mT
 * FIELD, CHANGING AT TICK 0
 vfield field 0 pwl(0 -50m 45u -50m 45.1u 0 70u 0 70.1u 50m)
 vofs ofs 0 1
+vrange range_pin 0 0
 
 .control
 set num_threads=1

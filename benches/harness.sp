@@ -1,5 +1,6 @@
 * Shared chain testbench: supplies, reference current, sequencer, plate and converter load.
-* A deck sets the parameters below and drives the nets field and ofs before including this file.
+* A deck sets the parameters below and drives the nets field, ofs and range_pin (0 V or VDD18)
+* before including this file.
 * Decks cap the time step at 10 ns. Finer caps moved offset and gain only within the solver's
 * own scatter at reltol = 1e-3 and cost up to six times the run time (recorded sweeps).
 .include ../cells/alfos_top.sp
@@ -39,16 +40,19 @@ cclk clk 0 1p
 vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release + 2n} {vdd18})
 rrst rst_src rst_n 50
 crst rst_n 0 1p
+rrange range_pin range_in 50
+crange range_in 0 1p
 * One threshold, so an edge never passes through an unknown state that the RTL would take as a second edge.
 .model bridge_in adc_bridge(in_low = 0.9 in_high = 0.9)
 .model bridge_out dac_bridge(out_low = 0 out_high = 1.8 t_rise = 1n t_fall = 1n)
 .model sequencer d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/alfos_seq.vvp"]
-abridge_in [clk rst_n] [clk_d rst_n_d] bridge_in
-aseq [clk_d rst_n_d] [spin_d az_cds_d az_amp_d sample_d] sequencer
-abridge_out [spin_d az_cds_d az_amp_d sample_d] [spin_b az_cds_b az_amp_b sample] bridge_out
+abridge_in [clk rst_n range_in] [clk_d rst_n_d range_in_d] bridge_in
+aseq [clk_d rst_n_d range_in_d] [spin_d az_cds_d az_amp_d sample_d range_d] sequencer
+abridge_out [spin_d az_cds_d az_amp_d sample_d range_d] [spin_b az_cds_b az_amp_b sample range_b] bridge_out
 xdrive_spin vdd18 0 spin_b spin bench_driver
 xdrive_azc vdd18 0 az_cds_b az_cds bench_driver
 xdrive_aza vdd18 0 az_amp_b az_amp bench_driver
+xdrive_range vdd18 0 range_b range bench_driver
 rsample sample 0 1meg
 
 .subckt bench_driver VDD18 VSS A Y
@@ -69,6 +73,6 @@ cwell3 c3 0 0.3p
 cwell4 c4 0 0.3p
 
 * CHAIN AND CONVERTER LOAD
-xtop vdd vdd18 0 ibias c1 c2 c3 c4 spin az_cds az_amp outp outn alfos_top
+xtop vdd vdd18 0 ibias c1 c2 c3 c4 spin az_cds az_amp range outp outn alfos_top
 cloadp outp 0 2p
 cloadn outn 0 2p

@@ -4,6 +4,7 @@ ALFOS supply current of the 5 V rail over whole periods, plate and reference inc
 
 vfield field 0 0
 vofs ofs 0 1
+vrange range_pin 0 0
 
 .control
 set num_threads=1

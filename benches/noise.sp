@@ -19,6 +19,7 @@ ibias ibias 0 10u
 vspin spin 0 {vdd18}
 vazc az_cds 0 0
 vaza az_amp 0 0
+vrange range 0 0
 
 * PLATE
 vfield field 0 dc 0 ac 1
@@ -30,7 +31,7 @@ cwell3 c3 0 0.3p
 cwell4 c4 0 0.3p
 
 * CHAIN AND CONVERTER LOAD
-xtop vdd vdd18 0 ibias c1 c2 c3 c4 spin az_cds az_amp outp outn alfos_top
+xtop vdd vdd18 0 ibias c1 c2 c3 c4 spin az_cds az_amp range outp outn alfos_top
 cloadp outp 0 2p
 cloadn outn 0 2p
 

@@ -11,6 +11,7 @@ ALFOS residual offset with one CDS autozero switch's virtual-ground junction sca
 
 vfield field 0 pwl(0 0 55u 0 55.1u 50m)
 vofs ofs 0 pwl(0 1 40u 1 40.1u -1)
+vrange range_pin 0 0
 
 .control
 set num_threads=1
@@ -20,7 +21,7 @@ set num_threads=1
 alter @m.xtop.xcds.xmaznp.msky130_fd_pr__nfet_g5v0d10v5[as] = $&vgn_area
 alter @m.xtop.xcds.xmaznp.msky130_fd_pr__nfet_g5v0d10v5[ps] = $&vgn_perimeter
 
-save outp outn sample vh xtop.vcm2
+save outp outn sample vh xtop.vcm2 range
 save @m.xtop.xcds.xmaznp.msky130_fd_pr__nfet_g5v0d10v5[ibs] @m.xtop.xcds.xmaznn.msky130_fd_pr__nfet_g5v0d10v5[ibs]
 save @m.xtop.xcds.xmazpp.msky130_fd_pr__pfet_g5v0d10v5[ibs] @m.xtop.xcds.xmazpn.msky130_fd_pr__pfet_g5v0d10v5[ibs]
 tran 2n 70.2u
@@ -49,6 +50,6 @@ let vcm2 = v(xtop.vcm2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata offset.txt outp outn sample vh vcm2
+wrdata offset.txt outp outn sample vh vcm2 range
 .endc
 .end

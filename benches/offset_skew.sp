@@ -6,10 +6,11 @@ ALFOS residual offset with p1 trailing p1b at the spin matrix, then a +50 mT liv
 
 vfield field 0 pwl(0 0 55u 0 55.1u 50m)
 vofs ofs 0 pwl(0 1 40u 1 40.1u -1)
+vrange range_pin 0 0
 
 .control
 set num_threads=1
-save outp outn sample vh xtop.vcm2 xtop.p1_spin xtop.p1b
+save outp outn sample vh xtop.vcm2 range xtop.p1_spin xtop.p1b
 * The p1 falling edge throws the held CDS input by up to 0.8 V, and at a 2 ns step the offset
 * then reads about 30 uV off the finer runs, so these copies run at 0.5 ns.
 tran 0.5n 70.2u
@@ -27,6 +28,6 @@ let vcm2 = v(xtop.vcm2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata offset.txt outp outn sample vh vcm2
+wrdata offset.txt outp outn sample vh vcm2 range
 .endc
 .end

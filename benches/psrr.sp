@@ -6,6 +6,7 @@ ALFOS rejection of 50 mV at 10 kHz on VDD, zero field, then a +50 mT live-chain 
 
 vfield field 0 pwl(0 0 120u 0 120.1u 50m)
 vofs ofs 0 1
+vrange range_pin 0 0
 
 .control
 set num_threads=1

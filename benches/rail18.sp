@@ -7,6 +7,7 @@ ALFOS rejection of 100 mV, 10 MHz edges on the 1.8 V rail, referred to the plate
 
 vfield field 0 0
 vofs ofs 0 1
+vrange range_pin 0 0
 
 .control
 set num_threads=1

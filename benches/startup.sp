@@ -10,6 +10,7 @@ ALFOS start-up from both supplies at 0 V, then VDD18 lost for 10 us and restored
 
 vfield field 0 50m
 vofs ofs 0 1
+vrange range_pin 0 0
 
 .control
 set num_threads=1

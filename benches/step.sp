@@ -4,6 +4,7 @@ ALFOS field step from 0 to 50 mT in 1 us from tick 10 of period 5
 
 vfield field 0 pwl(0 0 28.125u 0 29.125u 50m)
 vofs ofs 0 1
+vrange range_pin 0 0
 
 .control
 set num_threads=1

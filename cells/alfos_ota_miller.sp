@@ -1,4 +1,4 @@
-.subckt alfos_ota_miller VDD VSS INP INN OUTP OUTN VCM2 IB
+.subckt alfos_ota_miller VDD VSS INP INN OUTP OUTN VCM2 IB drivep driven
 
 * BIAS REFERENCE
 xbias IB IB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=3 nf=4 ad=15 as=15 pd=62 ps=62
@@ -67,18 +67,5 @@ xcmfbdiode3 cmfb cmfb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 nf=2 ad=2.5 
 xcmrefdiode1 cmref cmref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 nf=2 ad=2.5 as=2.5 pd=11 ps=11
 xcmrefdiode2 cmref cmref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 nf=2 ad=2.5 as=2.5 pd=11 ps=11
 xcmrefdiode3 cmref cmref VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 nf=2 ad=2.5 as=2.5 pd=11 ps=11
-
-* ESTIMATED WIRE LOADS
-cw_tail tail VSS 8f
-cw_drivep drivep VSS 8f
-cw_driven driven VSS 8f
-cw_zerop zerop VSS 3f
-cw_zeron zeron VSS 3f
-cw_sourceoutp sourceoutp VSS 3f
-cw_sourcerefp sourcerefp VSS 3f
-cw_sourceoutn sourceoutn VSS 3f
-cw_sourcerefn sourcerefn VSS 3f
-cw_cmfb cmfb VSS 8f
-cw_cmref cmref VSS 3f
 
 .ends alfos_ota_miller

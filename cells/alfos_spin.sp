@@ -1,17 +1,18 @@
-.subckt alfos_spin VDD VSS IPLATE C1 C2 C3 C4 OUTP OUTN p1 p1b p2 p2b
+.subckt alfos_spin VDD VSS IPLATE C1 C2 C3 C4 OUTP OUTN p1 p1b p2 p2b bias1 bias1b bias2 bias2b
 
 * ORIENTATION I BIAS
-* bias gates run on the other phase's complement, so they stay closed through the gap
-xn_feed1 IPLATE p2b C1  VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 ad=5 as=5 pd=21 ps=21
-xp_feed1 IPLATE p2  C1  VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=10 ad=5 as=5 pd=21 ps=21
-xn_sink3 C3     p2b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 ad=5 as=5 pd=21 ps=21
-xp_sink3 C3     p2  VSS VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=1 as=1 pd=5 ps=5
+* A bias pair closes only once the other orientation's sense switches are open, and opens only
+* once the other bias pair has closed, so the plate current never flows into a held sense input.
+xn_feed1 IPLATE bias1  C1  VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 ad=5 as=5 pd=21 ps=21
+xp_feed1 IPLATE bias1b C1  VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=10 ad=5 as=5 pd=21 ps=21
+xn_sink3 C3     bias1  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 ad=5 as=5 pd=21 ps=21
+xp_sink3 C3     bias1b VSS VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=1 as=1 pd=5 ps=5
 
 * ORIENTATION II BIAS
-xn_feed2 IPLATE p1b C2  VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 ad=5 as=5 pd=21 ps=21
-xp_feed2 IPLATE p1  C2  VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=10 ad=5 as=5 pd=21 ps=21
-xn_sink4 C4     p1b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 ad=5 as=5 pd=21 ps=21
-xp_sink4 C4     p1  VSS VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=1 as=1 pd=5 ps=5
+xn_feed2 IPLATE bias2  C2  VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 ad=5 as=5 pd=21 ps=21
+xp_feed2 IPLATE bias2b C2  VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=10 ad=5 as=5 pd=21 ps=21
+xn_sink4 C4     bias2  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 ad=5 as=5 pd=21 ps=21
+xp_sink4 C4     bias2b VSS VDD sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=2 ad=1 as=1 pd=5 ps=5
 
 * ORIENTATION I SENSE
 * contacts sit near 0.75 V, so the NMOS carries the conduction

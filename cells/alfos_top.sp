@@ -4,14 +4,14 @@
 .include alfos_cds.sp
 .include alfos_gain5.sp
 
-.subckt alfos_top VDD VDD18 VSS IBIAS C1 C2 C3 C4 SPIN AZC AZA OUTP OUTN
+.subckt alfos_top VDD VDD18 VSS IBIAS C1 C2 C3 C4 SPIN AZC AZA RANGE OUTP OUTN
 xbias VDD VSS IBIAS iplate vcm1 vcm2 ibcds ibamp alfos_bias
-xclkgen VDD VDD18 VSS SPIN AZC AZA p1 p1b p2 p2b pa pab pb pbb alfos_clkgen
-xspin VDD VSS iplate C1 C2 C3 C4 senp senn p1 p1b p2 p2b alfos_spin
+xclkgen VDD VDD18 VSS SPIN AZC AZA RANGE p1 p1b p2 p2b pa pab pb pbb pr prb bias1 bias1b bias2 bias2b alfos_clkgen
+xspin VDD VSS iplate C1 C2 C3 C4 senp senn p1 p1b p2 p2b bias1 bias1b bias2 bias2b alfos_spin
 xcds VDD VSS senp senn cdsp cdsn vcm1 p1 p1b p2 p2b pa pab ibcds alfos_cds
 
 * Crossed at the gain-5 input so that the two inverting stages give +100.
-xgain5 VDD VSS cdsn cdsp OUTP OUTN vcm2 pb pbb ibamp alfos_gain5
+xgain5 VDD VSS cdsn cdsp OUTP OUTN vcm2 pb pbb pr prb ibamp alfos_gain5
 
 * ESTIMATED WIRE LOADS
 cw_senp senp VSS 20f
@@ -28,4 +28,10 @@ cw_pa pa VSS 20f
 cw_pab pab VSS 20f
 cw_pb pb VSS 20f
 cw_pbb pbb VSS 20f
+cw_pr pr VSS 20f
+cw_prb prb VSS 20f
+cw_bias1 bias1 VSS 30f
+cw_bias1b bias1b VSS 30f
+cw_bias2 bias2 VSS 30f
+cw_bias2b bias2b VSS 30f
 .ends alfos_top
