@@ -4,7 +4,9 @@ The chain is solved once per spin period, at the instants at which its charges a
 read. Each switched-capacitor stage conserves the charge on its two virtual grounds from the
 opening of its autozero switch to the sample, and its OTA needs the input that its open-loop
 transfer gives for the differential output. Both sides are kept apart, so a capacitor that
-differs between the sides moves the figures as it does in the circuit.
+differs between the sides moves the figures as it does in the circuit, and that includes the
+common-mode step of the CDS output across the spin edge, which such a difference turns into a
+differential error.
 """
 
 import json
@@ -35,11 +37,13 @@ class Stage:
     """One fully differential switched-capacitor stage, side p first in every pair."""
     sampling: list          # Cs, input to virtual ground (F)
     feedback: list          # Cf, virtual ground to output or to its reset level (F)
+    bank: list              # range bank, virtual ground to the reset level, or to the output in range mode (F)
     parasitic: list         # virtual ground to quiet nodes, wiring and devices (F)
     bridge: float           # between the two virtual grounds (F)
     clock_charge: list      # charge that the phase lines couple onto each virtual ground from freeze to sample (C)
     transfer: list          # OTA input needed for a differential output v, side n's virtual ground less side p's, as polynomial coefficients c0, c1 ... (V)
-    output_common: float    # output common mode held by the CMFB (V)
+    output_common: float    # output common mode held by the CMFB, at the sample (V)
+    common_step: float      # output common mode at the sample less that before the spin edge (V)
     reset_level: float      # level of Cf's output plate during autozero, or nan where the autozero shorts Cf (V)
     injection: list         # charge that the opening autozero switch leaves on each virtual ground (C)
     tau: float              # settling time constant of the amplifying phase (s)
@@ -151,29 +155,38 @@ def frozen_charge(stage, inputs, outputs, grounds, extra):
     charge = []
     for side, other in ((0, 1), (1, 0)):
         charge.append(stage.sampling[side] * (grounds[side] - inputs[side])
-                      + stage.feedback[side] * (grounds[side] - plates[side])
+                      + (stage.feedback[side] + stage.bank[side]) * (grounds[side] - plates[side])
                       + stage.parasitic[side] * grounds[side]
                       + stage.bridge * (grounds[side] - grounds[other])
                       + stage.injection[side] + extra[side])
     return charge
 
 
-def amplify(stage, charge, inputs, noise=0.0, clock=True):
+def amplify(stage, charge, inputs, noise=0.0, clock=True, range_mode=False, common=None):
     """Outputs (p, n) for given input plates and frozen charge, solving the OTA's transfer.
+
+    clock is False for a reading before the spin edge, which has neither the phase lines'
+    charge nor the common-mode step of the edge. In range mode the bank's plates follow the
+    outputs, otherwise they stay on the reset level. common overrides the stage's own output
+    common mode of that reading.
 
     Given the differential output v, the two charge equations are linear in the virtual grounds,
     so side n's less side p's is a + b v, and the OTA needs g(v) = a + b v - noise.
     """
-    cs, cf, cp, cb = stage.sampling, stage.feedback, stage.parasitic, stage.bridge
+    cs, cf, bank, cp, cb = stage.sampling, stage.feedback, stage.bank, stage.parasitic, stage.bridge
     coupled = stage.clock_charge if clock else (0.0, 0.0)
-    diagonal = [cs[side] + cf[side] + cp[side] + cb for side in (0, 1)]
+    if common is None:
+        common = stage.output_common if clock else stage.output_common - stage.common_step
+    diagonal = [cs[side] + cf[side] + bank[side] + cp[side] + cb for side in (0, 1)]
     determinant = diagonal[0] * diagonal[1] - cb * cb
 
     def grounds(output):
-        outp = stage.output_common + output / 2
-        outn = stage.output_common - output / 2
-        right = [charge[0] + coupled[0] + cs[0] * inputs[0] + cf[0] * outp,
-                 charge[1] + coupled[1] + cs[1] * inputs[1] + cf[1] * outn]
+        outputs = (common + output / 2, common - output / 2)
+        right = []
+        for side in (0, 1):
+            plate = outputs[side] if range_mode else stage.reset_level
+            right.append(charge[side] + coupled[side] + cs[side] * inputs[side] + cf[side] * outputs[side]
+                         + (bank[side] * plate if bank[side] else 0.0))
         groundp = (diagonal[1] * right[0] + cb * right[1]) / determinant
         groundn = (cb * right[0] + diagonal[0] * right[1]) / determinant
         return groundp, groundn
@@ -188,16 +201,34 @@ def amplify(stage, charge, inputs, noise=0.0, clock=True):
         step = residual / (transfer_slope(stage, output) - slope)
         output = output - step
         if np.all(np.abs(step) < 1e-12):
-            return stage.output_common + output / 2, stage.output_common - output / 2
+            return common + output / 2, common - output / 2
     raise ModelError("the amplifying solve did not converge")
 
 
-def freeze(stage, inputs, noise=0.0, sampled=(0.0, 0.0)):
-    """Charge frozen when the autozero opens, with the OTA settled in unity feedback."""
+def freeze(stage, inputs, noise=0.0, sampled=(0.0, 0.0), common=None):
+    """Charge frozen when the autozero opens, with the OTA settled in unity feedback before the spin edge."""
     output = autozero(stage, noise)
-    outp = stage.output_common + output / 2
-    outn = stage.output_common - output / 2
-    return frozen_charge(stage, inputs, (outp, outn), (outp, outn), sampled)
+    if common is None:
+        common = stage.output_common - stage.common_step
+    outputs = (common + output / 2, common - output / 2)
+    return frozen_charge(stage, inputs, outputs, outputs, sampled)
+
+
+def feedback_factor(stage, range_mode=False):
+    """Mean over both sides of the amplifying phase's feedback factor."""
+    factors = []
+    for side in (0, 1):
+        total = (stage.sampling[side] + stage.feedback[side] + stage.bank[side] + stage.parasitic[side]
+                 + 2 * stage.bridge)
+        factors.append((stage.feedback[side] + (stage.bank[side] if range_mode else 0.0)) / total)
+    return float(np.mean(factors))
+
+
+def settling_tau(stage, range_mode=False):
+    """The block run's time constant, scaled to the feedback factor of range mode."""
+    if not range_mode:
+        return stage.tau
+    return stage.tau * feedback_factor(stage) / feedback_factor(stage, range_mode=True)
 
 
 def settled_fraction(tau, time):
@@ -220,29 +251,34 @@ def plate_inputs(parameters, hall, offset, orientation, noise=0.0):
     return common + differential / 2, common - differential / 2
 
 
-def chain(parameters, field, offset, rng=None):
-    """Differential output samples, one per period, for arrays of field (T) and plate offset (V)."""
+def chain(parameters, field, offset, rng=None, range_mode=False, cds_common=None):
+    """Differential output samples, one per period, for arrays of field (T) and plate offset (V).
+
+    cds_common, if given, is the CDS output common mode at the gain-5 reference and at the
+    sample, each a value or one for each period, in place of the CDS block's settled levels.
+    """
     field = np.asarray(field, dtype=float)
     offset = np.broadcast_to(np.asarray(offset, dtype=float), field.shape)
     hall = parameters.hall_per_tesla * field
     noise = Noise(parameters, field.shape, rng)
     cds, gain5 = parameters.cds, parameters.gain5
+    before_edge, after_edge = (None, None) if cds_common is None else cds_common
 
     # CDS: autozero in orientation I, hold through the spin edge, read in orientation II
     autozeroed, reading = ORIENTATIONS
     first = plate_inputs(parameters, hall, offset, autozeroed)
-    charge = freeze(cds, first, noise.cds_autozero, noise.cds_sampled)
+    charge = freeze(cds, first, noise.cds_autozero, noise.cds_sampled, before_edge)
     first = plate_inputs(parameters, hall, offset, autozeroed, noise.plate_first)
     second = plate_inputs(parameters, hall, offset, reading, noise.plate_second)
-    reference = amplify(cds, charge, first, noise.cds_reference, clock=False)
-    final = amplify(cds, charge, second, noise.cds_amplify)
+    reference = amplify(cds, charge, first, noise.cds_reference, clock=False, common=before_edge)
+    final = amplify(cds, charge, second, noise.cds_amplify, common=after_edge)
 
     # GAIN-5: its reference is the CDS output after the CDS autozero has opened; the inputs are crossed
     charge5 = freeze(gain5, (reference[1], reference[0]), noise.gain5_autozero, noise.gain5_sampled)
-    before5 = amplify(gain5, charge5, (reference[1], reference[0]), clock=False)
-    final5 = amplify(gain5, charge5, (final[1], final[0]), noise.gain5_amplify)
+    before5 = amplify(gain5, charge5, (reference[1], reference[0]), clock=False, range_mode=range_mode)
+    final5 = amplify(gain5, charge5, (final[1], final[0]), noise.gain5_amplify, range_mode=range_mode)
 
-    left = cascade_fraction(cds.tau, gain5.tau, SETTLING)
+    left = cascade_fraction(cds.tau, settling_tau(gain5, range_mode), SETTLING)
     outp = final5[0] + (before5[0] - final5[0]) * left
     outn = final5[1] + (before5[1] - final5[1]) * left
     return outp - outn
@@ -293,23 +329,32 @@ class Noise:
 # FIGURES
 
 FULL_SCALE_FIELD = 0.05
+RANGE_FIELD = 0.2                             # full scale in range mode (T)
 PLATE_OFFSET = 4.36e-3
 
 
-def gain(parameters, field=FULL_SCALE_FIELD):
-    """Output over the plate's Hall voltage at +field and -field, as the gain bench reads it."""
-    output = chain(parameters, [field, -field], PLATE_OFFSET)
+def full_scale(range_mode):
+    return RANGE_FIELD if range_mode else FULL_SCALE_FIELD
+
+
+def gain(parameters, range_mode=False, cds_common=None):
+    """Output over the plate's Hall voltage at +full scale and -full scale, as the gain bench reads it.
+
+    cds_common, if given, holds the CDS output common mode before the spin edge and at the
+    sample, each as a pair for the two signs.
+    """
+    field = full_scale(range_mode)
+    output = chain(parameters, [field, -field], PLATE_OFFSET, range_mode=range_mode, cds_common=cds_common)
     hall = parameters.hall_per_tesla * np.array([field, -field])
     return output / hall
 
 
-def nonlinearity(parameters, points=21):
-    """Largest distance from the best straight line over +/-50 mT, in percent of full scale."""
-    field = np.linspace(-FULL_SCALE_FIELD, FULL_SCALE_FIELD, points)
-    output = chain(parameters, field, PLATE_OFFSET)
+def nonlinearity(parameters, points=21, range_mode=False):
+    """Largest distance from the best straight line over the range, in percent of its full scale."""
+    field = np.linspace(-full_scale(range_mode), full_scale(range_mode), points)
+    output = chain(parameters, field, PLATE_OFFSET, range_mode=range_mode)
     slope, intercept = np.polyfit(field, output, 1)
-    full_scale = slope * FULL_SCALE_FIELD
-    return 100 * float(np.max(np.abs(output - (slope * field + intercept)))) / full_scale
+    return 100 * float(np.max(np.abs(output - (slope * field + intercept)))) / (slope * full_scale(range_mode))
 
 
 def offset(parameters):
@@ -347,6 +392,8 @@ def report(parameters):
     lines = [f"gain_vv = {float(np.mean(gains)):.4f}"]
     lines += [f"offset_uv = {1e6 * value:.3f}" for value in residual]
     lines += [f"inl_pct = {nonlinearity(parameters):.5f}",
+              f"range_gain_vv = {float(np.mean(gain(parameters, range_mode=True))):.4f}",
+              f"range_inl_pct = {nonlinearity(parameters, range_mode=True):.5f}",
               f"sample_noise_uv = {1e6 * noise:.3f}",
               f"sample_noise_ut = {1e6 * noise / parameters.hall_per_tesla:.1f}",
               f"sample_density_nv = {1e9 * noise / math.sqrt(SAMPLE_RATE / 2):.2f}"]

@@ -2,8 +2,9 @@
 
 It simulates the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in the decks under
 benches/model, reads the capacitors of both stages from the netlist, builds the model's
-parameters, and runs the gain deck on transistors, which the model is compared with.
-Every parameter goes to the log and to parameters.json in $SIGNOFF_DIR.
+parameters, and runs the gain deck on transistors in both ranges, which the model is compared
+with. The range-mode run goes on beside the block decks, so the bench holds two ngspice runs at
+most. Every parameter goes to the log and to parameters.json in $SIGNOFF_DIR.
 """
 
 import math
@@ -22,7 +23,7 @@ TICK = model.TICK
 PERIOD = model.PERIOD
 GAP = model.GAP
 UNIT = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-CDS_FIT_RANGE = 0.3         # V differential, over twice the CDS output at full scale
+CDS_FIT_RANGE = 0.55        # V differential, over the 492 mV of full scale in range mode
 GAIN5_FIT_RANGE = 1.0       # V differential, over the 615 mV of full scale
 TRANSFER_DEGREE = 5
 
@@ -51,8 +52,8 @@ def expand(path, skipped):
     return lines
 
 
-def run_deck(name, lines, outputs):
-    """Writes the deck behind the header and netlist, runs ngspice in $SIGNOFF_DIR, fails on any error."""
+def start_deck(name, lines, outputs):
+    """Writes the deck behind the header and netlist and starts ngspice on it in $SIGNOFF_DIR."""
     folder = environment("SIGNOFF_DIR")
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
@@ -65,17 +66,29 @@ def run_deck(name, lines, outputs):
         path = os.path.join(folder, output)
         if os.path.exists(path):
             os.remove(path)
-    result = subprocess.run(["ngspice", "-b", deck, "-o", log], cwd=folder, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    process = subprocess.Popen(["ngspice", "-b", deck, "-o", log], cwd=folder, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    return name, process, log, outputs
+
+
+def finish_deck(started):
+    """Waits for a started deck and fails on any ngspice error or missing output."""
+    name, process, log, outputs = started
+    folder = environment("SIGNOFF_DIR")
+    returncode = process.wait()
     text = open(log, errors="replace").read() if os.path.exists(log) else ""
     problems = [line for line in text.splitlines()
                 if re.search(r"\berror\b|timestep too small|aborted|singular matrix|no convergence", line, re.IGNORECASE)]
-    if result.returncode != 0 or problems:
-        raise MeasureError(f"{name}: ngspice failed (exit {result.returncode}): {'; '.join(problems[:3]) or 'see ' + log}")
+    if returncode != 0 or problems:
+        raise MeasureError(f"{name}: ngspice failed (exit {returncode}): {'; '.join(problems[:3]) or 'see ' + log}")
     for output in outputs:
         if not os.path.exists(os.path.join(folder, output)):
             raise MeasureError(f"{name}: ngspice wrote no {output}")
     return folder
+
+
+def run_deck(name, lines, outputs):
+    return finish_deck(start_deck(name, lines, outputs))
 
 
 def block_deck(name, outputs, extra=()):
@@ -149,18 +162,19 @@ def unit_capacitances(cells):
 
 
 def stage_capacitors(found, sides, clock_steps):
-    """Cs, Cf, parasitic, bridge and coupled clock charge of a stage's two virtual grounds.
+    """Cs, Cf, bank, parasitic, bridge and coupled clock charge of a stage's two virtual grounds.
 
-    sides holds (virtual ground, input, feedback plate) for side p and side n.
+    sides holds (virtual ground, input, feedback plate) for side p and side n, and the bank's
+    plate as a fourth entry where the stage has a range bank.
     """
     grounds = [side[0] for side in sides]
-    result = {"sampling": [0.0, 0.0], "feedback": [0.0, 0.0], "parasitic": [0.0, 0.0], "bridge": 0.0,
-              "clock_charge": [0.0, 0.0]}
+    result = {"sampling": [0.0, 0.0], "feedback": [0.0, 0.0], "bank": [0.0, 0.0], "parasitic": [0.0, 0.0],
+              "bridge": 0.0, "clock_charge": [0.0, 0.0]}
     for first, second, farads in found:
         if set((first, second)) == set(grounds):
             result["bridge"] += farads
             continue
-        for index, (ground, source, plate) in enumerate(sides):
+        for index, (ground, source, plate, *bank) in enumerate(sides):
             if ground not in (first, second) or first == second:
                 continue
             other = second if first == ground else first
@@ -168,10 +182,13 @@ def stage_capacitors(found, sides, clock_steps):
                 result["sampling"][index] += farads
             elif other == plate:
                 result["feedback"][index] += farads
+            elif other in bank:
+                result["bank"][index] += farads
             else:
                 result["parasitic"][index] += farads
                 result["clock_charge"][index] += farads * clock_steps.get(other, 0.0)
-    for key in ("sampling", "feedback"):
+    needed = ["sampling", "feedback"] + (["bank"] if all(len(side) > 3 for side in sides) else [])
+    for key in needed:
         if min(result[key]) <= 0:
             raise MeasureError(f"netlist: no {key} capacitor found on {grounds}")
     return result
@@ -244,10 +261,13 @@ def stage_record(path, columns, freeze_at, reference_at, edge_at, periods, label
     after = all_starts + reference_at
     injection = [float(np.mean(at(record, side, after) - at(record, side, before))) for side in ("outp", "outn")]
     common = float(np.mean((at(record, "outp", sample_at) + at(record, "outn", sample_at)) / 2))
+    edge = [(at(record, "outp", instants) + at(record, "outn", instants)) / 2
+            for instants in (all_starts + 15 * TICK, after)]
+    common_step = float(np.mean(edge[0] - edge[1]))
     inputs = {"reference": [[at(record, columns[k], start[i] + reference_at) for k in (0, 1)] for i in (0, 1)],
               "sample": [[at(record, columns[k], sample_at[i]) for k in (0, 1)] for i in (0, 1)]}
     return {"gain": float(np.mean(steps)), "tau": float(np.mean(taus)), "injection": injection,
-            "common": common, "inputs": inputs, "settle": float(15 * TICK - edge_at)}
+            "common": common, "common_step": common_step, "inputs": inputs, "settle": float(15 * TICK - edge_at)}
 
 
 def noise_density(path, frequency=1e6):
@@ -262,10 +282,10 @@ def noise_density(path, frequency=1e6):
 # PARAMETERS
 
 def make_stage(capacitance, transfer, record, reset_level):
-    return model.Stage(sampling=capacitance["sampling"], feedback=capacitance["feedback"],
+    return model.Stage(sampling=capacitance["sampling"], feedback=capacitance["feedback"], bank=capacitance["bank"],
                        parasitic=list(capacitance["parasitic"]), bridge=capacitance["bridge"],
                        clock_charge=capacitance["clock_charge"], transfer=transfer,
-                       output_common=record["common"], reset_level=reset_level,
+                       output_common=record["common"], common_step=record["common_step"], reset_level=reset_level,
                        injection=[-c * step for c, step in zip(capacitance["feedback"], record["injection"])],
                        tau=record["tau"], noise_density=0.0, bandwidth=0.0)
 
@@ -309,8 +329,9 @@ def fit_device_capacitance(stage, record, label):
 
 def finish_stage(stage, input_density):
     """OTA input noise and unity-gain bandwidth from the stage's feedback factor."""
-    total = [stage.sampling[s] + stage.feedback[s] + stage.parasitic[s] + 2 * stage.bridge for s in (0, 1)]
-    beta = float(np.mean([stage.feedback[s] / total[s] for s in (0, 1)]))
+    total = [stage.sampling[s] + stage.feedback[s] + stage.bank[s] + stage.parasitic[s] + 2 * stage.bridge
+             for s in (0, 1)]
+    beta = model.feedback_factor(stage)
     stage.noise_density = input_density * float(np.mean([stage.sampling[s] / total[s] for s in (0, 1)]))
     stage.bandwidth = 1 / (2 * math.pi * beta * stage.tau)
     return beta
@@ -329,7 +350,7 @@ def parameters():
                                 [("vgn", "inp", "outp"), ("vgp", "inn", "outn")],
                                 {"p1": -vdd, "p1b": vdd, "p2": vdd, "p2b": -vdd})
     gain5_caps = stage_capacitors(capacitors(cells["alfos_gain5"], units),
-                                  [("groundn", "inp", "platep"), ("groundp", "inn", "platen")], {})
+                                  [("groundn", "inp", "platep", "rangep"), ("groundp", "inn", "platen", "rangen")], {})
 
     block_deck("bias", ["bias.txt", "ron_p.txt", "ron_n.txt"])
     bias = {name: benches.read_scalar("bias.txt", name) for name in ("iplate", "plate_common", "vcm2")}
@@ -377,13 +398,14 @@ def parameters():
             ("cds", cds, cds_device, cds_beta, cds_residual, cds_record),
             ("gain5", gain5, gain5_device, gain5_beta, gain5_residual, gain5_record)):
         print(f"  {name}: Cs {fmt(stage.sampling)} fF, Cf {fmt(stage.feedback)} fF with {1e15 * device:.3f} fF of devices, "
-              f"parasitic {fmt(stage.parasitic)} fF, bridge {1e15 * stage.bridge:.2f} fF")
+              f"bank {fmt(stage.bank)} fF, parasitic {fmt(stage.parasitic)} fF, bridge {1e15 * stage.bridge:.2f} fF")
         print(f"  {name}: block closed-loop gain {record['gain']:.5f}, feedback factor {beta:.4f}, "
               f"open-loop gain {1 / stage.transfer[1]:.0f}, input offset {1e6 * stage.transfer[0]:.2f} uV, "
               f"fit residual {1e9 * residual:.1f} nV")
         print(f"  {name}: transfer c0..c{TRANSFER_DEGREE} = {', '.join(f'{c:.4e}' for c in stage.transfer)}")
         print(f"  {name}: tau {1e9 * stage.tau:.1f} ns, unity-gain bandwidth {1e-6 * stage.bandwidth:.2f} MHz, "
-              f"output common mode {stage.output_common:.4f} V, injection {fmt(stage.injection, 1e15)} fC, "
+              f"output common mode {stage.output_common:.4f} V ({1e3 * stage.common_step:+.2f} mV across the spin edge), "
+              f"injection {fmt(stage.injection, 1e15)} fC, "
               f"clock charge {fmt(stage.clock_charge, 1e15)} fC, OTA noise {1e9 * stage.noise_density:.2f} nV/rtHz")
     return result
 
@@ -394,29 +416,84 @@ def fmt(pair, scale=1e15):
 
 # TRANSISTOR GAIN
 
-def transistor_gain():
-    """The gain deck on transistors at the same corner, read as the gain bench reads it."""
+GAIN_PERIODS = ((5, 6), (8, 9))         # the periods that benches.gain_figures reads for each sign
+REFERENCE_LEAD = 7.5 * TICK            # from the gain-5 reference, mid tick 7, to the sample
+GAIN_COLUMNS = ["time", "outp", "outn", "sample", "vh", "xtop.cdsp", "xtop.cdsn"]
+
+
+def start_gain(range_mode):
+    """Starts benches/gain.sp on transistors at the same corner, also writing the CDS outputs."""
+    name = "range_gain" if range_mode else "gain"
     cells = set(read_netlist(environment("SIGNOFF_NETLIST")))
-    folder = run_deck("gain", expand(os.path.join(ROOT, "benches", "gain.sp"), cells), ["gain.txt"])
-    return benches.gain_figures(measure.load_record(os.path.join(folder, "gain.txt"), ["time", "outp", "outn", "sample", "vh"]))
+    lines = expand(os.path.join(ROOT, "benches", "gain.sp"), cells)
+    edits = {r"\.param\s+range_mode\s*=\s*0": f".param range_mode = {int(range_mode)}",
+             r"save outp outn sample vh": "save outp outn sample vh xtop.cdsp xtop.cdsn",
+             r"wrdata gain\.txt outp outn sample vh": f"wrdata {name}.txt outp outn sample vh xtop.cdsp xtop.cdsn"}
+    for pattern, replacement in edits.items():
+        hits = [index for index, line in enumerate(lines) if re.fullmatch(pattern, line.strip())]
+        if len(hits) != 1:
+            raise MeasureError(f"benches/gain.sp: {len(hits)} lines read '{pattern}', where the bench edits one")
+        lines[hits[0]] = replacement
+    return start_deck(name, lines, [f"{name}.txt"])
+
+
+def transistor_gain(started):
+    """Gain for each sign as the gain bench reads it, and the CDS output common mode at the same readings.
+
+    The common mode comes as (before the spin edge, at the sample), each a pair for the two signs.
+    """
+    name = started[0]
+    folder = finish_deck(started)
+    record = measure.load_record(os.path.join(folder, f"{name}.txt"), GAIN_COLUMNS)
+    gains = benches.gain_figures(record)
+    found = benches.samples_by_period(record, [period for pair in GAIN_PERIODS for period in pair])
+    common = (record["xtop.cdsp"] + record["xtop.cdsn"]) / 2
+    before, after = [], []
+    for periods, figure in zip(GAIN_PERIODS, gains):
+        ratios = [found[period][1] / (benches.hall_reference(record, found[period][0]) / benches.CHAIN_GAIN)
+                  for period in periods]
+        if abs(float(np.mean(ratios)) - figure) > 1e-9 * abs(figure):
+            raise MeasureError(f"{name}: the gain bench no longer reads periods {periods}")
+        instants = np.array([found[period][0] for period in periods])
+        before.append(float(np.mean(measure.sample(record["time"], common, instants - REFERENCE_LEAD))))
+        after.append(float(np.mean(measure.sample(record["time"], common, instants))))
+    return np.array(gains), (np.array(before), np.array(after))
 
 
 def main():
+    started = []
     try:
+        started.append(start_gain(range_mode=True))
         chosen = parameters()
         path = os.path.join(environment("SIGNOFF_DIR"), "parameters.json")
         model.save_parameters(chosen, path)
         print(f"every parameter as used, also in {path}:")
         print(open(path).read())
         figures = model.report(chosen)
-        modelled = model.gain(chosen)
-        transistors = np.array(transistor_gain())
+        started.insert(0, start_gain(range_mode=False))
+        transistors, common = transistor_gain(started[0])
+        range_transistors, range_common = transistor_gain(started[1])
+        # The gain deck reads the chain before the CDS output common mode has settled from the
+        # operating point, so the model is compared at the common mode of the same readings.
+        modelled = model.gain(chosen, cds_common=common)
+        range_modelled = model.gain(chosen, range_mode=True, cds_common=range_common)
     except (MeasureError, model.ModelError) as error:
         measure.fail(str(error))
-    errors = 100 * (modelled - transistors) / transistors
+    finally:
+        for _, process, _, _ in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    print("CDS output common mode at the sample less that at the gain-5 reference: "
+          f"{1e3 * chosen.cds.common_step:+.2f} mV in the block run, "
+          + ", ".join(f"{1e3 * (after[0] - before[0]):+.2f} / {1e3 * (after[1] - before[1]):+.2f} mV in the {label} "
+                      "(+ / - full scale)"
+                      for label, (before, after) in (("gain run", common), ("range-mode gain run", range_common))))
     print("\n".join(figures))
     print(f"transistor_gain_vv = {float(np.mean(transistors)):.4f}")
-    print(f"gain_error_pct = {measure.worst(errors):.4f}")
+    print(f"gain_error_pct = {measure.worst(100 * (modelled - transistors) / transistors):.4f}")
+    print(f"transistor_range_gain_vv = {float(np.mean(range_transistors)):.4f}")
+    print(f"range_gain_error_pct = {measure.worst(100 * (range_modelled - range_transistors) / range_transistors):.4f}")
     deficit_model = 100 - float(np.mean(modelled))
     deficit_transistors = 100 - float(np.mean(transistors))
     print(f"deficit_model_vv = {deficit_model:.4f}")

@@ -14,7 +14,11 @@ vp1 p1 0 0
 vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
-xspin vdd 0 iplate c1 c2 c3 c4 senp senn p1 p1b p2 p2b alfos_spin
+vbias1 bias1 0 0
+vbias1b bias1b 0 {vdd}
+vbias2 bias2 0 {vdd}
+vbias2b bias2b 0 0
+xspin vdd 0 iplate c1 c2 c3 c4 senp senn p1 p1b p2 p2b bias1 bias1b bias2 bias2b alfos_spin
 r12 c1 c2 7.5k
 r23 c2 c3 7.5k
 r34 c3 c4 7.5k

@@ -38,7 +38,7 @@ rcmc cmc_dc xcds.cmc 1
 
 .control
 set num_threads=1
-dc vtarget -0.4 0.4 0.01
+dc vtarget -0.64 0.64 0.02
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -10,6 +10,8 @@ ibias ib 0 10u
 vcm2 vcm2 0 {0.5*vdd}
 vpb pb 0 0
 vpbb pbb 0 {vdd}
+vpr pr 0 0
+vprb prb 0 {vdd}
 
 * DIFFERENTIAL INPUT
 vin in 0 dc 0 ac 1
@@ -17,7 +19,7 @@ einp inp 0 vol = '0.4*vdd + v(in)/2'
 einn inn 0 vol = '0.4*vdd - v(in)/2'
 
 * STAGE AND CONVERTER LOAD
-xgain5 vdd 0 inp inn outp outn vcm2 pb pbb ib alfos_gain5
+xgain5 vdd 0 inp inn outp outn vcm2 pb pbb pr prb ib alfos_gain5
 cloadp outp 0 2p
 cloadn outn 0 2p
 

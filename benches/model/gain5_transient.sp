@@ -24,6 +24,12 @@ vpb pb_src 0 pulse({vdd} 0 {7*tick} {edge} {edge} {period - 6*tick - edge} {peri
 vpbb pbb_src 0 pulse(0 {vdd} {7*tick} {edge} {edge} {period - 6*tick - edge} {period})
 rpb pb_src pb 200
 rpbb pbb_src pbb 200
+* pr low: the bank's plates stay on VCM2. Sources straight on the bank switches' gates stopped
+* the transient at 10 us with 'timestep too small', so they get the 200 Ohm of the other phases.
+vpr pr_src 0 0
+vprb prb_src 0 {vdd}
+rpr pr_src pr 200
+rprb prb_src prb 200
 
 * CDS OUTPUT
 vamplitude amplitude 0 pwl(0 0 {2*period} 0 {2*period + 1n} {step} {3*period} {step} {3*period + 1n} {-step}
@@ -35,7 +41,7 @@ rsourcep sourcep inp 200
 rsourcen sourcen inn 200
 
 * STAGE AND CONVERTER LOAD
-xgain5 vdd 0 inp inn outp outn vcm2 pb pbb ib alfos_gain5
+xgain5 vdd 0 inp inn outp outn vcm2 pb pbb pr prb ib alfos_gain5
 cloadp outp 0 2p
 cloadn outn 0 2p
 
