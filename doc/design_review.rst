@@ -138,3 +138,40 @@ Cases 20 and 21 come from a review of the landed chain, which ran CI in a clean 
      - medium
      - The clock and reset inputs of the harness carry 1 pF of pin and wire, so their edges no longer fall on one time grid with the bridge delays.
      - chain and offset runs at 0.5 ns in the convergence check
+
+Range mode, temperature compensation and more drawn blocks
+----------------------------------------------------------
+
+The plans for the +/-200 mT range, the temperature sensor and compensation, and the next drawn blocks were given, with the specification, the whole plan and the landed project, to one reviewer who had no part in them.
+It worked by reading and hand calculation and ran no simulation.
+The compensation figures of case 22 were recomputed from the trim equations, and cases 23 and 24 were checked against the model bench's decks, the planted faults and the noise post script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 22
+     - A fixed G2 in the compensation cannot follow the plate's sensitivity coefficient, which differs from part to part (0 to 1e-3 /K). Trimmed at 27 C and 125 C, G2 = 0 leaves -1.01% at -40 C for alpha = 1e-3 /K and G2 = 1e-6 leaves +1.11% for alpha = 0.
+     - high
+     - The trim ties G2 to G1^2 / G0, the inverse of a sensitivity linear in temperature, plus a design constant for the chain's own curvature.
+     - the compensation row and the model's records for three values of alpha, not built yet (signoff/pending)
+   * - 23
+     - Drawing the gain-5 stage breaks the model bench and both circuit faults. The gain-5 model decks instantiate alfos_ota_miller, which the flat extraction no longer holds, and gain5_cs2_short and miller_cap_small patch schematics that no longer reach a simulation.
+     - high
+     - The gain-5 model decks are built around the whole stage and probe only nets labelled in its top cell. Both faults are slips in layout/alfos_gain5.tcl, whose entries redraw the stage (build = "make layout").
+     - model rows at every corner; the faults check of signoff/alfos.toml
+   * - 24
+     - Drawing the spin matrix would fail the noise row at every corner, because the noise post restores the 4kT Ron of two sense switches found by their schematic names, and an extraction renumbers devices.
+     - high, once the spin matrix is drawn
+     - The noise post must find the sense-switch fingers by their terminals before the spin matrix is drawn.
+     - noise row; the spin matrix is not drawn yet (signoff/pending)
+   * - 25
+     - Drawing the CDS stage took a chain run at tt from 54 to 101 s. The gain-5 stage adds more fingers, and the range, mode-change, over-range and trim benches come on top, so CI could pass 30 minutes on 8 cores.
+     - medium
+     - Every existing bench was timed at tt with the extracted gain-5 stage before the range benches landed. The range gain and error, both mode changes, the over-range case and start-up with RANGE high share one deck. The spin matrix, bias block and clock generator are drawn once the measured time leaves room.
+     - bench times in doc/sweeps.md; CI time of each configuration, printed by .ci/run

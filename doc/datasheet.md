@@ -12,7 +12,7 @@ ALFOS reads a silicon Hall plate for a linear current sensor. The plate is biase
 | Reference current out of IBIAS | 10 uA |
 | Sequencer clock | 3.2 MHz, one tick of 312.5 ns, 16 ticks a period |
 | Plate | 7.5 kOhm across each contact pair, 0.082 /T, 200 uA, offset up to +/-4.36 mV |
-| Field | +/-50 mT, full scale 6.15 mV of Hall voltage and 615 mV at the output |
+| Field | +/-50 mT, full scale 6.15 mV of Hall voltage and 615 mV at the output; +/-200 mT with RANGE high, full scale 24.6 mV of Hall voltage and the same 615 mV at the output |
 | Converter load | 2 pF per side |
 
 ## Pins of alfos_top
@@ -27,6 +27,7 @@ ALFOS reads a silicon Hall plate for a linear current sensor. The plate is biase
 | SPIN | input, 1.8 V | orientation II when high |
 | AZC | input, 1.8 V | CDS autozero, gated with orientation I inside |
 | AZA | input, 1.8 V | gain-5 autozero, gated with orientation I inside |
+| RANGE | input, 1.8 V | +/-200 mT range (chain gain 25) when high, from the sequencer's range output |
 | OUTP, OUTN | output | differential output, common mode 0.5 VDD |
 
 ## Sequencer alfos_seq
@@ -41,6 +42,8 @@ The sequencer (rtl/alfos_seq.sv) drives SPIN, AZC and AZA from the clock and giv
 | az_cds | high in ticks 1 to 5 |
 | az_amp | high in ticks 1 to 6 |
 | sample | high in tick 14, read at its falling edge, from the fifth period after reset |
+| range_in | asynchronous chip pin, +/-200 mT range when high, through a two-flop synchroniser |
+| range | to RANGE. Takes the synchronised range_in on the edge that starts tick 1, so it moves only while the gain-5 stage autozeroes. Low in reset |
 
 ## Phase timing
 
@@ -51,8 +54,15 @@ The sequencer (rtl/alfos_seq.sv) drives SPIN, AZC and AZA from the clock and giv
 | pa | ticks 1 to 5, and p1 | CDS autozero |
 | pb | ticks 1 to 6, and p1 | gain-5 autozero, Cf2's output plate at VCM2 |
 | sample | tick 14 | read at its falling edge, one tick before the spin edge |
+| pr | range and not pb | joins the output plates of the gain-5 range bank to the outputs; low while VDD18 is absent |
 
-The non-overlap gap between p1 and p2 is made at the 5 V gates, 16.4 to 17.5 ns at the three sign-off corners, 11.7 ns at fs, -40 C, 5.5 V and VDD18 = 1.62 V, and 23.9 ns at sf, 125 C and 4.5 V (block runs of alfos_clkgen, doc/design_notes.md). The sense switches break before they make. The bias switches are driven by the complements of the other phase, so the plate current always has a path through the gap. Every sampling instant lies a full tick from every plate switching edge.
+The non-overlap gap between p1 and p2 is made at the 5 V gates, 16.4 to 17.5 ns at the three sign-off corners, 11.7 ns at fs, -40 C, 5.5 V and VDD18 = 1.62 V, and 23.9 ns at sf, 125 C and 4.5 V (block runs of alfos_clkgen, doc/design_notes.md). The sense switches break before they make. Each orientation's bias switches close on the other phase's delay tap, at least 3 ns after the last sense switches have opened (sense_bias_gap row), and open only once the other orientation's bias switches have closed, so the plate current always has a path through the gap. Every sampling instant lies a full tick from every plate switching edge.
+
+## Range mode
+
+With RANGE high the chain gain is 25, so +/-200 mT gives the same 615 mV of full scale at the output as +/-50 mT in the normal range. The CDS stage keeps its gain of 20, because its input sees at most 24.6 mV at 200 mT and its output then swings 492 mV differential. The gain-5 stage becomes a gain-1.25 stage. Each side has a bank of three 0.2 pF MIM units whose top plates sit on the virtual ground for good. While pr is high their bottom plates join the output, so the feedback capacitor grows from one unit to four. Otherwise they sit on VCM2 and only lower the feedback factor from 1/6 to 1/9.
+
+The sequencer takes RANGE into its range register only on the clock edge that raises az_amp, and pr is held low through the gain-5 autozero. Every bank plate is therefore on VCM2 whenever the stage stores its offset, and the first sample after a change is already in the new range. No sample is blanked. A chain driven past its range (the +/-50 mT range at 400 mT) reads correctly again in the first period after the field comes back, because every period starts from an autozero.
 
 ## Figures
 

@@ -19,7 +19,7 @@ Each entry is a failure met while designing, with its cause and the fix. Block f
 - **Frozen-phase operating points on the extracted stage.** With the extracted CDS stage the noise bench found no operating point at slow_cold and fast_hot, and both loop benches none at slow_cold (first clean-clone CI run of the drawn stage). Gmin and source stepping failed and the transient fallback left the DC paths open. Nodesets on the outputs, virtual grounds, cmc and cmref, a DC sweep of VDD before the operating point, and more gmin or source steps did not converge. A junction gmin of 1e-10 in place of 1e-12 converged at slow_cold and fast_hot, though not at tt, so it is now the second attempt in all three decks, after the default one.
 - **Chain stopped at a 0.5 ns step.** With its step cut to 0.5 ns the chain stopped at az_amp's first fall with 'timestep too small' on the VDD18 ramp branch. The straight 1 ns clock and reset edges, the bridges' 1 ns delays and the time step fell on one grid. Decoupling VDD18 only moved the stop to the next spin edge. The harness now puts 1 pF of pin and wire on the clock and reset inputs, and the chain runs at 0.5, 2, 10 and 20 ns.
 - **Finer step, larger offset error.** On the extracted stage the offset bench read +3 to +6 uV at a 0.5 ns step and -2.7 to +0.8 uV at 10 ns, against -2.8 to +0.5 uV with reltol = 1e-4. At the default tolerance a finer step lands further from the tight-tolerance run, which we take to be charge error that grows with the number of time points in a period. The chain decks cap their step at 10 ns, which also halves their run time (doc/sweeps.md).
-- **Sense-to-bias race at the fall of p1.** The orientation II bias switches close as the orientation I sense switches open, so senn dips to 0.08 V while the CDS holds. With p1 1.6 to 1.9 ns late at the spin gates the CDS outputs reach 1.13 and 3.22 V during the hold, and the offset of that crossing depends on the step (-26 to +8 uV between 2 and 0.25 ns). Not mended yet and listed in signoff/pending.
+- **Sense-to-bias race at the fall of p1.** The orientation II bias switches closed as the orientation I sense switches opened, because their gates ran on p1b and p1, so senn dipped to 0.08 V while the CDS held. With p1 1.6 to 1.9 ns late at the spin gates the CDS outputs reached 1.13 and 3.22 V during the hold, and the offset of that crossing depended on the step (-26 to +8 uV between 2 and 0.25 ns). The bias switches now have their own phases from the clock generator, which hand the plate current from one pair to the other inside the non-overlap gap (see the clock generator section). The p1-late crossing then read +0.11 / -0.03 uV at a 10 ns step, -0.01 / +0.00 uV at 2 ns and -0.01 / -0.00 uV at 0.5 ns (copies of offset_skew on sweeps/crossings.toml at tt, schematic CDS stage, doc/sweeps.md).
 
 ## CDS stage (alfos_cds, alfos_ota_fc)
 
@@ -55,6 +55,19 @@ Figures in this section come from `signoff run` or `signoff extract` on scratch 
 - **Loop bench artefact.** A 1 GH and 1 F break gave a false 61 deg at fast_hot. The block loop runs use 1 MH and 1 mF from 1 kHz.
 - **Start-up bench.** `.ic` without `uic` was ignored while pb was high from t = 0, so the first start-up runs began settled. Those runs use `uic` with initial conditions on the inputs and plates.
 
+## Drawn gain-5 stage (layout/alfos_gain5.tcl)
+
+Figures in this section come from Magic's full rules run on a flattened copy of one part of the stage, from `signoff run` or `signoff extract` on scratch configurations of kind analog that list the OTA alone or the whole stage, and from `signoff run signoff/alfos_gain5.toml`.
+
+- **Dummy fingers counted as devices.** The first OTA extraction failed LVS with one PMOS too many, its gate on VDD. The input pair's end fingers had their gates on VDD and both diffusions on the tail, and the sign-off drops only a dummy whose gate, source and drain are one net. The dummy gates now sit on the tail.
+- **Track ends short of a riser.** Magic found 64 metal2 spacing errors (met2.2) where the tracks from the degeneration resistors stopped 0.08 um short of their riser's via, and 6 metal3 minimum-area errors (met3.6) at the via stacks of the nulling resistors. The tracks now run past the riser and the stacks carry a metal3 pad.
+- **Drops under the array.** The metal2 drops from the bottom-plate lines ended in vias 0.08 um from the VSS line (40 met3.2 and 12 met3.6 errors). The lines moved up by 1 um and each drop via has its own pad.
+- **Supply link across a load row.** The first VSS link left the load ladder's ring at 15 um, across the second load row's cmref track (13 met2.2 errors). It now leaves from that row's VSS track.
+- **Virtual grounds not alike.** With the P side's rows at the top and bottom of the array and the N side's in the middle, groundn had 43.0 fF to VSS and groundp 26.4 fF. The gain bench at tt then read 98.48 V/V at +50 mT against 99.49 with the schematic stage, with the output still rising by half its error each period (600.0, 604.8 and 607.5 mV in periods 4 to 6). A common-mode move of the CDS output, which its CMFB halves each period, reaches the gain-5 output differentially as (Cp_P - Cp_N)/Cf2 times the share of it on the virtual grounds, about 4% here. Each side now holds two adjacent rows around its own top-plate channel, the N side the mirror image of the P side, both edge trunks reach the same height, and a second tail track sits above groundn in the input pair.
+- **Miller slip that opened the loop.** The first top-plate connection of each Miller capacitor ran 20 um below its top edge, so the planted 12.2 um capacitor would have left both plates open rather than small. The capacitors now keep their outer and top edges for any size, and each nulling resistor reaches its top plate 2.8 um below the top edge.
+
+The stage is 25,824 um2, with 278 extracted devices (222 MOS fingers, 44 MIM units including 24 dummies, 12 resistor bars) and 2,499 fF of extracted wiring. As in the CDS stage, about 9.4 fF per MIM unit between its own plates is reported as wiring, so every unit carries the same share and the ratios keep. The extraction gives 0.64 fF from groundn to OUTP and 0.74 fF from groundp to OUTN, against 200 fF of Cf2. groundn and groundp have 27.6 and 27.5 fF to VSS, 12.6 fF each to the tail and 11.0 and 9.8 fF to VDD.
+
 ## Bias, spin matrix and clock generator
 
 - **Plate mirror 2.8% low.** A single-finger reference against a 20-finger output gave 194.4 uA, because current per finger depends on the finger count in this kit's models. Every mirror device is now built from two-finger units (199.93 uA).
@@ -63,6 +76,9 @@ Figures in this section come from `signoff run` or `signoff extract` on scratch 
 - **Supply detector current.** The detector drew 2.2 uA at fast_hot. The weak pull-up's gates moved from VSS to VDD18 (0.93 uA).
 - **Non-overlap gap.** The gap was only 9.2 to 10.0 ns at the three corners. The delay inverters went from L = 8 um to 12 um (16.4 to 17.5 ns). The gap spreads about 2x between fs at -40 C and sf at 125 C, and sf, 125 C, 4.5 V gives 23.9 ns, above the 20 ns aimed at. Widening either delay device did not change the ratio. At fs, -40 C, 5.5 V and VDD18 = 1.62 V, the level shifters' worst case, the gap is 11.7 ns and the shifters still switch with VDD18 lowered to 1.2 V (block runs of alfos_clkgen with the spin matrix and 0.2 pF per output as load).
 - **Bench time step.** An ideal 1 ns edge driving a buffer on a 0 V rail stopped the VDD18-absent bench. That bench has 1 kOhm in series with each stimulus.
+- **Bias switches on the phase complements.** The bias pair of each orientation ran on the other phase's complement, so it closed on the very edge that opened the last orientation's sense switches. The clkgen_gap bench read a sense-to-bias gap of -1.10 ns at tt on a copy of the cells with those gates (`signoff sim` with a copy of the configuration). Each pair now has its own phase pair (bias1, bias1b and bias2, bias2b), which closes on the delay tap that also releases the other phase, through p1_nor or p2_nor, so the gap is 14.4 ns at tt.
+- **Old bias pair open before the new one closed.** The first drivers opened the old pair on the new phase's rise, and the bench read -0.17 ns from the new pair closed (gates past 90% or 10% of VDD) to the old pair opening at tt. A late copy of the phase through a weak pull-up gave 1.7 ns, but the old pair then still held its contacts when the new sense switches closed, which pulled senn to 0.05 V at the start of the amplifying phase. With p1 late the offset read -17.8 / -16.4 uV at a 10 ns step and -15.2 / -8.6 uV at 0.5 ns (offset_skew copies at tt, schematic CDS stage). The pairs now hand over. A pair opens only once the other pair's last gate (bias2b or bias1b) has switched, and a phase rises only once the other pair is open, so the sequence at every spin edge is sense open, new pair closed, old pair open, new sense closing. Long-channel pull-ups in the bias NOR gates and pull-downs in the phase NAND gates set the margins, and the p1-p2 gap grows by about 2.5 ns.
+- **Gap bench time step.** At a 2 ns step the clkgen_gap bench read the bias overlap of the first drivers as 0.1 ns, against 1.7 ns at 0.5 ns and 1.95 ns at 0.1 ns, because the edges fell between time points. The bench runs at 0.5 ns, which read the sense-to-bias gap 0.2 to 0.3 ns short of the 0.1 ns run.
 
 ## Behavioural model (alfos/model.py, alfos/model_bench.py)
 
@@ -72,4 +88,5 @@ Figures in this section come from `signoff sim` runs of the model bench at tt on
 - **Block transient far from its common mode.** The CMFB hold node of the CDS stage has no DC path, so the operating point of the transient put it near 0 V and the outputs at 3.97 V. The common mode halved its error every period and was still 0.3 to 0.9 V high in the periods that were read, where the OTA has less gain, and the closed-loop gain read 0.107% short of the capacitor ratio. The deck now starts cmc at the level that the DC run settles to (`.ic`), and the outputs start within 3 mV of VCM1.
 - **Fitted capacitance on the wrong side.** The gain-5 block's closed-loop gain was 0.098% short of its ratio, where its open-loop gain of 33,800 and feedback factor of 0.166 give 0.018%. Fitting the rest as device capacitance from the virtual grounds to ground needed 5.4 pF and found no root within the bounds. The input pair's gate-drain overlap ends on drains that follow the output through the second stage, so it acts as a little more Cf. Fitted there, it is 0.16 fF for the gain-5 stage and 0.14 fF for the CDS stage.
 - **Sampled noise that cancels.** The first noise model read the CDS stage's kT/C on Cs into the output. The charge that the CDS autozero stores is in both readings that the gain-5 stage takes, so it cancels, and what is read twice is the plate and the CDS OTA through the closed-loop bandwidth, at the gain-5 reference and at the sample. A pytest case checks the cancellation.
-- **Model gain under the model fault.** With one Cs2 unit left out on the OUTP side, the model gave 88.77 V/V and the transistors 87.42 V/V at tt, and at the worse of the two field signs they differed by 3.99%, past the 0.5% of model_gain. The model holds each stage's output common mode where the block run found it, so a common-mode movement of the CDS output between the two readings, which unequal Cs2 would turn into a differential error, is not in it. We have not checked that this is the cause. The fault is aimed at model_gain_vv, which it fails by more than 8 V/V.
+- **Model gain under the model fault.** With one Cs2 unit left out on the OUTP side, the model gave 88.77 V/V and the transistors 84.47 V/V at +50 mT and 90.38 V/V at -50 mT, 3.99% apart (model bench and probe copies of the gain deck at tt, on a scratch copy of 6d74173 with the slip). The model held the CDS output common mode at one level, but in the chain it falls between the gain-5 reference and the sample, and unequal Cs2 turns that into a differential error (0.225 of the step in the transistor runs). In steady state the CMFB's share on p2 lowers it by 21.6 mV. The gain deck also starts with the CDS outputs at VDD, and that error halves only once a period, so the periods that it reads carry steps of 130 and 77 mV at +50 mT and 36 and 29 mV at -50 mT. A fit of the transistor outputs against the step left 88.73 V/V, within 0.05% of the model. The model now takes the step from its CDS block run, and for the comparison the bench gives it the CDS output common mode that the transistor run had at the same readings. With the slip and the range bank the model then agrees within 0.27% (0.08% in range mode), where the block's step alone leaves 7.8% at +50 mT (Recorded sweeps, section on the model in range mode and under the Cs2 slip). A matched gain-5 stage rejects the unsettled common mode, and the chain benches still read it, which stays open.
+- **Bank gates on ideal sources.** The gain-5 block transient stopped at 10 us with 'timestep too small' on the branch of the source that held prb, once pr and prb were driven straight from voltage sources. They now get the 200 Ohm of the other phase sources, and the deck runs at tt (model bench run of the range-mode work).

@@ -194,3 +194,78 @@ The model bench prints the rms of 4096 seeded output samples at zero field, refe
 | fast_hot | 21.00 uV rms | 170.5 uT rms | 66.4 nV/rtHz | 18.29 nV/rtHz |
 
 A sample holds the plate's and the CDS OTA's noise twice over the cascade's closed-loop bandwidth of about 3 MHz (at the gain-5 reference and at the sample) and the kT/C of the gain-5 sampling capacitors, so it carries 3.3 to 3.6 times the density that .noise gives at 100 kHz. The kT/C that the CDS autozero leaves on Cs, about 22 uV rms at the plate at tt by hand, is in both readings of the gain-5 stage and cancels, which a pytest case of the model checks.
+
+## Model in range mode and under the one-sided Cs2 slip
+
+These runs were made on 2026-12-23 between 09:27 and 09:48 UTC at tt with `signoff sim signoff/alfos.toml model --corner tt` (and the probe decks named below), on scratch copies of the project except the clean run. The range-mode runs are on the working tree of the range-mode work, which is commit 6d74173 with the range bank in alfos_gain5, the RANGE pin in the chain and harness, `range_mode` in the gain deck, and the model and its decks as they land with this section. Unless a subsection says otherwise, every figure is with the extracted CDS stage and the schematic gain-5 stage.
+
+### Range mode
+
+The model bench now runs the gain deck twice, once as it stands and once with `range_mode = 1`, which drives RANGE high and reads +/-200 mT.
+
+| Figure | Model | Transistor gain deck | Model against transistors |
+|---|---|---|---|
+| Gain, +/-50 mT | 99.577 V/V | 99.506 / 99.586 V/V | +0.053 % |
+| Gain in range mode, +/-200 mT | 24.914 V/V | 24.910 / 24.914 V/V | +0.012 % |
+| Nonlinearity, +/-50 mT | 0.00014 % | | |
+| Nonlinearity in range mode, +/-200 mT | 0.00098 % | | |
+
+The range-mode nonlinearity is about seven times that of the normal range because the CDS output swings to 492 mV, four times as far along the CDS OTA's transfer. The CDS open-loop sweep now reaches +/-0.64 V and the transfer is fitted over +/-0.55 V, where it left 1.1 nV of residual.
+
+### Cs2 slip
+
+tests/faults/gain5_cs2_short.patch leaves one of the five Cs2 units out on the side that feeds OUTP. Before the model was mended, on a scratch copy of commit 6d74173 (no range bank) with the patch applied, the model gave 88.771 V/V at both field signs and the transistor gain deck 84.468 V/V at +50 mT and 90.379 V/V at -50 mT, 3.99 % apart at +50 mT.
+
+Two probe runs on that copy wrote the CDS outputs and the gain-5 virtual grounds beside the output: a copy of the gain deck as it stands, and one that starts the CDS hold node at its DC level (`.ic v(xtop.xcds.cmc)=1.4621`). The CDS output common mode at the sample less that at the gain-5 reference (mid tick 7) was:
+
+| Periods read by the gain deck | 5 | 6 | 8 | 9 |
+|---|---|---|---|---|
+| Gain deck as it stands | -130.1 mV | -76.8 mV | -35.7 mV | -28.6 mV |
+| Hold node started at its DC level | -6.3 mV | -13.8 mV | -19.3 mV | -20.3 mV |
+| CDS block run, settled | -21.65 mV | | | |
+
+The deck as it stands starts with the CDS outputs at VDD, and the common-mode error, still 0.22 V at the reference of period 5, halves once a period at the share of the CMFB on p2. A least-squares fit of the output of periods 4 to 9 of both probe runs (12 readings) to a gain, a coefficient on that common-mode step and a constant gave 88.73 V/V, 0.225 and -2.90 mV, with every residual under 0.1 mV. The gain that is left agrees with the model within 0.05 %.
+
+With the range bank and the mended model, on a scratch copy of the working tree with the patch applied, the same model bench gave:
+
+| Run | +50 mT | -50 mT | +200 mT, range mode | -200 mT, range mode |
+|---|---|---|---|---|
+| Transistor gain deck | 80.514 V/V | 91.877 V/V | 21.701 V/V | 22.502 V/V |
+| Model without the common-mode step | 88.442 V/V (+9.85 %) | 89.668 V/V (-2.40 %) | 22.187 V/V (+2.24 %) | 22.368 V/V (-0.60 %) |
+| Model with the step of its block run | 86.780 V/V (+7.78 %) | 91.331 V/V (-0.60 %) | 22.083 V/V (+1.76 %) | 22.471 V/V (-0.14 %) |
+| Model at the common mode of the transistor run | 80.512 V/V (-0.003 %) | 92.123 V/V (+0.267 %) | 21.689 V/V (-0.056 %) | 22.520 V/V (+0.079 %) |
+
+The last line is what the bench prints (gain_error_pct = 0.267, range_gain_error_pct = 0.079). The two lines above it were worked out from the same run's parameters.json and records, with the model's common-mode step set to zero or left at its block value. In that run the step was -103.3 and -32.0 mV in the normal range and -103.8 and -31.7 mV in range mode. The bank on VCM2 puts 8 and 9 units on the two virtual grounds, which makes the slip more sensitive to the common mode than it was without the bank. The model's own gain is 89.055 V/V (22.277 V/V in range mode), so model_gain_vv still fails under the slip.
+
+### Extreme corners with the drawn gain-5 stage
+
+Once the gain-5 stage had its layout key, the same command ran at slow_cold and fast_hot (09:49 to 10:05 UTC, working tree of the range-mode work), so the block decks and both gain decks simulated the extracted gain-5 stage. The decks ran unchanged on it.
+
+| Corner | Model gain | Transistor gain | gain_error_pct | Range-mode model / transistors | range_gain_error_pct | range_inl_pct | Model offset |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 99.344 V/V | 99.194 V/V | -0.182 | 24.902 / 24.889 V/V | +0.027 | 0.00334 | -5.47 uV |
+| fast_hot | 99.117 V/V | 98.786 V/V | +0.232 | 24.877 / 24.856 V/V | +0.049 | 0.00079 | -8.79 uV |
+
+The extracted stage puts 43.0 fF from groundn to VSS and 26.4 fF from groundp, so the virtual grounds differ by 15 fF in all. The model turns the CDS common-mode step across the spin edge (-15.2 mV at slow_cold, -31.4 mV at fast_hot) into the offsets above through that difference, the same path as the Cs2 slip on a small scale.
+
+### Run time of the model bench
+
+| Tree | Wall time | CPU time | Gain deck | Range-mode gain deck | Block decks |
+|---|---|---|---|---|---|
+| Commit 6d74173 | 244 s | 224 s | 164 s | | 74 s |
+| Range-mode work | 259 s | 401 s | 201 s | 165 s, beside the block decks | 53 s |
+| Range-mode work, drawn gain-5 stage (12:11 UTC) | 313 s | 529 s | 216 s | 216 s, beside the block decks | 88 s |
+
+The range-mode gain deck runs beside the block decks, so the bench holds two ngspice runs at once at most. The first two runs shared the machine with other runs, so their wall times are good to about 10 %. On the drawn gain-5 stage at tt the model gave 99.270 V/V against 99.240 V/V (gain_error_pct = 0.0067) and 24.896 against 24.895 V/V in range mode (range_gain_error_pct = -0.0034), with range_inl_pct = 0.001.
+
+## Time step of the range bench
+
+The range bench (benches/range.sp) runs 150 us, the longest chain transient, so its step was checked before it landed. Scratch copies of the deck with the step cap changed ran with `signoff sim` at tt on 2026-12-23 between 09:40 and 09:52 UTC, on the working tree of the range-mode work with the extracted CDS stage and the schematic gain-5 stage. The 10 ns run is the deck as it stands.
+
+| Step cap | Start-up | Error at tt | Gain, +200 / -200 mT | Mode changes | Over-range | Output at 400 mT against 100 V_H |
+|---|---|---|---|---|---|---|
+| 5 ns | 6 periods | 0.363 % | 24.909 / 24.912 V/V | 2 and 2 periods | 1 period | 0.988 |
+| 10 ns | 6 periods | 0.365 % | 24.909 / 24.913 V/V | 2 and 2 periods | 1 period | 0.988 |
+| 20 ns | 6 periods | 0.376 % | 24.906 / 24.914 V/V | 2 and 2 periods | 1 period | 0.988 |
+
+The counts do not move and the gains agree within 0.02 %, so the bench keeps the 10 ns cap of the other chain transients. The 10 ns run took 360 s at tt on the schematic gain-5 stage.
