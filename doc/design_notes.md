@@ -66,7 +66,7 @@ Figures in this section come from Magic's full rules run on a flattened copy of 
 - **Virtual grounds not alike.** With the P side's rows at the top and bottom of the array and the N side's in the middle, groundn had 43.0 fF to VSS and groundp 26.4 fF. The gain bench at tt then read 98.48 V/V at +50 mT against 99.49 with the schematic stage, with the output still rising by half its error each period (600.0, 604.8 and 607.5 mV in periods 4 to 6). A common-mode move of the CDS output, which its CMFB halves each period, reaches the gain-5 output differentially as (Cp_P - Cp_N)/Cf2 times the share of it on the virtual grounds, about 4% here. Each side now holds two adjacent rows around its own top-plate channel, the N side the mirror image of the P side, both edge trunks reach the same height, and a second tail track sits above groundn in the input pair.
 - **Miller slip that opened the loop.** The first top-plate connection of each Miller capacitor ran 20 um below its top edge, so the planted 12.2 um capacitor would have left both plates open rather than small. The capacitors now keep their outer and top edges for any size, and each nulling resistor reaches its top plate 2.8 um below the top edge.
 
-The stage is 25,824 um2, with 278 extracted devices (222 MOS fingers, 44 MIM units including 24 dummies, 12 resistor bars) and 2,499 fF of extracted wiring. As in the CDS stage, about 9.4 fF per MIM unit between its own plates is reported as wiring, so every unit carries the same share and the ratios keep. The extraction gives 0.64 fF from groundn to OUTP and 0.74 fF from groundp to OUTN, against 200 fF of Cf2. groundn and groundp have 27.6 and 27.5 fF to VSS, 12.6 fF each to the tail and 11.0 and 9.8 fF to VDD.
+The stage is 25,665 um2, with 278 extracted devices (222 MOS fingers, 44 MIM units including 24 dummies, 12 resistor bars) and 2,499 fF of extracted wiring. As in the CDS stage, about 9.4 fF per MIM unit between its own plates is reported as wiring, so every unit carries the same share and the ratios keep. The extraction gives 0.64 fF from groundn to OUTP and 0.74 fF from groundp to OUTN, against 200 fF of Cf2. groundn and groundp have 27.6 and 27.5 fF to VSS, 12.6 fF each to the tail and 11.0 and 9.8 fF to VDD.
 
 ## Bias, spin matrix and clock generator
 
