@@ -1,17 +1,17 @@
 # ALFOS
 
-ALFOS is the Hall-plate readout of an automotive linear current-sensor IC on SKY130. The plate is spun orthogonally at 200 kHz with its sense contacts reversed in the second orientation, so the Hall voltage changes sign between the two phases while the plate offset does not. One correlated-double-sampling (CDS) switched-capacitor stage subtracts the two phases. That subtraction cancels the plate offset and the offset of its own amplifier together and gives a gain of 20 on one phase's Hall voltage. An autozeroed gain-5 stage follows, and the chip's converter reads the differential output at the end of the amplifying phase, for a chain gain of 100 from the plate's Hall voltage.
+ALFOS is the Hall-plate readout of an automotive linear current-sensor IC on SKY130. The plate is spun orthogonally at 200 kHz with its sense contacts reversed in the second orientation, so the Hall voltage changes sign between the two phases while the plate offset does not. One correlated-double-sampling (CDS) switched-capacitor stage subtracts the two phases. That subtraction cancels the plate offset and the offset of its own amplifier together and gives a gain of 20 on one phase's Hall voltage. An autozeroed gain-5 stage follows, and the chip's converter reads the differential output at the end of the amplifying phase, for a chain gain of 100 from the plate's Hall voltage. With the RANGE pin high the gain-5 stage switches three more feedback units into each side and the chain gain is 25, for a +/-200 mT range with the same 615 mV of full scale at the output.
 
 ```
  bench 10 uA --> alfos_bias --- 200 uA ---+              VCM1, VCM2
                                           v
  field ------> plate <----> alfos_spin --- senp/senn --> alfos_cds (x20) --> alfos_gain5 (x5) --> OUTP/OUTN --> converter (2 pF per side)
                                           ^                  ^                    ^
- CLK 3.2 MHz --> alfos_seq (RTL) --- spin, az_cds, az_amp --> alfos_clkgen (level shifters, non-overlap) --- p1 p2 pa pb and complements at 5 V
-                          `--- sample (converter strobe)
+ CLK 3.2 MHz --> alfos_seq (RTL) --- spin, az_cds, az_amp, range --> alfos_clkgen (level shifters, non-overlap) --- p1 p2 pa pb pr, bias phases, complements at 5 V
+ RANGE pin ----------^    `--- sample (converter strobe)
 ```
 
-The analog blocks are hand-written SPICE on the PDK's 5 V devices (g5v0d10v5) under `cells/`, one block a file. The CDS stage is also drawn: `layout/alfos_cds.tcl` is one Magic script that places the kit's device generators (folded-cascode OTA with a common-centroid input pair, a common-centroid array of 48 MIM units in a dummy ring, the switch row) and routes them, and every chain testbench simulates its extraction. The sequencer is synthesisable SystemVerilog in `rtl/`, and the chain testbenches run it from the RTL in Icarus through ngspice's d_cosim. The plate is a bench model (`benches/plate.sp`) of eight resistors and four current-controlled sources, 7.5 kOhm across each contact pair, 0.082 /T, with +/-4.36 mV of offset at 200 uA.
+The analog blocks are hand-written SPICE on the PDK's 5 V devices (g5v0d10v5) under `cells/`, one block a file. Both switched-capacitor stages are also drawn, each by one Magic script that places the kit's device generators and routes them, with the geometry procedures that both share in `layout/geometry.tcl`. `layout/alfos_cds.tcl` draws the CDS stage (folded-cascode OTA with a common-centroid input pair, a common-centroid array of 48 MIM units in a dummy ring, the switch row), and `layout/alfos_gain5.tcl` the gain-5 stage (two-stage Miller OTA with its CMFB sense pairs, matched Miller capacitors, one common-centroid array of Cs2, Cf2 and the range bank in a dummy ring, the switch row). Every chain testbench simulates both extractions. The sequencer is synthesisable SystemVerilog in `rtl/`, and the chain testbenches run it from the RTL in Icarus through ngspice's d_cosim. The plate is a bench model (`benches/plate.sp`) of eight resistors and four current-controlled sources, 7.5 kOhm across each contact pair, 0.082 /T, with +/-4.36 mV of offset at 200 uA.
 
 ## Results
 
@@ -63,10 +63,10 @@ The project needs ngspice, Icarus Verilog (iverilog), Magic, netgen, KLayout wit
 |---|---|
 | `make chain` | main job: builds the sequencer, draws the CDS stage, runs the chain testbench at tt and writes `build/chain_tt.png` |
 | `make test` | sets up a Python environment (numpy, scipy, matplotlib, pytest) and runs the tests of the measurement code and the model |
-| `make signoff` | draws the CDS stage and runs `signoff run signoff/alfos.toml`, every testbench at every corner; `CONFIG=signoff/alfos_cds.toml` signs off the drawn stage alone |
-| `make layout` | draws the CDS stage into `build/layout/alfos_cds.gds` (`make layout-png` also renews `doc/alfos_cds_layout.png`) |
+| `make signoff` | draws both stages and runs `signoff run signoff/alfos.toml`, every testbench at every corner; `CONFIG=signoff/alfos_cds.toml` or `CONFIG=signoff/alfos_gain5.toml` signs off one drawn stage alone |
+| `make layout` | draws both stages into `build/layout/alfos_cds.gds` and `build/layout/alfos_gain5.gds` (`make layout-png` also renews their pictures in `doc/`) |
 | `make offset-corners` | 30 offset mismatch samples at slow_cold and fast_hot, too long for CI (doc/sweeps.md) |
-| `make crossings` | chain and offset benches at the crossings of the ranges and with p1 late, outside CI (doc/sweeps.md) |
+| `make crossings` | chain, offset (in both ranges), range and clock-generator benches at the crossings of the ranges, and the chain with p1 late, outside CI (doc/sweeps.md) |
 | `make leakage` | offset at fast_hot with one virtual-ground junction doubled, outside CI (doc/sweeps.md) |
 | `make model-temperature` | the model bench at tt from -40 to 125 C, block runs at each temperature (doc/sweeps.md) |
 | `make model-spectrum` | the model bench at tt, then `doc/model_spectrum.png`, the model's output spectrum over 2^16 samples |
@@ -79,7 +79,7 @@ The project needs ngspice, Icarus Verilog (iverilog), Magic, netgen, KLayout wit
 | Path | Content |
 |---|---|
 | `cells/` | the blocks, and `alfos_top.sp`, the analog chain |
-| `layout/alfos_cds.tcl` | Magic script that draws the CDS stage |
+| `layout/` | Magic scripts that draw the CDS stage and the gain-5 stage, and the geometry procedures that both source |
 | `rtl/alfos_seq.sv` | phase sequencer |
 | `rtl/tb/`, `scripts/logic.sh` | self-checking sequencer testbench and its runner |
 | `flow/` | OpenROAD flow script for the sequencer on sky130hd, with its constraints |
@@ -87,6 +87,6 @@ The project needs ngspice, Icarus Verilog (iverilog), Magic, netgen, KLayout wit
 | `sweeps/` | corners of the crossings run and its common-mode print, outside CI |
 | `alfos/` | measurement code run after each deck (`python3 -m alfos.benches BENCH`), the behavioural model and its bench (`model.py`, `model_bench.py`), and the plots |
 | `tests/` | pytest cases of the measurement code and the model (inputs in `tests/cases/`) and planted faults (`tests/faults/`) |
-| `signoff/` | the locked limits of the specification, the configurations of the chain and of the drawn CDS stage, and the pending list |
+| `signoff/` | the locked limits, the configurations of the chain and of each drawn stage, and the pending list |
 | `doc/` | design review, design notes, datasheet with its plots, recorded sweeps |
 | `scripts/` | logic bench runner and the layout picture script |

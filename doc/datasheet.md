@@ -140,4 +140,11 @@ The stage is 137 um wide and 229.5 um tall (31,439 um2). The folded-cascode OTA 
 
 ![CDS stage layout](alfos_cds_layout.png)
 
-The picture is made by `make layout-png` from the GDS that `make layout` draws.
+
+## Layout of the gain-5 stage
+
+The stage is 96.8 um wide and 265.1 um tall (25,665 um2), with 278 extracted devices and 2,499 fF of extracted wiring. The Miller OTA sits in the middle in one n-well and p-tap ladder, with the input pair and its dummy fingers at the top, the CMFB sense pairs and restart sources below it, and the output drivers at the bottom. The two Miller capacitors lie side by side under the OTA, each with its nulling resistor. The switch row lies above a routing channel, and the 18 active MIM units (5 Cs2, 1 Cf2 and 3 bank units per side) and one dummy per side form a common-centroid array of 5 by 4 inside a ring of dummy units at the top. Each side holds two adjacent rows around its own top-plate channel, and the N side is the mirror image of the P side. The extraction gives 0.64 fF from groundn to OUTP and 0.74 fF from groundp to OUTN against 200 fF of Cf2, and 27.6 and 27.5 fF from the two virtual grounds to VSS. Ports are labelled on metal in the top cell, and so are the nets that testbenches probe (groundp, groundn, drivep, driven, platep, platen, rangep, rangen).
+
+![gain-5 stage layout](alfos_gain5_layout.png)
+
+Both pictures are made by `make layout-png` from the GDS that `make layout` draws (signoff/alfos_gain5.toml checks this stage's DRC in Magic and KLayout, its LVS, and its gain in both ranges).

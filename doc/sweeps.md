@@ -64,6 +64,45 @@ The late p1 is the only case that moves the figures by more than a few microvolt
 
 The 2 ns skew figures are from the 02:09 run and the others from scratch copies of the offset decks with the step changed, on the tree of the 03:06 run. The chain error of this case moves the same way: 0.692 % at 2 ns, 0.486 % at 0.5 ns and 0.284 % at 0.25 ns (480 s of CPU time), against 0.218 % without skew at 0.5 ns.
 
+## Sense-to-bias gap of the clock generator
+
+Each orientation's bias switches run on their own phases (bias1, bias1b and bias2, bias2b), and the clock generator hands the plate current over inside the p1-p2 gap. At every spin edge the last sense switches open, the next orientation's bias pair closes on the delay tap that also releases the next phase, the old pair opens once the new pair's last gate has switched, and the next phase rises once the old pair is open. The testbench benches/clkgen_gap.sp drives alfos_top from 1.8 V pulses through two 1.8 V inverters per input, with the plate, its well capacitance and the converter load, at a spin period cut to 1 us, and reads four spin edges (two of each direction) at the spin matrix gates at a 0.5 ns step. A switch counts as open with its NMOS gate below 10% of VDD and its PMOS gate above 90%, and as closing from the first gate to pass those levels the other way. A bias pair counts as closed with both gates past 90% (NMOS) and 10% (PMOS). Each figure is the smallest of the four edges, and the deck stops with an error when an edge is missing.
+
+| Figure | From | To |
+|---|---|---|
+| sense_bias_gap_ns | last sense gate of the old phase open | first bias gate of the new orientation closing |
+| bias_overlap_ns | new bias pair closed | first bias gate of the old orientation leaving its closed level |
+| bias_sense_gap_ns | old bias pair open | first sense gate of the new phase closing |
+| nonoverlap_gap_ns | old phase falling through VDD/2 | new phase rising through VDD/2 |
+
+The three sign-off corners ran on 2026-12-23 at 12:33 UTC with `signoff sim` on a copy of signoff/alfos.toml that adds the bench and the sense_bias_gap row (extracted CDS stage). The crossings ran at 12:37 UTC with `signoff sim sweeps/crossings.toml clkgen_gap --corner fs_cold,sf_cold,sf_hot,ss_cold,ff_hot -j 2` (schematic CDS stage). The p1-late case is a copy of the deck that includes benches/top_skew.sp first and reads p1 at the spin matrix end of its wire. Every run passed the row's 3 ns.
+
+| Corner | sense_bias_gap_ns | bias_overlap_ns | bias_sense_gap_ns | nonoverlap_gap_ns |
+|---|---|---|---|---|
+| tt | 14.44 | 0.79 | 0.03 | 17.83 |
+| slow_cold | 14.48 | 0.77 | 0.06 | 17.72 |
+| fast_hot | 15.36 | 0.92 | -0.04 | 19.12 |
+| fs_cold | 10.03 | 0.55 | 0.01 | 12.79 |
+| sf_cold | 12.48 | 0.71 | 0.04 | 15.63 |
+| sf_hot | 21.20 | 1.19 | 0.09 | 25.86 |
+| ss_cold | 11.27 | 0.64 | 0.03 | 14.10 |
+| ff_hot | 19.26 | 1.06 | 0.07 | 23.67 |
+| tt, p1 late | 8.62 | 0.83 | | 16.49 |
+
+The handover levels are the logic thresholds of the gates that wait on bias1b or bias2b, so by the 10% and 90% levels above the old pair opens just as the new sense switches start to close (bias_sense_gap_ns within 0.1 ns of zero). At that point the sense NMOS gate is at 10% of VDD, which is below the contact level of about 0.75 V, so that switch does not yet conduct. The p1-p2 gap is about 2.5 ns longer than with the bias gates on the phase complements. Run at the same step, that earlier connection gave -1.10 ns of sense-to-bias gap at tt, on a copy of the cells with those gates.
+
+### Offset with p1 late after the mend
+
+Copies of benches/offset_skew.sp with only the maximum step changed ran with `signoff sim` on a copy of sweeps/crossings.toml at tt on 2026-12-23 between 12:13 and 12:31 UTC (schematic CDS stage, the same post scripts). They also read senn between the fall of p1 at the spin gates and the rise of p2, in the period from 50 us.
+
+| Maximum step | Offset with +4.36 / -4.36 mV at the plate | Live-chain gain | senn before the edge, lowest in the gap |
+|---|---|---|---|
+| 10 ns | +0.11 / -0.03 uV | 99.82 V/V | 0.732 V, 0.600 V |
+| 2 ns | -0.01 / +0.00 uV | 99.82 V/V | 0.731 V, 0.619 V |
+| 0.5 ns | -0.01 / -0.00 uV | 99.82 V/V | 0.733 V, 0.600 V |
+
+The three steps agree within 0.14 uV, against -26 to +8 uV before the mend. The remaining dip of senn in the gap is the charge that the opening sense switches inject, the same on senp and senn to within 50 mV.
+
 ## Virtual-ground leakage at 125 C
 
 The offset budget gives 5 uV to switch leakage on the virtual grounds over 2.5 us at 125 C. The kit models no junction-leakage mismatch, so `make leakage` runs a copy of the offset bench (benches/offset_leak.sp) at fast_hot in which ngspice's `alter` scales the source junction of XMAZNP, the NMOS autozero switch whose source is vgn, by junction_scale (0.5 um2 and 3 um times the scale). It runs once at a scale of 1, the unmodified chain, and once at 2. The deck prints the junction that was simulated and the mean junction current (ibs, as ngspice reports it) of the four autozero switches from 30 to 40 us. It runs with `--schematic`, because `alter` names the device by its schematic instance.
