@@ -75,7 +75,7 @@ Each orientation's bias switches run on their own phases (bias1, bias1b and bias
 | bias_sense_gap_ns | old bias pair open | first sense gate of the new phase closing |
 | nonoverlap_gap_ns | old phase falling through VDD/2 | new phase rising through VDD/2 |
 
-The three sign-off corners ran on 2026-12-23 at 12:33 UTC with `signoff sim` on a copy of signoff/alfos.toml that adds the bench and the sense_bias_gap row (extracted CDS stage). The crossings ran at 12:37 UTC with `signoff sim sweeps/crossings.toml clkgen_gap --corner fs_cold,sf_cold,sf_hot,ss_cold,ff_hot -j 2` (schematic CDS stage). The p1-late case is a copy of the deck that includes benches/top_skew.sp first and reads p1 at the spin matrix end of its wire. Every run passed the row's 3 ns.
+The three sign-off corners ran on 2026-12-23 at 12:33 UTC with `signoff sim` on a copy of signoff/alfos.toml that adds the bench and the sense_bias_gap row (extracted CDS stage, schematic gain-5 stage). The crossings ran at 12:37 UTC with `signoff sim sweeps/crossings.toml clkgen_gap --corner fs_cold,sf_cold,sf_hot,ss_cold,ff_hot -j 2` (extracted CDS and gain-5 stages, as that file lists them). The p1-late case is a copy of the deck that includes benches/top_skew.sp first and reads p1 at the spin matrix end of its wire. Every run passed the row's 3 ns.
 
 | Corner | sense_bias_gap_ns | bias_overlap_ns | bias_sense_gap_ns | nonoverlap_gap_ns |
 |---|---|---|---|---|
