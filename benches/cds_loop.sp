@@ -19,6 +19,8 @@ ALFOS CDS stage loop gains, autozero and amplifying configurations, plate and ga
 * Plain gmin stepping fails here, and ngspice's transient fallback leaves the 1 GH paths open,
 * so the operating point is found by gmin steps and source stepping alone. Which settings
 * converge differs between corners and configurations, so the control section tries three more.
+* ngspice still ends in a transient operating point when every try fails, so a held node off
+* its path counts as a failed try as much as a common mode off its reference.
 .option noopiter gminsteps=200
 .csparam logic_high = {vdd18}
 
@@ -81,63 +83,100 @@ ioutcm_n 0 xtop.cdsn dc 0 ac 0
 .control
 set num_threads=1
 
-* At fast_hot the autozero operating point converges only from the amplifying one.
+* Which try converges at each corner and configuration, with the merged extraction, is in the
+* recorded sweeps.
 foreach amplifying 1 0
   if $amplifying eq 0
     set config = autozero
   else
     set config = amplifying
   end
+
+  * OPERATING POINT
+  * A failed op leaves no vectors, and a condition that can't be read takes the else branch,
+  * so every check below names the running state and fails in its else branch.
+  * ngspice starts each op from the state that the last one left, so which try converges
+  * would hang on the tries before it. Each try resets the circuit, sets the phases and
+  * all of its own settings.
+  reset
   alter vspin dc = $amplifying * logic_high
   alter vazc dc = (1 - $amplifying) * logic_high
   alter vaza dc = (1 - $amplifying) * logic_high
-
-  * OPERATING POINT
+  option gmin=1e-12 gminsteps=200 srcsteps=1
+  let running = 0
   op
   let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
   let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
-  if abs(cds_cm) > 0.05 | abs(gain5_cm) > 0.05
-    echo "cds_loop: $config operating point off, trying a junction gmin of 1e-10"
-    option gmin=1e-10
-    op
-    let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
-    let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
-  end
-  if abs(cds_cm) > 0.05 | abs(gain5_cm) > 0.05
-    echo "cds_loop: $config operating point still off, trying itl1=500 itl6=500"
-    option gmin=1e-12 itl1=500 itl6=500
-    op
-    let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
-    let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
-  end
-  if abs(cds_cm) > 0.05 | abs(gain5_cm) > 0.05
-    echo "cds_loop: $config operating point still off, trying dynamic gmin stepping with 100 source steps"
-    option gminsteps=1 srcsteps=100
-    op
-    let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
-    let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
-  end
   let held = abs(v(xtop.xcds.vgn) - v(xtop.cdsp)) + abs(v(xtop.xcds.vgp) - v(xtop.cdsn))
   let held = held + abs(v(xtop.xcds.cmc) - v(cmc_dc))
   let held = held + abs(v(xtop.xgain5.groundn) - v(outp)) + abs(v(xtop.xgain5.groundp) - v(outn))
-  echo "cds_loop: $config configuration"
-  print cds_cm gain5_cm
-  if abs(cds_cm) > 0.05
-    echo "cds_loop: CDS output common mode off its reference, so the operating point is not the running one"
-    quit 1
+  let running = abs(cds_cm) <= 0.05 & abs(gain5_cm) <= 0.05 & held <= 1m
+  if running
+    echo "cds_loop: $config operating point found"
+  else
+    echo "cds_loop: $config operating point off, trying dynamic gmin stepping with 100 source steps and a junction gmin of 1e-10"
+    reset
+    alter vspin dc = $amplifying * logic_high
+    alter vazc dc = (1 - $amplifying) * logic_high
+    alter vaza dc = (1 - $amplifying) * logic_high
+    option gmin=1e-10 gminsteps=1 srcsteps=100
+    let running = 0
+    op
+    let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
+    let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
+    let held = abs(v(xtop.xcds.vgn) - v(xtop.cdsp)) + abs(v(xtop.xcds.vgp) - v(xtop.cdsn))
+    let held = held + abs(v(xtop.xcds.cmc) - v(cmc_dc))
+    let held = held + abs(v(xtop.xgain5.groundn) - v(outp)) + abs(v(xtop.xgain5.groundp) - v(outn))
+    let running = abs(cds_cm) <= 0.05 & abs(gain5_cm) <= 0.05 & held <= 1m
   end
-  if abs(gain5_cm) > 0.05
-    echo "cds_loop: gain-5 output common mode off its reference, so the operating point is not the running one"
+  if running
+  else
+    echo "cds_loop: $config operating point off, trying a junction gmin of 1e-10"
+    reset
+    alter vspin dc = $amplifying * logic_high
+    alter vazc dc = (1 - $amplifying) * logic_high
+    alter vaza dc = (1 - $amplifying) * logic_high
+    option gmin=1e-10 gminsteps=200 srcsteps=1
+    let running = 0
+    op
+    let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
+    let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
+    let held = abs(v(xtop.xcds.vgn) - v(xtop.cdsp)) + abs(v(xtop.xcds.vgp) - v(xtop.cdsn))
+    let held = held + abs(v(xtop.xcds.cmc) - v(cmc_dc))
+    let held = held + abs(v(xtop.xgain5.groundn) - v(outp)) + abs(v(xtop.xgain5.groundp) - v(outn))
+    let running = abs(cds_cm) <= 0.05 & abs(gain5_cm) <= 0.05 & held <= 1m
+  end
+  if running
+  else
+    echo "cds_loop: $config operating point off, trying dynamic gmin stepping with 100 source steps"
+    reset
+    alter vspin dc = $amplifying * logic_high
+    alter vazc dc = (1 - $amplifying) * logic_high
+    alter vaza dc = (1 - $amplifying) * logic_high
+    option gmin=1e-12 gminsteps=1 srcsteps=100
+    let running = 0
+    op
+    let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
+    let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
+    let held = abs(v(xtop.xcds.vgn) - v(xtop.cdsp)) + abs(v(xtop.xcds.vgp) - v(xtop.cdsn))
+    let held = held + abs(v(xtop.xcds.cmc) - v(cmc_dc))
+    let held = held + abs(v(xtop.xgain5.groundn) - v(outp)) + abs(v(xtop.xgain5.groundp) - v(outn))
+    let running = abs(cds_cm) <= 0.05 & abs(gain5_cm) <= 0.05 & held <= 1m
+  end
+  echo "cds_loop: $config configuration"
+  print cds_cm gain5_cm held
+  if running
+    echo "cds_loop: both common modes within 50 mV of their references and the held nodes on their DC paths"
+  else
+    echo "cds_loop: a common mode off its reference or a charge-held node off its DC path, so the operating point is not the running one"
     quit 1
   end
   let phase_error = abs(v(xtop.p1) - (1 - $amplifying) * v(vdd)) + abs(v(xtop.p2) - $amplifying * v(vdd))
   let phase_error = phase_error + abs(v(xtop.pa) - (1 - $amplifying) * v(vdd)) + abs(v(xtop.pb) - (1 - $amplifying) * v(vdd))
-  if phase_error > 0.1
+  if phase_error <= 0.1
+    echo "cds_loop: the phases are at their $config levels"
+  else
     echo "cds_loop: the phases are not at their $config levels"
-    quit 1
-  end
-  if held > 1m
-    echo "cds_loop: a charge-held node is off its DC path, so the operating point is not the running one"
     quit 1
   end
 
@@ -145,7 +184,9 @@ foreach amplifying 1 0
   alter iinput_p acmag = 1
   alter iinput_n acmag = 1
   ac dec 40 1k 1g
-  if real(v(state_cm)[0]) > 0.05 | real(v(state_held)[0]) > 1m
+  if real(v(state_cm)[0]) <= 0.05 & real(v(state_held)[0]) <= 1m
+    echo "cds_loop: the ac run kept the running operating point"
+  else
     echo "cds_loop: an ac run left the running operating point"
     quit 1
   end
@@ -158,7 +199,9 @@ foreach amplifying 1 0
   alter ioutput_p acmag = 1
   alter ioutput_n acmag = 1
   ac dec 40 1k 1g
-  if real(v(state_cm)[0]) > 0.05 | real(v(state_held)[0]) > 1m
+  if real(v(state_cm)[0]) <= 0.05 & real(v(state_held)[0]) <= 1m
+    echo "cds_loop: the ac run kept the running operating point"
+  else
     echo "cds_loop: an ac run left the running operating point"
     quit 1
   end
@@ -177,7 +220,9 @@ foreach amplifying 1 0
   * COMMON-MODE PORTS
   alter ihold acmag = 1
   ac dec 40 1k 1g
-  if real(v(state_cm)[0]) > 0.05 | real(v(state_held)[0]) > 1m
+  if real(v(state_cm)[0]) <= 0.05 & real(v(state_held)[0]) <= 1m
+    echo "cds_loop: the ac run kept the running operating point"
+  else
     echo "cds_loop: an ac run left the running operating point"
     quit 1
   end
@@ -189,7 +234,9 @@ foreach amplifying 1 0
   alter ioutcm_p acmag = 0.5
   alter ioutcm_n acmag = 0.5
   ac dec 40 1k 1g
-  if real(v(state_cm)[0]) > 0.05 | real(v(state_held)[0]) > 1m
+  if real(v(state_cm)[0]) <= 0.05 & real(v(state_held)[0]) <= 1m
+    echo "cds_loop: the ac run kept the running operating point"
+  else
     echo "cds_loop: an ac run left the running operating point"
     quit 1
   end
