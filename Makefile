@@ -34,6 +34,9 @@ rtl: build/rtl/alfos_seq.vvp
 
 # LAYOUT
 # Rebuilt on every call: it takes seconds, and a planted layout fault must never meet a stale GDS.
+# The chain configuration simulates Magic's flat extraction of each drawn stage with the fingers
+# of each device merged (scripts/extract.tcl, scripts/stage_netlist.py); each stage's own
+# configuration simulates signoff's extraction finger by finger.
 DRAWN := alfos_cds alfos_gain5
 
 layout: | tools
@@ -43,6 +46,14 @@ layout: | tools
 	  echo "$(MAGIC) layout/$$cell.tcl"; \
 	  $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
 	  test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; echo "layout: Magic wrote no GDS for $$cell" >&2; exit 1; }; \
+	done
+	mkdir -p build/merged
+	@for cell in $(DRAWN); do \
+	  rm -f build/merged/$${cell}_flat.spice build/merged/$$cell.spice; \
+	  echo "cd build/merged && CELL=$$cell $(MAGIC) ../../scripts/extract.tcl"; \
+	  (cd build/merged && CELL=$$cell $(MAGIC) ../../scripts/extract.tcl < /dev/null > $$cell.extract.log 2>&1); \
+	  test -s build/merged/$${cell}_flat.spice || { tail -n 20 build/merged/$$cell.extract.log; echo "layout: Magic wrote no extraction of $$cell" >&2; exit 1; }; \
+	  $(PYTHON) scripts/stage_netlist.py $$cell build/merged/$${cell}_flat.spice cells/$$cell.sp build/merged/$$cell.spice || exit 1; \
 	done
 
 layout-png: layout

@@ -897,5 +897,13 @@ foreach net {pa pab p1 p1b p2 p2b VCM1} y {3.4 4.2 5.0 5.8 6.6 7.4 18.0} {
 port_label OUTP metal2 -40.3 [expr {$tOut - 0.3}] -39.7 [expr {$tOut + 0.3}]
 port_label OUTN metal2 39.7 [expr {$tOut - 0.3}] 40.3 [expr {$tOut + 0.3}]
 
+# PROBED NETS
+# The nets that the chain benches and the model read, labelled on their channel tracks so that
+# any extraction of the top cell names them.
+port_label vgn metal4 -30.5 [expr {$tGround - 0.3}] -29.5 [expr {$tGround + 0.3}]
+port_label vgp metal4 29.5 [expr {$tGround - 0.3}] 30.5 [expr {$tGround + 0.3}]
+port_label cmc metal2 -30.5 [expr {$tCmc - 0.3}] -29.5 [expr {$tCmc + 0.3}]
+port_label cmref metal2 29.5 [expr {$tCmref - 0.3}] 30.5 [expr {$tCmref + 0.3}]
+
 gds write build/layout/alfos_cds.gds
 quit -noprompt

@@ -1,0 +1,3 @@
+* Schematic port order of the made-up stage
+.subckt small VDD VSS IN OUT
+.ends small
