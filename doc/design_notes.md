@@ -65,6 +65,9 @@ Figures in this section come from Magic's full rules run on a flattened copy of 
 - **Supply link across a load row.** The first VSS link left the load ladder's ring at 15 um, across the second load row's cmref track (13 met2.2 errors). It now leaves from that row's VSS track.
 - **Virtual grounds not alike.** With the P side's rows at the top and bottom of the array and the N side's in the middle, groundn had 43.0 fF to VSS and groundp 26.4 fF. The gain bench at tt then read 98.48 V/V at +50 mT against 99.49 with the schematic stage, with the output still rising by half its error each period (600.0, 604.8 and 607.5 mV in periods 4 to 6). A common-mode move of the CDS output, which its CMFB halves each period, reaches the gain-5 output differentially as (Cp_P - Cp_N)/Cf2 times the share of it on the virtual grounds, about 4% here. Each side now holds two adjacent rows around its own top-plate channel, the N side the mirror image of the P side, both edge trunks reach the same height, and a second tail track sits above groundn in the input pair.
 - **Miller slip that opened the loop.** The first top-plate connection of each Miller capacitor ran 20 um below its top edge, so the planted 12.2 um capacitor would have left both plates open rather than small. The capacitors now keep their outer and top edges for any size, and each nulling resistor reaches its top plate 2.8 um below the top edge.
+- **Chain runs twice as long.** Once both stages were drawn, a clean-clone CI run of bb63528 took 5,219 s on 8 cores, against 921 s before. Magic extracts each finger as a device, and the gain-5 stage's 278 devices doubled every chain run again (offset 56 to about 150 s a run at tt). `make layout` now extracts each stage flat with Magic and merges the parallel fingers of each device into one multi-finger device (scripts/extract.tcl, scripts/stage_netlist.py), which halves every run and moves no figure beyond the benches' scatter (Recorded sweeps, run time with both stages drawn). Magic names an unlabelled net by its position, so the CDS stage's vgn, vgp, cmc and cmref, which the benches and the model read, are now labelled in its top cell.
+- **Loop benches without an operating point.** In the same CI run the frozen-phase loop benches found no operating point at tt. ngspice started each try from the state of the one before, so which try converged hung on the order, and a try that ended in a failed transient operating point voided the run. The decks' checks also let a run with no operating point go on, because ngspice takes a condition it can't read as false. Each try now resets the circuit, and every check fails in its else branch (Recorded sweeps, operating point of the loop benches).
+- **Cs2 slip with a floating plate.** The first layout form of the Cs2 fault left one unit's trunk out, so its bottom plate floated, and the model's open-loop deck of the gain-5 stage stopped on a singular matrix at that node instead of failing its row. The slip now draws that trunk to the VSS line in place of the INP line, which keeps the plate on a net. The chain configuration simulates the project's netlists, which signoff refuses when they do not match the schematic, so both gain-5 slips are also planted in the stage's own configuration (Recorded sweeps, layout slips of the gain-5 stage).
 
 The stage is 25,665 um2, with 278 extracted devices (222 MOS fingers, 44 MIM units including 24 dummies, 12 resistor bars) and 2,499 fF of extracted wiring. As in the CDS stage, about 9.4 fF per MIM unit between its own plates is reported as wiring, so every unit carries the same share and the ratios keep. The extraction gives 0.64 fF from groundn to OUTP and 0.74 fF from groundp to OUTN, against 200 fF of Cf2. groundn and groundp have 27.6 and 27.5 fF to VSS, 12.6 fF each to the tail and 11.0 and 9.8 fF to VDD.
 

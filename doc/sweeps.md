@@ -308,3 +308,54 @@ The range bench (benches/range.sp) runs 150 us, the longest chain transient, so 
 | 20 ns | 6 periods | 0.376 % | 24.906 / 24.914 V/V | 2 and 2 periods | 1 period | 0.988 |
 
 The counts do not move and the gains agree within 0.02 %, so the bench keeps the 10 ns cap of the other chain transients. The 10 ns run took 360 s at tt on the schematic gain-5 stage.
+
+## Run time with both stages drawn, and merged fingers
+
+Magic extracts every finger of a MOS device as a device of its own. With both stages drawn, the chain holds 238 extracted devices in the CDS stage and 278 in the gain-5 stage (222 of them MOS fingers, where the schematic has 43 devices), and a clean-clone CI run of bb63528 took 5,219 s on 8 cores. `make layout` now extracts each drawn stage flat with Magic (scripts/extract.tcl, capacitance only, the settings that signoff's own extraction uses) and writes its simulation netlist with scripts/stage_netlist.py, which puts the ports in the schematic's order and merges the fingers that lie in parallel (same model, gate, bulk, length and finger width, between the same two nets) into one device with nf fingers, the total width and the summed junction areas and perimeters, as the schematics draw them. Every capacitor, resistor, MIM unit and labelled net is kept. That leaves 121 devices in the CDS stage and 99 in the gain-5 stage. The kit draws one mismatch value per device, scaled by 1/sqrt(w l) of the whole device, so a merged device has the spread of the mean of its fingers' draws. signoff/alfos.toml and sweeps/crossings.toml name these netlists with `extracted`, and signoff checks that each matches its schematic; each stage's own configuration still simulates signoff's extraction finger by finger. The nets that benches and the model read inside the CDS stage (vgn, vgp, cmc, cmref) are now labelled in its top cell, since Magic names an unlabelled net by its position.
+
+Every bench of signoff/alfos.toml ran once at tt with `signoff sim ... --corner tt -j 1`, first on Magic's netlists (16:29 to 16:40 UTC on 2026-12-23, tree of 8115d7d with the loop benches' first edits) and then on netlists merged from signoff's extraction (16:45 to 16:53 UTC, working tree of the merge; the project's own extraction replaced it later, see below). Up to eight runs shared the 8 cores. The offset bench holds two runs at tt (the +/-50 mT range and range mode), and both are in its time.
+
+| Bench | Figures, Magic's netlists | Run time | Figures, merged fingers | Run time |
+|---|---|---|---|---|
+| chain | 0.7512 % | 183 s | 0.7507 % | 90 s |
+| offset, both ranges | -2.900 / +0.599 uV, live gain 99.263 V/V | 299 s | -2.901 / +0.639 uV, live gain 99.269 V/V | 129 s |
+| gain | 99.188 / 99.292 V/V | 102 s | 99.187 / 99.295 V/V | 49 s |
+| psrr | 87.98 dB | 275 s | 88.06 dB | 136 s |
+| step | 2 periods | 97 s | 2 periods | 55 s |
+| idd | 0.98745 mA | 59 s | 0.98745 mA | 37 s |
+| rail18 | 96.19 dB | 141 s | 96.00 dB | 81 s |
+| noise | 16.342 nV/rtHz | 17 s | 16.197 nV/rtHz | 10 s |
+| startup | 1 and 6 periods | 239 s | 1 and 6 periods | 110 s |
+| range | 0.4256 %, 24.894 to 24.897 V/V, 2, 1 and 6 periods | 311 s | the same to the last digit | 143 s |
+| clkgen_gap | 14.438 ns | 27 s | 14.438 ns | 17 s |
+| model | 99.270 against 99.240 V/V (0.0067 %) | 177 s | 99.270 against 99.241 V/V (0.0074 %) | 70 s |
+| cds_loop | no value: the operating point at tt failed | 10 s | 82.996 and 88.502 deg | 12 s |
+| amp_loop | no value: the operating point at tt failed | 10 s | 78.283 and 89.311 deg | 14 s |
+
+Every figure that both runs gave agrees within the benches' own scatter (recorded above: about +/-3 uV of offset and +/-0.05 % of gain), and every run time fell by 40 to 60 %. The noise runs found operating points 18 mV apart in the CDS output common mode, which moves the estimate by 1 %.
+
+`signoff sim signoff/alfos.toml` with every bench at tt, no mismatch samples, on the project's own extraction with the CDS labels (17:33 to 17:36 UTC) gave the same figures within the scatter: chain 0.7507 %, offset -2.901 / +0.639 uV, gain 99.193 / 99.293 V/V, psrr 87.92 dB, rail18 96 dB, noise 16.197 nV/rtHz, range-mode offset -3.691 / +0.080 uV, model 99.270 V/V against the transistors within 0.0021 %, cds_dm_pm 82.99 deg, amp_dm_pm 78.29 deg. The fourteen benches took 187 s of wall time on 8 cores.
+
+From the merged times, a corner costs about 960 s of CPU time, the three corners 2,900 s, and the mismatch samples (30 and 5 of offset, 5 of psrr, 3 of rail18) about 3,200 s, so the chain configuration needs about 6,100 s of CPU time before faults, flow and logic: about 13 minutes on 8 cores and 51 minutes on 2. The time that `.ci/run` printed for each configuration is in the README.
+
+## Operating point of the loop benches
+
+With the drawn gain-5 stage, the frozen-phase loop benches (benches/cds_loop.sp, benches/amp_loop.sp) found no operating point at tt in the clean-clone CI run of bb63528. ngspice starts each op from the state that the last one left, so which of the deck's tries converged hung on the tries before it, and a failing try either ended in a transient operating point that leaves the 1 GH paths open or printed an error, which voids the run. Each try now resets the circuit and sets the phases and all of its own settings. Single op runs of each configuration from a fresh start (scratch decks, merged netlists, 16:53 UTC) showed which settings converge:
+
+| Settings | tt amplifying | tt autozero | slow_cold amplifying | slow_cold autozero | fast_hot amplifying | fast_hot autozero |
+|---|---|---|---|---|---|---|
+| spice3 gmin stepping (200 steps), gmin 1e-12 | yes | transient op | transient op | transient op | transient op | transient op |
+| the same with gmin 1e-10 | yes | yes | transient op | yes | yes | yes |
+| dynamic gmin stepping, 100 source steps | yes | yes | yes | yes | transient op | yes |
+| the same with gmin 1e-10 | yes | transient op | yes | yes | yes | yes |
+| source stepping alone (200 steps) | error | error | transient op | error | error | transient op |
+
+"Transient op" is a run that ended in a transient operating point with a held node off its path or a common mode off its reference, and "error" one whose transient operating point failed. The decks try the first line, then the fourth, the second and the third. On the netlists merged from signoff's extraction, `signoff sim signoff/alfos.toml cds_loop amp_loop --corner tt,slow_cold,fast_hot` (16:59 UTC) found tt on the first try in both benches, slow_cold on the second, fast_hot amplifying on the third and fast_hot autozero on the first, with no error. On the project's own extraction (17:36 and 17:42 UTC) tt took the first try, slow_cold the second, fast_hot amplifying the second and fast_hot autozero the first, again with no error: cds_dm_pm 81.3 deg, cds_cm_pm 87.1 deg, amp_dm_pm 69.4 deg and amp_cm_pm 87.5 deg at the worst corner (fast_hot). With signoff's extraction finger by finger in the gain-5 stage (the CDS stage merged), amp_loop found no operating point at any corner (17:19 UTC), which is one more reason for the merged netlists.
+
+The same runs showed a fault in the decks' own checks: when an op failed outright, the vectors that the checks read did not exist, ngspice took each `if` as false, and the bench went on to its ac runs. Every check now names the running state and fails in its else branch, which is the branch that ngspice takes on a condition it can't read.
+
+## Layout slips of the gain-5 stage
+
+The chain configuration names the project's netlists with `extracted`, and signoff simulates such a netlist only when it matches the schematic. A planted layout slip therefore reaches no chain bench: in a scratch copy with tests/faults/gain5_cs2_short.patch applied, `make layout` built the slipped netlist and `signoff sim signoff/alfos.toml model` stopped with "build/merged/alfos_gain5.spice is not an extraction of this cell" (17:14 UTC), and likewise amp_loop under miller_cap_small. Both slips are therefore also planted in signoff/alfos_gain5.toml, where signoff simulates its own extraction of the slipped layout: `signoff run signoff/alfos_gain5.toml` (17:24 UTC, 30 s) caught the Cs2 slip on gain5_gain (4.478 to 4.484 V/V, 1.124 V/V in range mode, at the three corners) and the Miller slip on LVS. The Miller slip leaves the stage gain at 4.975 to 4.983 V/V, so only a loop bench of the chain sees it.
+
+By hand, a scratch copy with the Cs2 slip and the gain-5 stage's `extracted` line taken out of signoff/alfos.toml, so that signoff simulated its own extraction of the slipped stage beside the merged CDS stage, ran the model bench at tt (17:43 UTC): model 89.349 V/V against the transistors' 83.559 V/V at the common mode of their own run (gain_error_pct = 0.1245), and 22.408 against 22.042 V/V in range mode (range_gain_error_pct = -0.0161). model_gain_vv and model_range_gain_vv missed, as the fault requires, and the model agrees with the slipped transistors within 0.5 % in both ranges. The two chain faults stay in signoff/pending with this record.
