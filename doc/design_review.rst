@@ -164,7 +164,7 @@ The compensation figures of case 22 were recomputed from the trim equations, and
      - Drawing the gain-5 stage breaks the model bench and both circuit faults. The gain-5 model decks instantiate alfos_ota_miller, which the flat extraction no longer holds, and gain5_cs2_short and miller_cap_small patch schematics that no longer reach a simulation.
      - high
      - The gain-5 model decks are built around the whole stage and probe only nets labelled in its top cell. Both faults are slips in layout/alfos_gain5.tcl, whose entries redraw the stage (build = "make layout").
-     - model rows at every corner; the faults check of signoff/alfos.toml
+     - model rows at every corner; the faults check of signoff/alfos_gain5.toml, which simulates signoff's own extraction of the slipped stage. In signoff/alfos.toml both faults stay in signoff/pending, because signoff does not simulate the project's netlist of a slipped layout; the hand run of the Cs2 slip is in doc/sweeps.md
    * - 24
      - Drawing the spin matrix would fail the noise row at every corner, because the noise post restores the 4kT Ron of two sense switches found by their schematic names, and an extraction renumbers devices.
      - high, once the spin matrix is drawn
@@ -173,5 +173,5 @@ The compensation figures of case 22 were recomputed from the trim equations, and
    * - 25
      - Drawing the CDS stage took a chain run at tt from 54 to 101 s. The gain-5 stage adds more fingers, and the range, mode-change, over-range and trim benches come on top, so CI could pass 30 minutes on 8 cores.
      - medium
-     - Every existing bench was timed at tt with the extracted gain-5 stage before the range benches landed. The range gain and error, both mode changes, the over-range case and start-up with RANGE high share one deck. The spin matrix, bias block and clock generator are drawn once the measured time leaves room.
+     - Every existing bench was timed at tt with the extracted gain-5 stage before the range benches landed. The range gain and error, both mode changes, the over-range case and start-up with RANGE high share one deck. The spin matrix, bias block and clock generator are drawn once the measured time leaves room. The first CI run with both stages drawn took 5,219 s, so the chain benches now simulate each stage with the fingers of each device merged, which halves every run.
      - bench times in doc/sweeps.md; CI time of each configuration, printed by .ci/run

@@ -66,53 +66,65 @@ The sequencer takes RANGE into its range register only on the clock edge that ra
 
 ## Figures
 
-Every figure in this section is from `.ci/run` in a clean clone of commit 56ed8b1 on 2026-12-23, with an empty HOME (1131 s on 8 cores, 1085 s of it for signoff/alfos.toml), read from the spec/table.md and spec/values.csv of each configuration. Both configurations ended with SIGNOFF PASS, and all four planted faults were caught. The source column says whether a figure comes from a transistor run with the extracted CDS stage in the whole chain (the other blocks schematic, with estimated wire loads), from the schematic alone, or from the model. Rows marked as the project's own are not rows of the specification.
+Every figure in this section is from `.ci/run` in a clean clone of commit 1e788aa on 2026-12-23, with an empty HOME (978 s on 8 cores, 873 s of it for signoff/alfos.toml), read from the spec/table.md of each configuration. Every row was met. The chain configuration ended with SIGNOFF OPEN, because signoff does not simulate the project's netlist of a slipped layout, so its two gain-5 layout faults stay open in signoff/pending; both stage configurations ended with SIGNOFF PASS with their layout faults caught. The source column says whether a figure comes from a transistor run with both drawn stages extracted in the whole chain (the other blocks schematic, with estimated wire loads), from a stage alone, or from the model. Rows marked as the project's own are not rows of the specification. The noise on the schematic, 17.92 nV/rtHz at fast_hot, is a recorded run in doc/sweeps.md.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.504 % | extracted CDS stage, tt |
-| Chain error at every corner (function) | at most 5 % | 0.567 % | extracted CDS stage, fast_hot |
-| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -7.07 to +3.25 uV | extracted CDS stage, tt |
-| Residual offset at the extremes (offset_corners) | within +/-100 uV | -3.64 to +1.62 uV | extracted CDS stage, slow_cold and fast_hot |
-| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.40 to 99.62 V/V | extracted CDS stage, all corners |
-| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 91.7 dB | extracted CDS stage, fast_hot |
-| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 88.7 dB | extracted CDS stage, tt |
-| Input-referred noise at 100 kHz, .noise estimate (noise) | at most 40 nV/rtHz | 18.29 nV/rtHz | extracted CDS stage, fast_hot |
-| Same on the schematic | at most 40 nV/rtHz | 17.92 nV/rtHz | schematic, fast_hot, recorded run in doc/sweeps.md |
-| Step 0 to 50 mT (step) | at most 3 periods | 2 periods | extracted CDS stage, all corners |
-| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.987 mA | extracted CDS stage, tt |
-| Start-up, and VDD18 lost and restored (startup) | at most 10 periods | 6 and 1 periods | extracted CDS stage, all corners |
-| CDS differential phase margin (cds_dm_pm) | at least 60 deg | 86.5 deg | extracted CDS stage, fast_hot |
-| CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 86.1 deg | extracted CDS stage, fast_hot |
-| Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 78.1 deg | schematic gain-5 stage in the chain, fast_hot |
-| Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.8 deg | schematic gain-5 stage in the chain, fast_hot |
-| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 93.3 dB | extracted CDS stage, fast_hot |
-| Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 91.0 dB | extracted CDS stage, tt |
-| Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | 0.00063 % | model, slow_cold |
-| Model against transistors on gain (model_gain) | within +/-0.5 % | 0.098 % | model and extracted CDS stage, tt |
-| Model gain (model_gain_vv, own row) | 97.5 to 102.5 V/V | 99.48 to 99.62 V/V | model, all corners |
-| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.893 to 0.927 | model and extracted CDS stage, all corners |
+| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.751 % | extracted stages, tt |
+| Chain error at every corner (function) | at most 5 % | 0.916 % | extracted stages, fast_hot |
+| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -6.53 to +3.70 uV | extracted stages, tt |
+| Residual offset at the extremes (offset_corners) | within +/-100 uV | -4.73 to +0.30 uV | extracted stages, slow_cold and fast_hot |
+| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.01 to 99.37 V/V | extracted stages, all corners |
+| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 86.8 dB | extracted stages, fast_hot |
+| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 86.2 dB | extracted stages, tt |
+| Input-referred noise at 100 kHz, .noise estimate (noise) | at most 40 nV/rtHz | 18.47 nV/rtHz | extracted stages, fast_hot |
+| Step 0 to 50 mT (step) | at most 3 periods | 2 periods | extracted stages, all corners |
+| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.987 mA | extracted stages, tt |
+| Start-up, and VDD18 lost and restored (startup) | at most 10 periods | 6 and 1 periods | extracted stages, all corners |
+| CDS differential phase margin (cds_dm_pm) | at least 60 deg | 81.3 deg | extracted stages, fast_hot |
+| CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 87.1 deg | extracted stages, fast_hot |
+| Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 69.4 deg | extracted stages, fast_hot |
+| Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.5 deg | extracted stages, fast_hot |
+| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 91.4 dB | extracted stages, fast_hot |
+| Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 93.5 dB | extracted stages, tt |
+| Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | 0.00028 % | model, fast_hot |
+| Model against transistors on gain (model_gain) | within +/-0.5 % | -0.011 to +0.017 % | model and extracted stages, all corners |
+| Model gain (model_gain_vv, own row) | 97.5 to 102.5 V/V | 99.12 to 99.35 V/V | model, all corners |
+| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.997 to 1.007 | model and extracted stages, all corners |
+| Range gain at +/-200 mT (range_gain, own row) | 24.375 to 25.625 V/V | 24.874 to 24.900 V/V | extracted stages, all corners |
+| Range chain error at tt, -200/0/+200 mT (range_function_tt, own row) | at most 2.5 % of full scale | 0.426 % | extracted stages, tt |
+| RANGE toggled, periods to the new range's value (range_change, own row) | at most 2 periods | 2 periods | extracted stages, all corners |
+| 400 mT in the +/-50 mT range, then 25 mT (overrange, own row) | at most 3 periods | 1 period | extracted stages, all corners |
+| Start-up with RANGE high (range_startup, own row) | at most 10 periods | 6 periods | extracted stages, all corners |
+| Range-mode offset, 5 mismatch samples (range_offset, own row) | within +/-100 uV | -4.75 to +1.42 uV | extracted stages, tt |
+| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -4.63 to +0.20 uV | extracted stages, slow_cold and fast_hot |
+| Model range gain (model_range_gain_vv, own row) | 24.375 to 25.625 V/V | 24.877 to 24.901 V/V | model, all corners |
+| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | -0.0096 to -0.0034 % | model and extracted stages, all corners |
+| Model nonlinearity over +/-200 mT (range_linearity, own stretch row) | at most 0.1 % | 0.0035 % | model, slow_cold |
+| Sense-to-bias gap at the spin matrix (sense_bias_gap, own row) | at least 3 ns | 14.4 ns | schematic clock generator and spin matrix in the chain, all corners (worst at tt) |
 | Sequencer bench failures (logic) | 0 | 0 | RTL in Icarus |
-| Sequencer setup / hold slack, slow and fast, 5% derate | at least 0 ns | 248.0 / 0.233 ns | routed sky130hd netlist |
+| Sequencer setup / hold slack, slow and fast, 5% derate | at least 0 ns | 248.0 / 0.208 ns | routed sky130hd netlist |
 | Sequencer routing violations (route_drc) | 0 | 0 | routed sky130hd netlist |
 | CDS stage alone, gain on V_H (cds_gain, own row) | 19.5 to 20.5 V/V | 19.92 to 19.94 V/V | extracted CDS stage, all corners |
-| CDS stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn CDS stage |
+| CDS stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn CDS stage, 31,439 um2 |
+| Gain-5 stage alone, both ranges (gain5_gain, gain5_range_gain, own rows) | 4.875 to 5.125 and 1.21875 to 1.28125 V/V | 4.975 to 4.983 and 1.2485 to 1.2490 V/V | extracted gain-5 stage, all corners |
+| Gain-5 stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn gain-5 stage, 25,665 um2 |
 
 The noise row is an estimate from .noise in a frozen amplifying phase, with the sense switches' channel noise put back as 4kT Ron, because the PDK's fully-on 5 V NMOS gives undefined noise in .noise. It does not contain sampled noise, which the model gives below. The sequencer's input and output delays in the flow are a budget of 20% of the clock period each (flow/alfos_seq.sdc), since the specification gives none.
 
 ## Behavioural model
 
-The model (alfos/model.py) solves both switched-capacitor stages once per period, side by side, from charge conservation on their virtual grounds between the opening of each autozero and the sample. Each OTA needs the input that its open-loop transfer gives for the differential output, so finite gain and its dependence on swing are in it. Settling is that of two first-order stages in cascade from the spin edge to the sample. The charge that each autozero switch leaves, the charge that the phase lines couple onto the virtual grounds, kT/C on every sampling capacitor, and white OTA and plate noise read through the closed-loop bandwidth are in it too. Its parameters come from the model bench at the same corner, which reads every capacitor of both stages from the netlist that is signed off (the extracted CDS stage and the schematic gain-5 stage) and runs the decks of benches/model: the plate current, common mode and sense switches from the bias block and spin matrix, a DC sweep of each OTA's open-loop transfer in its stage, a transient of each stage in its running phases for the closed-loop gain, the injection step and the settling, and a .noise run of each stage. One parameter is fitted: the capacitance that the OTA's input devices add on the output side of each virtual ground, 0.13 to 0.22 fF, so that the model reproduces each stage's closed-loop gain in its block run. It takes no mismatch.
+The model (alfos/model.py) solves both switched-capacitor stages once per period, side by side, from charge conservation on their virtual grounds between the opening of each autozero and the sample. Each OTA needs the input that its open-loop transfer gives for the differential output, so finite gain and its dependence on swing are in it. Settling is that of two first-order stages in cascade from the spin edge to the sample. The charge that each autozero switch leaves, the charge that the phase lines couple onto the virtual grounds, kT/C on every sampling capacitor, and white OTA and plate noise read through the closed-loop bandwidth are in it too. Its parameters come from the model bench at the same corner, which reads every capacitor of both stages from the netlist that is signed off (both drawn stages as extracted, their fingers merged) and runs the decks of benches/model: the plate current, common mode and sense switches from the bias block and spin matrix, a DC sweep of each OTA's open-loop transfer in its stage, a transient of each stage in its running phases for the closed-loop gain, the injection step and the settling, and a .noise run of each stage. One parameter is fitted: the capacitance that the OTA's input devices add on the output side of each virtual ground, 0.13 to 0.22 fF, so that the model reproduces each stage's closed-loop gain in its block run. It takes no mismatch.
 
 The model's figures from the same CI run, in its bench's log at each corner:
 
 | Corner | Model gain | Transistor gain deck | model_gain | Deficit, model / transistors | Nonlinearity | Offset, both signs | Noise per output sample at the plate |
 |---|---|---|---|---|---|---|---|
-| tt | 99.586 V/V | 99.536 V/V | +0.098 % | 0.414 / 0.464 V/V | 0.00013 % | -0.008 uV | 17.7 uV rms (144 uT) |
-| slow_cold | 99.624 V/V | 99.579 V/V | +0.081 % | 0.376 / 0.421 V/V | 0.00063 % | -0.006 uV | 15.1 uV rms (123 uT) |
-| fast_hot | 99.485 V/V | 99.444 V/V | +0.081 % | 0.515 / 0.556 V/V | 0.00019 % | -0.010 uV | 21.0 uV rms (171 uT) |
+| tt | 99.270 V/V | 99.241 V/V | +0.0074 % | 0.757 / 0.759 V/V | 0.00016 % | -0.833 uV | 16.5 uV rms (134 uT) |
+| slow_cold | 99.345 V/V | 99.326 V/V | -0.0113 % | 0.678 / 0.674 V/V | 0.00024 % | -0.619 uV | 14.1 uV rms (115 uT) |
+| fast_hot | 99.122 V/V | 99.086 V/V | +0.0169 % | 0.912 / 0.915 V/V | 0.00028 % | -1.310 uV | 19.6 uV rms (159 uT) |
 
-The noise per output sample is the rms of 4096 seeded samples at zero field, referred to the plate. Spread over the 100 kHz below half the sample rate it is 48 to 66 nV/rtHz, 3.3 to 3.6 times the .noise estimate, because the output is a sample and the noise of the cascade's closed-loop bandwidth, about 3 MHz, folds into it. The model's offset is the asymmetry of the drawn stage alone, since it takes no mismatch. Its offset over temperature and its spectrum are recorded in doc/sweeps.md.
+The noise per output sample is the rms of 4096 seeded samples at zero field, referred to the plate. Spread over the 100 kHz below half the sample rate it is 44.7 to 62.0 nV/rtHz, 3.1 to 3.4 times the .noise estimate, because the output is a sample and the noise of the cascade's closed-loop bandwidth, about 3 MHz, folds into it. The model's offset is the asymmetry of the drawn stages alone, since it takes no mismatch. Its offset over temperature and its spectrum are recorded in doc/sweeps.md.
 
 The model's output spectrum at tt over 2^16 samples, with a 20 mT sine at 1010 Hz and every noise source on (`make model-spectrum`, run on 2026-12-23 on commit 56ed8b1, doc/sweeps.md). The floor is the noise per sample spread over the 100 kHz below half the sample rate, and no harmonic of the tone stands above it:
 
@@ -120,7 +132,7 @@ The model's output spectrum at tt over 2^16 samples, with a 20 mT sine at 1010 H
 
 ## Plots
 
-Each plot is made by a committed script. `make figures RUN=FOLDER` draws the first three from the records of one whole sign-off run, here the CI run above (extracted CDS stage, tt).
+Each plot is made by a committed script. `make figures RUN=FOLDER` draws the first three from the records of one whole sign-off run, here the CI run above (both stages extracted, tt).
 
 The output samples of the chain against the field (function_tt), and their error against 100 times the plate's own Hall voltage:
 
@@ -146,5 +158,7 @@ The stage is 137 um wide and 229.5 um tall (31,439 um2). The folded-cascode OTA 
 The stage is 96.8 um wide and 265.1 um tall (25,665 um2), with 278 extracted devices and 2,499 fF of extracted wiring. The Miller OTA sits in the middle in one n-well and p-tap ladder, with the input pair and its dummy fingers at the top, the CMFB sense pairs and restart sources below it, and the output drivers at the bottom. The two Miller capacitors lie side by side under the OTA, each with its nulling resistor. The switch row lies above a routing channel, and the 18 active MIM units (5 Cs2, 1 Cf2 and 3 bank units per side) and one dummy per side form a common-centroid array of 5 by 4 inside a ring of dummy units at the top. Each side holds two adjacent rows around its own top-plate channel, and the N side is the mirror image of the P side. The extraction gives 0.64 fF from groundn to OUTP and 0.74 fF from groundp to OUTN against 200 fF of Cf2, and 27.6 and 27.5 fF from the two virtual grounds to VSS. Ports are labelled on metal in the top cell, and so are the nets that testbenches probe (groundp, groundn, drivep, driven, platep, platen, rangep, rangen).
 
 ![gain-5 stage layout](alfos_gain5_layout.png)
+
+The chain benches simulate both stages from Magic's flat extraction with the parallel fingers of each device merged into one multi-finger device, 121 devices in the CDS stage and 99 in the gain-5 stage; every capacitor and labelled net is kept (doc/sweeps.md, run time with both stages drawn). The CDS stage's probed nets vgn, vgp, cmc and cmref are labelled in its top cell for that extraction.
 
 Both pictures are made by `make layout-png` from the GDS that `make layout` draws (signoff/alfos_gain5.toml checks this stage's DRC in Magic and KLayout, its LVS, and its gain in both ranges).
