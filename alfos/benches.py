@@ -70,6 +70,14 @@ def nominal_gain(record, found, periods):
     return RANGE_GAIN if levels.all() else CHAIN_GAIN
 
 
+def check_common_mode(record, instant, reference, context=""):
+    """Fails when the output common mode at instant lies more than CM_TOLERANCE from the column reference."""
+    common = measure.sample(record["time"], (record["outp"] + record["outn"]) / 2, instant)
+    level = measure.sample(record["time"], record[reference], instant)
+    if abs(common - level) > CM_TOLERANCE:
+        raise MeasureError(f"{context}output common mode {common:.3f} V against {reference.upper()} {level:.3f} V")
+
+
 def live_check(record, found, periods, zero_periods, nominal=CHAIN_GAIN):
     """Gain and output common mode of a +50 mT segment against a zero-field one."""
     gains = []
@@ -77,10 +85,7 @@ def live_check(record, found, periods, zero_periods, nominal=CHAIN_GAIN):
         instant, value = found[period]
         reference = hall_reference(record, instant, 1.0)
         gains.append((value - found[zero][1]) / reference)
-        common = measure.sample(record["time"], (record["outp"] + record["outn"]) / 2, instant)
-        vcm2 = measure.sample(record["time"], record["vcm2"], instant)
-        if abs(common - vcm2) > CM_TOLERANCE:
-            raise MeasureError(f"dead chain: output common mode {common:.3f} V against VCM2 {vcm2:.3f} V")
+        check_common_mode(record, instant, "vcm2", "dead chain: ")
     gain = float(np.mean(gains))
     if not GAIN_RANGE[0] * nominal <= gain <= GAIN_RANGE[1] * nominal:
         raise MeasureError(f"dead chain: +50 mT segment gain {gain:.2f} V/V against {nominal:.0f}")
@@ -246,11 +251,7 @@ def cds_gain():
         raise MeasureError(f"Hall voltage {hall} does not change sign between periods 4 and 8")
     gain = (found[4][1] - found[8][1]) / (hall[0] - hall[1])
     for period in (4, 8):
-        instant = found[period][0]
-        common = measure.sample(record["time"], (record["outp"] + record["outn"]) / 2, instant)
-        vcm1 = measure.sample(record["time"], record["vcm1"], instant)
-        if abs(common - vcm1) > CM_TOLERANCE:
-            raise MeasureError(f"output common mode {common:.3f} V against VCM1 {vcm1:.3f} V in period {period}")
+        check_common_mode(record, found[period][0], "vcm1", f"period {period}: ")
     print(f"gain_vv = {gain:.4f}")
     print(f"offset_uv = {1e6 * (found[4][1] + found[8][1]) / 2 / gain:.3f}")
 
@@ -268,11 +269,7 @@ def gain5_gain():
         if not inputs[0] > 0 > inputs[1]:
             raise MeasureError(f"input steps {inputs} do not change sign between periods {first} and {second}")
         for period in (first, second):
-            instant = found[period][0]
-            common = measure.sample(record["time"], (record["outp"] + record["outn"]) / 2, instant)
-            vcm2 = measure.sample(record["time"], record["vcm2"], instant)
-            if abs(common - vcm2) > CM_TOLERANCE:
-                raise MeasureError(f"output common mode {common:.3f} V against VCM2 {vcm2:.3f} V in period {period}")
+            check_common_mode(record, found[period][0], "vcm2", f"period {period}: ")
         gain = -(found[first][1] - found[second][1]) / (inputs[0] - inputs[1])
         print(f"{name} = {gain:.4f}")
 

@@ -245,3 +245,70 @@ def test_stage_record_missing_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(SystemExit):
         benches.main(["benches", "cds_gain"])
     assert "no record" in capsys.readouterr().err
+
+
+# GAIN-5 STAGE GAIN
+
+def gain5_record(gain, range_gain, step=0.1, common=2.5):
+    """Stage input of +step, then -step, from period 5 and again from period 8 and 11, output -gain x input."""
+    signs = [1 if period < 5 or 8 <= period < 11 else -1 for period in range(13)]
+    inputs = [step * sign for sign in signs]
+    values = [-(gain if period < 8 else range_gain) * inputs[period] for period in range(13)]
+    record = strobe_record(values, 0.0, vcm2=common)
+    index = np.minimum((record["time"] // PERIOD).astype(int), 12)
+    record["inp"] = 2.0 + np.asarray(inputs)[index] / 2
+    record["inn"] = 2.0 - np.asarray(inputs)[index] / 2
+    record["vcm2"] = np.full_like(record["time"], 2.5)
+    return {name: record[name] for name in ("time", "outp", "outn", "inp", "inn", "sample", "vcm2")}
+
+
+def test_gain5_stage_gives_both_gains(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "gain5_gain.txt", gain5_record(5.0, 1.25))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    benches.main(["benches", "gain5_gain"])
+    printed = capsys.readouterr().out
+    assert "gain_vv = 5.0000" in printed
+    assert "range_gain_vv = 1.2500" in printed
+
+
+def test_gain5_stage_wired_the_wrong_way_reads_negative(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "gain5_gain.txt", gain5_record(-5.0, -1.25))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    benches.main(["benches", "gain5_gain"])
+    assert "gain_vv = -5.0000" in capsys.readouterr().out
+
+
+def test_gain5_stage_with_dead_common_mode_fails(tmp_path, monkeypatch, capsys):
+    write_record(tmp_path / "gain5_gain.txt", gain5_record(5.0, 1.25, common=0.5))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        benches.main(["benches", "gain5_gain"])
+    assert "output common mode" in capsys.readouterr().err
+
+
+def test_gain5_record_cut_short_fails(tmp_path, monkeypatch, capsys):
+    record = gain5_record(5.0, 1.25)
+    short = {name: values[record["time"] < 40e-6] for name, values in record.items()}
+    write_record(tmp_path / "gain5_gain.txt", short)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        benches.main(["benches", "gain5_gain"])
+    assert "truncated" in capsys.readouterr().err
+
+
+# RANGE LEVEL
+
+@pytest.mark.parametrize("levels, expected", [((0.0, 0.0), benches.CHAIN_GAIN), ((1.8, 1.8), benches.RANGE_GAIN)])
+def test_nominal_gain_follows_the_range_level(levels, expected):
+    record = strobe_record([0.1] * 8, 1e-3)
+    record["range"] = np.where(record["time"] < 4 * PERIOD, levels[0], levels[1])
+    found = benches.samples_by_period(record, range(2, 8))
+    assert benches.nominal_gain(record, found, range(2, 8)) == expected
+
+
+def test_nominal_gain_fails_when_the_range_changes():
+    record = strobe_record([0.1] * 8, 1e-3)
+    record["range"] = np.where(record["time"] < 4 * PERIOD, 0.0, 1.8)
+    found = benches.samples_by_period(record, range(2, 8))
+    with pytest.raises(MeasureError, match="range changes"):
+        benches.nominal_gain(record, found, range(2, 8))
