@@ -64,6 +64,42 @@ The late p1 is the only case that moves the figures by more than a few microvolt
 
 The 2 ns skew figures are from the 02:09 run and the others from scratch copies of the offset decks with the step changed, on the tree of the 03:06 run. The chain error of this case moves the same way: 0.692 % at 2 ns, 0.486 % at 0.5 ns and 0.284 % at 0.25 ns (480 s of CPU time), against 0.218 % without skew at 0.5 ns.
 
+### Both stages drawn, both ranges
+
+`make crossings` ran again on 2026-12-23 from 18:13 to 18:35 UTC (1,278 s) on the tree of commit dd88015, with both stages simulated from their merged extractions and, for the first time, the range bench and the offset bench in range mode at every crossing. The post scripts' three common-mode checks were merged into one helper during the run (commit a395fb1), with the same logic. Run times are wall-clock for one run on one thread, three runs at a time.
+
+| Crossing | Chain error | Offset, +4.36 / -4.36 mV | Live-chain gain | Output common mode (from VCM2) | Run time, chain / offset |
+|---|---|---|---|---|---|
+| fs_cold | 0.632 % | -3.07 / +0.50 uV | 99.389 V/V | 2.761 V (+11.4 mV) | 102 / 79 s |
+| sf_cold | 0.842 % | -4.41 / +0.04 uV | 99.193 V/V | 2.239 V (-10.4 mV) | 93 / 69 s |
+| sf_hot | 0.829 % | -2.83 / +0.32 uV | 99.186 V/V | 2.259 V (+9.2 mV) | 95 / 62 s |
+| ss_cold | 0.791 % | -4.58 / +0.10 uV | 99.243 V/V | 2.755 V (+4.7 mV) | 106 / 67 s |
+| ff_hot | 0.852 % | -3.14 / +0.22 uV | 99.173 V/V | 2.269 V (+19.5 mV) | 95 / 74 s |
+
+In range mode (the range bench, and the offset bench with range_mode = 1):
+
+| Crossing | Range gain, +200 / -200 mT | Range error | Start-up, mode changes, over-range | Output at 400 mT over 100 V_H | Offset, +4.36 / -4.36 mV | Live-chain gain | Run time, range / offset |
+|---|---|---|---|---|---|---|---|
+| fs_cold | 24.914 / 24.917 V/V | 0.343 % | 6, 2 and 2, 1 periods | 0.992 | -3.17 / +0.34 uV | 24.917 V/V | 171 / 80 s |
+| sf_cold | 24.878 / 24.884 V/V | 0.486 % | 6, 2 and 2, 1 periods | 0.911 | -4.96 / -0.43 uV | 24.886 V/V | 158 / 77 s |
+| sf_hot | 24.868 / 24.870 V/V | 0.530 % | 6, 2 and 2, 1 periods | 0.687 | -2.86 / +0.32 uV | 24.875 V/V | 160 / 78 s |
+| ss_cold | 24.892 / 24.897 V/V | 0.434 % | 6, 2 and 2, 1 periods | 0.978 | -4.79 / -0.16 uV | 24.897 V/V | 179 / 83 s |
+| ff_hot | 24.866 / 24.868 V/V | 0.537 % | 6, 2 and 2, 1 periods | 0.681 | -2.94 / +0.44 uV | 24.875 V/V | 159 / 77 s |
+
+Every range row's bar holds at every crossing: gain 24.375 to 25.625 V/V, at most 2 periods for a mode change, 3 after the over-range and 10 from start-up, and the offset within +/-100 uV. At 400 mT in the +/-50 mT range the output clips at 0.68 to 0.99 of 100 V_H, lowest at 4.5 V, and the next period after the field comes back already reads within 1 %. The range error is a typical-corner row, and the worst crossing stays under a quarter of its 2.5 %.
+
+The clock generator's gaps at the spin matrix gates at the same crossings:
+
+| Crossing | Sense-to-bias gap | p1-p2 gap | Run time |
+|---|---|---|---|
+| fs_cold | 10.03 ns | 12.79 ns | 15 s |
+| sf_cold | 12.43 ns | 15.60 ns | 15 s |
+| sf_hot | 21.20 ns | 25.86 ns | 14 s |
+| ss_cold | 11.27 ns | 14.10 ns | 11 s |
+| ff_hot | 19.18 ns | 23.57 ns | 14 s |
+
+With p1 late at tt (0.5 ns step), the skew copies read 1.88 ns of skew at the rising edge and 1.52 to 1.53 ns at the falling edge, a chain error of 0.754 % and an offset of -3.39 / +0.56 uV with a live-chain gain of 99.271 V/V (488 and 354 s).
+
 ## Sense-to-bias gap of the clock generator
 
 Each orientation's bias switches run on their own phases (bias1, bias1b and bias2, bias2b), and the clock generator hands the plate current over inside the p1-p2 gap. At every spin edge the last sense switches open, the next orientation's bias pair closes on the delay tap that also releases the next phase, the old pair opens once the new pair's last gate has switched, and the next phase rises once the old pair is open. The testbench benches/clkgen_gap.sp drives alfos_top from 1.8 V pulses through two 1.8 V inverters per input, with the plate, its well capacitance and the converter load, at a spin period cut to 1 us, and reads four spin edges (two of each direction) at the spin matrix gates at a 0.5 ns step. A switch counts as open with its NMOS gate below 10% of VDD and its PMOS gate above 90%, and as closing from the first gate to pass those levels the other way. A bias pair counts as closed with both gates past 90% (NMOS) and 10% (PMOS). Each figure is the smallest of the four edges, and the deck stops with an error when an edge is missing.
