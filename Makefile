@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all tools venv rtl layout layout-png test chain signoff offset-corners crossings leakage model-temperature model-spectrum figures clean
+.PHONY: all tools venv rtl layout layout-png test chain signoff offset-corners crossings plate-source leakage model-temperature model-spectrum figures clean
 
 all: rtl layout
 
@@ -97,6 +97,13 @@ crossings: venv rtl layout
 	  status=$$?; tail -n 20 build/crossings/range_offset.log; test $$status -eq 0
 	signoff sim sweeps/crossings.toml chain_skew offset_skew --corner tt -j 2 --out build/crossings/skew > build/crossings/skew.log 2>&1; \
 	  status=$$?; tail -n 20 build/crossings/skew.log; exit $$status
+
+plate-source: venv
+	mkdir -p build/crossings
+	signoff sim sweeps/crossings.toml plate_source --corner sf_hot -j 1 --out build/crossings/plate_source > build/crossings/plate_source.log 2>&1; \
+	  status=$$?; tail -n 4 build/crossings/plate_source.log; test $$status -eq 0
+	signoff sim sweeps/crossings.toml plate_source --corner ss_cold,fs_cold --at temp=125 --at vdd=4.5 -j 2 --out build/crossings/plate_source_hot > build/crossings/plate_source_hot.log 2>&1; \
+	  status=$$?; tail -n 4 build/crossings/plate_source_hot.log; exit $$status
 
 leakage: venv rtl
 	mkdir -p build/crossings

@@ -81,6 +81,7 @@ The project needs ngspice, Icarus Verilog (iverilog), Magic, netgen, KLayout wit
 | `make layout` | draws both stages into `build/layout/alfos_cds.gds` and `build/layout/alfos_gain5.gds` and writes their simulation netlists into `build/merged/` (`make layout-png` also renews their pictures in `doc/`) |
 | `make offset-corners` | 30 offset mismatch samples at slow_cold and fast_hot, too long for CI (doc/sweeps.md) |
 | `make crossings` | chain, offset (in both ranges), range and clock-generator benches at the crossings of the ranges, and the chain with p1 late, outside CI (doc/sweeps.md) |
+| `make plate-source` | the plate source into a plate that follows the n-well over temperature, at 4.5 V and 125 C, outside CI (doc/sweeps.md) |
 | `make leakage` | offset at fast_hot with one virtual-ground junction doubled, outside CI (doc/sweeps.md) |
 | `make model-temperature` | the model bench at tt from -40 to 125 C, block runs at each temperature (doc/sweeps.md) |
 | `make model-spectrum` | the model bench at tt, then `doc/model_spectrum.png`, the model's output spectrum over 2^16 samples |

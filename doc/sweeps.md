@@ -395,3 +395,17 @@ The same runs showed a fault in the decks' own checks: when an op failed outrigh
 The chain configuration names the project's netlists with `extracted`, and signoff simulates such a netlist only when it matches the schematic. A planted layout slip therefore reaches no chain bench: in a scratch copy with tests/faults/gain5_cs2_short.patch applied, `make layout` built the slipped netlist and `signoff sim signoff/alfos.toml model` stopped with "build/merged/alfos_gain5.spice is not an extraction of this cell" (17:14 UTC), and likewise amp_loop under miller_cap_small. Both slips are therefore also planted in signoff/alfos_gain5.toml, where signoff simulates its own extraction of the slipped layout: `signoff run signoff/alfos_gain5.toml` (17:24 UTC, 30 s) caught the Cs2 slip on gain5_gain (4.478 to 4.484 V/V, 1.124 V/V in range mode, at the three corners) and the Miller slip on LVS. The Miller slip leaves the stage gain at 4.975 to 4.983 V/V, so only a loop bench of the chain sees it.
 
 By hand, a scratch copy with the Cs2 slip and the gain-5 stage's `extracted` line taken out of signoff/alfos.toml, so that signoff simulated its own extraction of the slipped stage beside the merged CDS stage, ran the model bench at tt (17:43 UTC): model 89.349 V/V against the transistors' 83.559 V/V at the common mode of their own run (gain_error_pct = 0.1245), and 22.408 against 22.042 V/V in range mode (range_gain_error_pct = -0.0161). model_gain_vv and model_range_gain_vv missed, as the fault requires, and the model agrees with the slipped transistors within 0.5 % in both ranges. The two chain faults stay in signoff/pending with this record.
+
+## Plate over temperature
+
+benches/plate.sp takes four parameters of the plate instance: nwell (Ohm per square, 1,700 by default), tc1 and tc2 of the arms about 27 C, and alpha, the change of the current-related sensitivity per kelvin about 27 C. Their defaults (1,700, 0, 0, 0) leave the 7.5 kOhm plate of every row. A scratch deck with the plate alone, 200 uA from C1 to C3 and 50 mT, with tc1 = 1.483e-3 /K, tc2 = 7.824e-6 /K2 and alpha = 1e-3 /K (18:38 UTC on 2026-12-23) read 7.500, 9.154 and 7.018 kOhm and a Hall voltage of 6.150, 6.753 and 5.738 mV at 27, 125 and -40 C, as the coefficients give by hand.
+
+`make plate-source` runs benches/plate_source.sp, the bias block and spin matrix in orientation II twice at the same corner, one into the plate of every row and one into a plate on the kit's high n-well (2,160 Ohm per square) with the n-well's coefficients. It was run at 18:39 UTC on the working tree after commit f07c010:
+
+| Corner | Plate | Voltage across it | Current, nominal plate / n-well plate | Change | PMOS source headroom |
+|---|---|---|---|---|---|
+| sf_hot (4.5 V, 125 C, high resistors) | 11.63 kOhm | 2.327 V | 200.18 / 200.12 uA | -0.033 % | 2.04 V |
+| ss_cold moved to 125 C, 4.5 V | 11.63 kOhm | 2.328 V | 200.24 / 200.15 uA | -0.047 % | 2.02 V |
+| fs_cold moved to 125 C, 4.5 V | 11.63 kOhm | 2.328 V | 200.21 / 200.14 uA | -0.033 % | 2.03 V |
+
+The plate source holds its current within 0.05 % into the hottest and highest plate, against 0.1 % aimed at.
