@@ -96,7 +96,8 @@ The project needs ngspice, Icarus Verilog (iverilog), Magic, netgen, KLayout wit
 | `cells/` | the blocks, and `alfos_top.sp`, the analog chain |
 | `layout/` | Magic scripts that draw the CDS stage and the gain-5 stage, and the geometry procedures that both source |
 | `rtl/alfos_seq.sv` | phase sequencer |
-| `rtl/tb/`, `scripts/logic.sh` | self-checking sequencer testbench and its runner |
+| `rtl/alfos_tcomp.sv`, `alfos/tcomp.py` | temperature compensation of the Hall code and its bit-exact model, which writes the bench's vectors |
+| `rtl/tb/`, `scripts/logic.sh` | self-checking testbenches of the sequencer and the compensation block, and their runner |
 | `flow/` | OpenROAD flow script for the sequencer on sky130hd, with its constraints |
 | `benches/` | plate model, shared chain harness, one ngspice deck for each figure, the CDS stage bench, the copies used by the recorded sweeps, and the model's block decks (`benches/model/`) |
 | `sweeps/` | corners of the crossings run and its common-mode print, outside CI |

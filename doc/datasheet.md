@@ -45,6 +45,25 @@ The sequencer (rtl/alfos_seq.sv) drives SPIN, AZC and AZA from the clock and giv
 | range_in | asynchronous chip pin, +/-200 mT range when high, through a two-flop synchroniser |
 | range | to RANGE. Takes the synchronised range_in on the edge that starts tick 1, so it moves only while the gain-5 stage autozeroes. Low in reset |
 
+## Temperature compensation alfos_tcomp
+
+The compensation block (rtl/alfos_tcomp.sv) scales the converter's Hall code x by a polynomial in its temperature code t, y = x (G0 + G1 (t - T0) + G2 (t - T0)^2), on one shared multiplier. A start pulse takes x and t, and y is valid 12 clocks later. Every rounding step rounds half up, and y saturates to 16 bits. The coefficients come from the trim memory and must hold still during a run. alfos/tcomp.py is a bit-exact model of it, which writes the bench's vectors.
+
+| Port | Width | Format |
+|---|---|---|
+| clk, rst_n | 1 | 3.2 MHz, reset active low |
+| start | 1 | takes x and t; ignored while a run is in flight |
+| x | 16 | signed Hall code |
+| t | 16 | signed temperature code |
+| g0 | 18 | unsigned, LSB 2^-16 (0 to 4) |
+| g1 | 19 | signed, LSB 2^-28 per temperature code |
+| g2 | 20 | signed, LSB 2^-41 per temperature code squared |
+| t0 | 16 | signed, as t |
+| y | 16 | signed, rounded and saturated |
+| valid | 1 | one clock, y is new |
+
+Over 4 to 40 temperature codes per kelvin, alpha from 0 to 1e-3 /K and -40 to 125 C, the formats and internal rounding move a full-scale result by at most 0.0043 % in the model (tests/test_tcomp.py holds it under 0.02 %).
+
 ## Phase timing
 
 | Phase at 5 V | High during | Function |
