@@ -1,9 +1,11 @@
-export DESIGN_NAME     = alfos_seq
-export DESIGN_NICKNAME = alfos_seq
+export DESIGN_NAME     = alfos_digital
+export DESIGN_NICKNAME = alfos_digital
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES      = $(ALFOS_ROOT)/rtl/alfos_seq.sv
-export SDC_FILE           = $(ALFOS_ROOT)/flow/alfos_seq.sdc
+export VERILOG_FILES      = $(ALFOS_ROOT)/rtl/alfos_seq.sv \
+                            $(ALFOS_ROOT)/rtl/alfos_tcomp.sv \
+                            $(ALFOS_ROOT)/rtl/alfos_digital.sv
+export SDC_FILE           = $(ALFOS_ROOT)/flow/alfos_digital.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
@@ -13,6 +15,6 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-export DIE_AREA       = 0 0 60 60
-export CORE_AREA      = 5.52 5.44 54.74 54.4
-export PLACE_DENSITY  = 0.35
+export DIE_AREA       = 0 0 170 170
+export CORE_AREA      = 5.52 5.44 164.22 163.2
+export PLACE_DENSITY  = 0.6

@@ -26,8 +26,8 @@ if ! "${orfs[@]}" finish > make.log 2>&1; then
   exit 1
 fi
 
-results=$work/results/sky130hd/alfos_seq/base
-logs=$work/logs/sky130hd/alfos_seq/base
+results=$work/results/sky130hd/alfos_digital/base
+logs=$work/logs/sky130hd/alfos_digital/base
 odb=$results/6_final.odb
 [[ -s $odb ]] || { echo "error: $odb is missing" >&2; exit 1; }
 
@@ -43,7 +43,7 @@ PY
 # PARASITICS
 rules=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
 for rc in max min; do
-  ODB_FILE=$odb RCX_FILE=$rules.$rc.calibre SPEF_FILE=$work/alfos_seq.$rc.spef \
+  ODB_FILE=$odb RCX_FILE=$rules.$rc.calibre SPEF_FILE=$work/alfos_digital.$rc.spef \
     openroad -no_splash -exit "$root/flow/extract.tcl" > "extract_$rc.log" 2>&1 \
     || { tail -n 20 "extract_$rc.log"; echo "error: extraction at $rc RC failed" >&2; exit 1; }
 done
@@ -55,7 +55,7 @@ SLOW_LIB_FILES=$(library SLOW_LIB_FILES)
 FAST_LIB_FILES=$(library FAST_LIB_FILES)
 [[ -n $SLOW_LIB_FILES && -n $FAST_LIB_FILES ]] || { echo "error: no Liberty files from the flow configuration" >&2; exit 1; }
 
-ODB_FILE=$odb SDC_FILE=$root/flow/alfos_seq.sdc SLOW_SPEF=$work/alfos_seq.max.spef FAST_SPEF=$work/alfos_seq.min.spef \
+ODB_FILE=$odb SDC_FILE=$root/flow/alfos_digital.sdc SLOW_SPEF=$work/alfos_digital.max.spef FAST_SPEF=$work/alfos_digital.min.spef \
   openroad -no_splash -exit "$root/flow/timing.tcl" > timing.log 2>&1 \
   || { tail -n 30 timing.log; echo "error: timing failed" >&2; exit 1; }
 

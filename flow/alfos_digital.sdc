@@ -1,4 +1,4 @@
-current_design alfos_seq
+current_design alfos_digital
 
 # CLOCK
 set period 312.5

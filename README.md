@@ -98,7 +98,8 @@ The project needs ngspice, Icarus Verilog (iverilog), Magic, netgen, KLayout wit
 | `rtl/alfos_seq.sv` | phase sequencer |
 | `rtl/alfos_tcomp.sv`, `alfos/tcomp.py` | temperature compensation of the Hall code and its bit-exact model, which writes the bench's vectors |
 | `rtl/tb/`, `scripts/logic.sh` | self-checking testbenches of the sequencer and the compensation block, and their runner |
-| `flow/` | OpenROAD flow script for the sequencer on sky130hd, with its constraints |
+| `rtl/alfos_digital.sv` | digital top, the sequencer and the compensation block on one clock |
+| `flow/` | OpenROAD flow script for the digital top on sky130hd, with its constraints |
 | `benches/` | plate model, shared chain harness, one ngspice deck for each figure, the CDS stage bench, the copies used by the recorded sweeps, and the model's block decks (`benches/model/`) |
 | `sweeps/` | corners of the crossings run and its common-mode print, outside CI |
 | `alfos/` | measurement code run after each deck (`python3 -m alfos.benches BENCH`), the behavioural model and its bench (`model.py`, `model_bench.py`), and the plots |

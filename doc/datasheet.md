@@ -129,7 +129,7 @@ Every figure in this section is from `.ci/run` in a clean clone of commit 1e788a
 | Gain-5 stage alone, both ranges (gain5_gain, gain5_range_gain, own rows) | 4.875 to 5.125 and 1.21875 to 1.28125 V/V | 4.975 to 4.983 and 1.2485 to 1.2490 V/V | extracted gain-5 stage, all corners |
 | Gain-5 stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn gain-5 stage, 25,665 um2 |
 
-The noise row is an estimate from .noise in a frozen amplifying phase, with the sense switches' channel noise put back as 4kT Ron, because the PDK's fully-on 5 V NMOS gives undefined noise in .noise. It does not contain sampled noise, which the model gives below. The sequencer's input and output delays in the flow are a budget of 20% of the clock period each (flow/alfos_seq.sdc), since the specification gives none.
+The noise row is an estimate from .noise in a frozen amplifying phase, with the sense switches' channel noise put back as 4kT Ron, because the PDK's fully-on 5 V NMOS gives undefined noise in .noise. It does not contain sampled noise, which the model gives below. The input and output delays of the digital top (sequencer and compensation) in the flow are a budget of 20% of the clock period each (flow/alfos_digital.sdc), since the specification gives none.
 
 ## Behavioural model
 
