@@ -37,7 +37,7 @@ rtl: build/rtl/alfos_seq.vvp
 # The chain configuration simulates Magic's flat extraction of each drawn stage with the fingers
 # of each device merged (scripts/extract.tcl, scripts/stage_netlist.py); each stage's own
 # configuration simulates signoff's extraction finger by finger.
-DRAWN := alfos_cds alfos_gain5
+DRAWN := alfos_cds alfos_gain5 alfos_temp
 
 layout: | tools
 	mkdir -p build/layout
