@@ -11,23 +11,23 @@ ALFOS is the Hall-plate readout of an automotive linear current-sensor IC on SKY
  RANGE pin ----------^    `--- sample (converter strobe)
 ```
 
-The analog blocks are hand-written SPICE on the PDK's 5 V devices (g5v0d10v5) under `cells/`, one block a file. Both switched-capacitor stages are also drawn, each by one Magic script that places the kit's device generators and routes them, with the geometry procedures that both share in `layout/geometry.tcl`. `layout/alfos_cds.tcl` draws the CDS stage (folded-cascode OTA with a common-centroid input pair, a common-centroid array of 48 MIM units in a dummy ring, the switch row), and `layout/alfos_gain5.tcl` the gain-5 stage (two-stage Miller OTA with its CMFB sense pairs, matched Miller capacitors, one common-centroid array of Cs2, Cf2 and the range bank in a dummy ring, the switch row). Every chain testbench simulates both stages as extracted: `make layout` extracts each flat with Magic (capacitance only, `scripts/extract.tcl`) and merges the parallel fingers of each device into one multi-finger device (`scripts/stage_netlist.py`), which halves a chain run and moves no figure beyond the benches' scatter (doc/sweeps.md); signoff checks that each netlist matches its schematic. The sequencer is synthesisable SystemVerilog in `rtl/`, and the chain testbenches run it from the RTL in Icarus through ngspice's d_cosim. The plate is a bench model (`benches/plate.sp`) of eight resistors and four current-controlled sources, 7.5 kOhm across each contact pair, 0.082 /T, with +/-4.36 mV of offset at 200 uA.
+The analog blocks are hand-written SPICE on the PDK's 5 V devices (g5v0d10v5) under `cells/`, one block a file. Both switched-capacitor stages are also drawn, each by one Magic script that places the kit's device generators and routes them, with the geometry procedures that both share in `layout/geometry.tcl`. `layout/alfos_cds.tcl` draws the CDS stage (folded-cascode OTA with a common-centroid input pair, a common-centroid array of 48 MIM units in a dummy ring, the switch row), and `layout/alfos_gain5.tcl` the gain-5 stage (two-stage Miller OTA with its CMFB sense pairs, matched Miller capacitors, one common-centroid array of Cs2, Cf2 and the range bank in a dummy ring, the switch row). Every chain testbench simulates both stages as extracted: `make layout` extracts each flat with Magic (capacitance only, `scripts/extract.tcl`) and merges the parallel fingers of each device into one multi-finger device (`scripts/stage_netlist.py`), which halves a chain run and moves no figure beyond the benches' scatter (doc/sweeps.md); signoff checks that each netlist matches its schematic. The sequencer is synthesisable SystemVerilog in `rtl/`, and the chain testbenches run it from the RTL in Icarus through ngspice's d_cosim. The first parts of the temperature compensation that the specification names as later work are built: a delta-VBE temperature sensor (`cells/alfos_temp.sp`, drawn by `layout/alfos_temp.tcl`), signed off alone and not yet part of the chain, and a compensation block (`rtl/alfos_tcomp.sv`) that scales the Hall code by a polynomial in temperature and is routed with the sequencer as one digital top (`rtl/alfos_digital.sv`). The bench plate takes the n-well's temperature coefficients and a sensitivity coefficient, zero by default. The plate is a bench model (`benches/plate.sp`) of eight resistors and four current-controlled sources, 7.5 kOhm across each contact pair, 0.082 /T, with +/-4.36 mV of offset at 200 uA.
 
 ## Results
 
 Both switched-capacitor stages are drawn, and every chain figure below is simulated with both extractions (capacitance only, the fingers of each device merged) in the whole chain. The other blocks are schematic with estimated wire loads and junction areas on every MOS. The model rows come from the behavioural model (`alfos/model.py`), whose parameters its bench takes from block runs at the same corner. The noise figure is an estimate from .noise in a frozen amplifying phase, because ngspice has no periodic noise analysis. It leaves out sampled noise and puts back the channel noise of the two sense switches as 4kT Ron, since the PDK's fully-on 5 V NMOS gives undefined noise. The model gives the sampled noise instead (doc/datasheet.md).
 
-All figures are from `.ci/run` in a clean clone of commit 1e788aa on 2026-12-23, with an empty HOME, which took 978 s on 8 cores (873 s for signoff/alfos.toml, 32 s for signoff/alfos_cds.toml, 51 s for signoff/alfos_gain5.toml), and from the spec/table.md of each configuration. Every row of the chain configuration was met (32 of 32 items). The chain configuration ended with SIGNOFF OPEN, because its two gain-5 layout faults are open in `signoff/pending`: signoff simulates the project's netlist of a stage only when it matches the schematic, so a slipped layout reaches no chain bench. The same two slips are caught in the gain-5 stage's own configuration, and the logic fault in the chain's. Both stage configurations ended with SIGNOFF PASS, each with its layout faults caught.
+All figures are from `.ci/run` in a clean clone of commit 7b5ca15 on 2026-12-23, with an empty HOME, which took 981 s on 8 cores (872 s for signoff/alfos.toml, 30 s for signoff/alfos_cds.toml, 45 s for signoff/alfos_gain5.toml, 13 s for signoff/alfos_temp.toml), and from the spec/table.md of each configuration. Every row of the chain configuration was met (32 of 32 items). The chain configuration ended with SIGNOFF OPEN, because its two gain-5 layout faults are open in `signoff/pending`: signoff simulates the project's netlist of a stage only when it matches the schematic, so a slipped layout reaches no chain bench. The same two slips are caught in the gain-5 stage's own configuration, and the chain configuration caught its two logic faults (the sequencer's and the compensation block's). The three block configurations ended with SIGNOFF PASS, the two stages with their layout faults caught.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
 | Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.751 % | extracted stages, tt |
 | Chain error at every corner (function) | at most 5 % | 0.916 % | extracted stages, fast_hot |
-| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -6.53 to +3.70 uV | extracted stages, tt |
-| Residual offset at the extremes (offset_corners) | within +/-100 uV | -4.73 to +0.30 uV | extracted stages, slow_cold and fast_hot |
+| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -6.81 to +3.70 uV | extracted stages, tt |
+| Residual offset at the extremes (offset_corners) | within +/-100 uV | -4.62 to +0.30 uV | extracted stages, slow_cold and fast_hot |
 | Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.01 to 99.37 V/V | extracted stages, all corners |
 | Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 86.8 dB | extracted stages, fast_hot |
-| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 86.2 dB | extracted stages, tt |
+| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 86.4 dB | extracted stages, tt |
 | Input-referred noise at 100 kHz, .noise estimate (noise) | at most 40 nV/rtHz | 18.47 nV/rtHz | extracted stages, fast_hot |
 | Step 0 to 50 mT (step) | at most 3 periods | 2 periods | extracted stages, all corners |
 | Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.987 mA | extracted stages, tt |
@@ -36,30 +36,32 @@ All figures are from `.ci/run` in a clean clone of commit 1e788aa on 2026-12-23,
 | CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 87.1 deg | extracted stages, fast_hot |
 | Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 69.4 deg | extracted stages, fast_hot |
 | Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.5 deg | extracted stages, fast_hot |
-| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 91.4 dB | extracted stages, fast_hot |
+| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 91.8 dB | extracted stages, fast_hot |
 | Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 93.5 dB | extracted stages, tt |
 | Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | 0.00028 % | model, fast_hot |
-| Model against transistors on gain (model_gain) | within +/-0.5 % | -0.011 to +0.017 % | model and extracted stages, all corners |
+| Model against transistors on gain (model_gain) | within +/-0.5 % | -0.011 to +0.018 % | model and extracted stages, all corners |
 | Model gain (model_gain_vv, own row) | 97.5 to 102.5 V/V | 99.12 to 99.35 V/V | model, all corners |
-| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.997 to 1.007 | model and extracted stages, all corners |
+| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.996 to 1.007 | model and extracted stages, all corners |
 | Range gain at +/-200 mT (range_gain, own row) | 24.375 to 25.625 V/V | 24.874 to 24.900 V/V | extracted stages, all corners |
 | Range chain error at tt, -200/0/+200 mT (range_function_tt, own row) | at most 2.5 % of full scale | 0.426 % | extracted stages, tt |
 | RANGE toggled, periods to the new range's value (range_change, own row) | at most 2 periods | 2 periods | extracted stages, all corners |
 | 400 mT in the +/-50 mT range, then 25 mT (overrange, own row) | at most 3 periods | 1 period | extracted stages, all corners |
 | Start-up with RANGE high (range_startup, own row) | at most 10 periods | 6 periods | extracted stages, all corners |
 | Range-mode offset, 5 mismatch samples (range_offset, own row) | within +/-100 uV | -4.75 to +1.42 uV | extracted stages, tt |
-| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -4.63 to +0.20 uV | extracted stages, slow_cold and fast_hot |
+| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -4.63 to +0.19 uV | extracted stages, slow_cold and fast_hot |
 | Model range gain (model_range_gain_vv, own row) | 24.375 to 25.625 V/V | 24.877 to 24.901 V/V | model, all corners |
-| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | -0.0096 to -0.0034 % | model and extracted stages, all corners |
+| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | -0.0119 to -0.0034 % | model and extracted stages, all corners |
 | Model nonlinearity over +/-200 mT (range_linearity, own stretch row) | at most 0.1 % | 0.0035 % | model, slow_cold |
 | Sense-to-bias gap at the spin matrix (sense_bias_gap, own row) | at least 3 ns | 14.4 ns | schematic clock generator and spin matrix in the chain, all corners (worst at tt) |
-| Sequencer bench failures (logic) | 0 | 0 | RTL in Icarus |
-| Sequencer setup / hold slack, slow and fast, 5% derate | at least 0 ns | 248.0 / 0.208 ns | routed sky130hd netlist |
-| Sequencer routing violations (route_drc) | 0 | 0 | routed sky130hd netlist |
+| Logic bench failures, sequencer and compensation block (logic) | 0 | 0 | RTL in Icarus |
+| Digital top setup / hold slack, slow and fast, 5% derate | at least 0 ns | 238.1 / 0.119 ns | routed sky130hd netlist of alfos_digital |
+| Digital top routing violations (route_drc) | 0 | 0 | routed sky130hd netlist of alfos_digital |
 | CDS stage alone, gain on V_H (cds_gain, own row) | 19.5 to 20.5 V/V | 19.92 to 19.94 V/V | extracted CDS stage, all corners |
 | CDS stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn CDS stage, 31,439 um2 |
 | Gain-5 stage alone, both ranges (gain5_gain, gain5_range_gain, own rows) | 4.875 to 5.125 and 1.21875 to 1.28125 V/V | 4.975 to 4.983 and 1.2485 to 1.2490 V/V | extracted gain-5 stage, all corners |
 | Gain-5 stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn gain-5 stage, 25,665 um2 |
+| Temperature sensor alone, slope against (k/q) ln 8 (temp_slope, own row) | 0.97 to 1.03 | 1.011 to 1.023 | extracted sensor, all corners |
+| Temperature sensor DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn sensor, 1,757 um2 |
 
 The chain run also noted that ngspice's transient fallback gave an operating point in some runs of the offset, noise and loop benches. In the frozen-phase benches that is a try that their common-mode and held-node checks reject before the next try, and the offset bench checks the live chain's gain and common mode in every run. The crossings of the ranges, the virtual-ground leakage run, the time-step checks, the noise on the schematic, the run times and the model's offset over temperature and output spectrum are recorded in doc/sweeps.md, outside CI.
 
@@ -77,8 +79,8 @@ The project needs ngspice, Icarus Verilog (iverilog), Magic, netgen, KLayout wit
 |---|---|
 | `make chain` | main job: builds the sequencer, draws and extracts both stages, runs the chain testbench at tt and writes `build/chain_tt.png` |
 | `make test` | sets up a Python environment (numpy, scipy, matplotlib, pytest) and runs the tests of the measurement code and the model |
-| `make signoff` | draws both stages and runs `signoff run signoff/alfos.toml`, every testbench at every corner; `CONFIG=signoff/alfos_cds.toml` or `CONFIG=signoff/alfos_gain5.toml` signs off one drawn stage alone |
-| `make layout` | draws both stages into `build/layout/alfos_cds.gds` and `build/layout/alfos_gain5.gds` and writes their simulation netlists into `build/merged/` (`make layout-png` also renews their pictures in `doc/`) |
+| `make signoff` | draws the blocks and runs `signoff run signoff/alfos.toml`, every testbench at every corner; `CONFIG=signoff/alfos_cds.toml`, `signoff/alfos_gain5.toml` or `signoff/alfos_temp.toml` signs off one drawn block alone |
+| `make layout` | draws both stages and the temperature sensor into `build/layout/` and writes their simulation netlists into `build/merged/` (`make layout-png` also renews their pictures in `doc/`) |
 | `make offset-corners` | 30 offset mismatch samples at slow_cold and fast_hot, too long for CI (doc/sweeps.md) |
 | `make crossings` | chain, offset (in both ranges), range and clock-generator benches at the crossings of the ranges, and the chain with p1 late, outside CI (doc/sweeps.md) |
 | `make plate-source` | the plate source into a plate that follows the n-well over temperature, at 4.5 V and 125 C, outside CI (doc/sweeps.md) |
@@ -94,7 +96,7 @@ The project needs ngspice, Icarus Verilog (iverilog), Magic, netgen, KLayout wit
 | Path | Content |
 |---|---|
 | `cells/` | the blocks, and `alfos_top.sp`, the analog chain |
-| `layout/` | Magic scripts that draw the CDS stage and the gain-5 stage, and the geometry procedures that both source |
+| `layout/` | Magic scripts that draw the CDS stage, the gain-5 stage and the temperature sensor, and the geometry procedures that they source |
 | `rtl/alfos_seq.sv` | phase sequencer |
 | `rtl/alfos_tcomp.sv`, `alfos/tcomp.py` | temperature compensation of the Hall code and its bit-exact model, which writes the bench's vectors |
 | `rtl/tb/`, `scripts/logic.sh` | self-checking testbenches of the sequencer and the compensation block, and their runner |

@@ -64,6 +64,18 @@ The compensation block (rtl/alfos_tcomp.sv) scales the converter's Hall code x b
 
 Over 4 to 40 temperature codes per kelvin, alpha from 0 to 1e-3 /K and -40 to 125 C, the formats and internal rounding move a full-scale result by at most 0.0043 % in the model (tests/test_tcomp.py holds it under 0.02 %).
 
+## Temperature sensor alfos_temp
+
+The sensor (cells/alfos_temp.sp) gives the converter a delta-VBE voltage, VTP - VTN = (kT/q) ln 8, at a gain of 1. A PMOS mirror feeds IB/4 to one vertical PNP (VTP) and IB/4 to a group of eight (VTN), each with its base on the substrate. The single unit sits in the middle of a 3 by 3 common-centroid array inside a ring of dummies. The outputs sit between 0.51 and 0.84 V and drive the converter's 2 pF per side. The sensor is drawn and signed off alone (signoff/alfos_temp.toml) and is not part of alfos_top yet.
+
+| Port | Function |
+|---|---|
+| VDD, VSS | 5 V supply, substrate |
+| IB | bias current of about 10 uA, sunk by the bias block |
+| VTP, VTN | differential output, 53.7 mV at 27 C and 0.179 mV/K ideally |
+
+The kit's PNP model makes the slope 1 to 2.5 % steeper than (k/q) ln 8, which the two-point trim takes up. One code of the 16-bit converter over +/-1.25 V is 0.21 K.
+
 ## Phase timing
 
 | Phase at 5 V | High during | Function |
@@ -85,17 +97,17 @@ The sequencer takes RANGE into its range register only on the clock edge that ra
 
 ## Figures
 
-Every figure in this section is from `.ci/run` in a clean clone of commit 1e788aa on 2026-12-23, with an empty HOME (978 s on 8 cores, 873 s of it for signoff/alfos.toml), read from the spec/table.md of each configuration. Every row was met. The chain configuration ended with SIGNOFF OPEN, because signoff does not simulate the project's netlist of a slipped layout, so its two gain-5 layout faults stay open in signoff/pending; both stage configurations ended with SIGNOFF PASS with their layout faults caught. The source column says whether a figure comes from a transistor run with both drawn stages extracted in the whole chain (the other blocks schematic, with estimated wire loads), from a stage alone, or from the model. Rows marked as the project's own are not rows of the specification. The noise on the schematic, 17.92 nV/rtHz at fast_hot, is a recorded run in doc/sweeps.md.
+Every figure in this section is from `.ci/run` in a clean clone of commit 7b5ca15 on 2026-12-23, with an empty HOME (981 s on 8 cores, 872 s of it for signoff/alfos.toml), read from the spec/table.md of each configuration. Every row was met. The chain configuration ended with SIGNOFF OPEN, because signoff does not simulate the project's netlist of a slipped layout, so its two gain-5 layout faults stay open in signoff/pending; the configurations of both stages and of the temperature sensor ended with SIGNOFF PASS, the stages with their layout faults caught. The source column says whether a figure comes from a transistor run with both drawn stages extracted in the whole chain (the other blocks schematic, with estimated wire loads), from a stage alone, or from the model. Rows marked as the project's own are not rows of the specification. The noise on the schematic, 17.92 nV/rtHz at fast_hot, is a recorded run in doc/sweeps.md.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
 | Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.751 % | extracted stages, tt |
 | Chain error at every corner (function) | at most 5 % | 0.916 % | extracted stages, fast_hot |
-| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -6.53 to +3.70 uV | extracted stages, tt |
-| Residual offset at the extremes (offset_corners) | within +/-100 uV | -4.73 to +0.30 uV | extracted stages, slow_cold and fast_hot |
+| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -6.81 to +3.70 uV | extracted stages, tt |
+| Residual offset at the extremes (offset_corners) | within +/-100 uV | -4.62 to +0.30 uV | extracted stages, slow_cold and fast_hot |
 | Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.01 to 99.37 V/V | extracted stages, all corners |
 | Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 86.8 dB | extracted stages, fast_hot |
-| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 86.2 dB | extracted stages, tt |
+| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 86.4 dB | extracted stages, tt |
 | Input-referred noise at 100 kHz, .noise estimate (noise) | at most 40 nV/rtHz | 18.47 nV/rtHz | extracted stages, fast_hot |
 | Step 0 to 50 mT (step) | at most 3 periods | 2 periods | extracted stages, all corners |
 | Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.987 mA | extracted stages, tt |
@@ -104,30 +116,32 @@ Every figure in this section is from `.ci/run` in a clean clone of commit 1e788a
 | CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 87.1 deg | extracted stages, fast_hot |
 | Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 69.4 deg | extracted stages, fast_hot |
 | Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.5 deg | extracted stages, fast_hot |
-| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 91.4 dB | extracted stages, fast_hot |
+| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 91.8 dB | extracted stages, fast_hot |
 | Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 93.5 dB | extracted stages, tt |
 | Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | 0.00028 % | model, fast_hot |
-| Model against transistors on gain (model_gain) | within +/-0.5 % | -0.011 to +0.017 % | model and extracted stages, all corners |
+| Model against transistors on gain (model_gain) | within +/-0.5 % | -0.011 to +0.018 % | model and extracted stages, all corners |
 | Model gain (model_gain_vv, own row) | 97.5 to 102.5 V/V | 99.12 to 99.35 V/V | model, all corners |
-| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.997 to 1.007 | model and extracted stages, all corners |
+| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.996 to 1.007 | model and extracted stages, all corners |
 | Range gain at +/-200 mT (range_gain, own row) | 24.375 to 25.625 V/V | 24.874 to 24.900 V/V | extracted stages, all corners |
 | Range chain error at tt, -200/0/+200 mT (range_function_tt, own row) | at most 2.5 % of full scale | 0.426 % | extracted stages, tt |
 | RANGE toggled, periods to the new range's value (range_change, own row) | at most 2 periods | 2 periods | extracted stages, all corners |
 | 400 mT in the +/-50 mT range, then 25 mT (overrange, own row) | at most 3 periods | 1 period | extracted stages, all corners |
 | Start-up with RANGE high (range_startup, own row) | at most 10 periods | 6 periods | extracted stages, all corners |
 | Range-mode offset, 5 mismatch samples (range_offset, own row) | within +/-100 uV | -4.75 to +1.42 uV | extracted stages, tt |
-| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -4.63 to +0.20 uV | extracted stages, slow_cold and fast_hot |
+| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -4.63 to +0.19 uV | extracted stages, slow_cold and fast_hot |
 | Model range gain (model_range_gain_vv, own row) | 24.375 to 25.625 V/V | 24.877 to 24.901 V/V | model, all corners |
-| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | -0.0096 to -0.0034 % | model and extracted stages, all corners |
+| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | -0.0119 to -0.0034 % | model and extracted stages, all corners |
 | Model nonlinearity over +/-200 mT (range_linearity, own stretch row) | at most 0.1 % | 0.0035 % | model, slow_cold |
 | Sense-to-bias gap at the spin matrix (sense_bias_gap, own row) | at least 3 ns | 14.4 ns | schematic clock generator and spin matrix in the chain, all corners (worst at tt) |
-| Sequencer bench failures (logic) | 0 | 0 | RTL in Icarus |
-| Sequencer setup / hold slack, slow and fast, 5% derate | at least 0 ns | 248.0 / 0.208 ns | routed sky130hd netlist |
-| Sequencer routing violations (route_drc) | 0 | 0 | routed sky130hd netlist |
+| Logic bench failures, sequencer and compensation block (logic) | 0 | 0 | RTL in Icarus |
+| Digital top setup / hold slack, slow and fast, 5% derate | at least 0 ns | 238.1 / 0.119 ns | routed sky130hd netlist of alfos_digital |
+| Digital top routing violations (route_drc) | 0 | 0 | routed sky130hd netlist of alfos_digital |
 | CDS stage alone, gain on V_H (cds_gain, own row) | 19.5 to 20.5 V/V | 19.92 to 19.94 V/V | extracted CDS stage, all corners |
 | CDS stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn CDS stage, 31,439 um2 |
 | Gain-5 stage alone, both ranges (gain5_gain, gain5_range_gain, own rows) | 4.875 to 5.125 and 1.21875 to 1.28125 V/V | 4.975 to 4.983 and 1.2485 to 1.2490 V/V | extracted gain-5 stage, all corners |
 | Gain-5 stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn gain-5 stage, 25,665 um2 |
+| Temperature sensor alone, slope against (k/q) ln 8 (temp_slope, own row) | 0.97 to 1.03 | 1.011 to 1.023 | extracted sensor, all corners |
+| Temperature sensor DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn sensor, 1,757 um2 |
 
 The noise row is an estimate from .noise in a frozen amplifying phase, with the sense switches' channel noise put back as 4kT Ron, because the PDK's fully-on 5 V NMOS gives undefined noise in .noise. It does not contain sampled noise, which the model gives below. The input and output delays of the digital top (sequencer and compensation) in the flow are a budget of 20% of the clock period each (flow/alfos_digital.sdc), since the specification gives none.
 
@@ -139,9 +153,9 @@ The model's figures from the same CI run, in its bench's log at each corner:
 
 | Corner | Model gain | Transistor gain deck | model_gain | Deficit, model / transistors | Nonlinearity | Offset, both signs | Noise per output sample at the plate |
 |---|---|---|---|---|---|---|---|
-| tt | 99.270 V/V | 99.241 V/V | +0.0074 % | 0.757 / 0.759 V/V | 0.00016 % | -0.833 uV | 16.5 uV rms (134 uT) |
+| tt | 99.270 V/V | 99.240 V/V | +0.0059 % | 0.757 / 0.760 V/V | 0.00016 % | -0.833 uV | 16.5 uV rms (134 uT) |
 | slow_cold | 99.345 V/V | 99.326 V/V | -0.0113 % | 0.678 / 0.674 V/V | 0.00024 % | -0.619 uV | 14.1 uV rms (115 uT) |
-| fast_hot | 99.122 V/V | 99.086 V/V | +0.0169 % | 0.912 / 0.915 V/V | 0.00028 % | -1.310 uV | 19.6 uV rms (159 uT) |
+| fast_hot | 99.122 V/V | 99.085 V/V | +0.0177 % | 0.912 / 0.916 V/V | 0.00028 % | -1.310 uV | 19.6 uV rms (159 uT) |
 
 The noise per output sample is the rms of 4096 seeded samples at zero field, referred to the plate. Spread over the 100 kHz below half the sample rate it is 44.7 to 62.0 nV/rtHz, 3.1 to 3.4 times the .noise estimate, because the output is a sample and the noise of the cascade's closed-loop bandwidth, about 3 MHz, folds into it. The model's offset is the asymmetry of the drawn stages alone, since it takes no mismatch. Its offset over temperature and its spectrum are recorded in doc/sweeps.md.
 
@@ -180,4 +194,10 @@ The stage is 96.8 um wide and 265.1 um tall (25,665 um2), with 278 extracted dev
 
 The chain benches simulate both stages from Magic's flat extraction with the parallel fingers of each device merged into one multi-finger device, 121 devices in the CDS stage and 99 in the gain-5 stage; every capacitor and labelled net is kept (doc/sweeps.md, run time with both stages drawn). The CDS stage's probed nets vgn, vgp, cmc and cmref are labelled in its top cell for that extraction.
 
-Both pictures are made by `make layout-png` from the GDS that `make layout` draws (signoff/alfos_gain5.toml checks this stage's DRC in Magic and KLayout, its LVS, and its gain in both ranges).
+## Layout of the temperature sensor
+
+The sensor is 38.2 um by 46.0 um (1,757 um2). The 5 by 5 PNP array at the kit's 6.44 um pitch holds the unit in the middle, the group of eight around it and sixteen dummies outside, in a p-tap guard ring. The PMOS mirror is one common-centroid row with a dummy at each end, in its own n-well with a VDD tap ring.
+
+![temperature sensor layout](alfos_temp_layout.png)
+
+The pictures are made by `make layout-png` from the GDS that `make layout` draws (signoff/alfos_gain5.toml and signoff/alfos_temp.toml check each block's DRC in Magic and KLayout, its LVS, and its own row at every corner).

@@ -93,3 +93,17 @@ Figures in this section come from `signoff sim` runs of the model bench at tt on
 - **Sampled noise that cancels.** The first noise model read the CDS stage's kT/C on Cs into the output. The charge that the CDS autozero stores is in both readings that the gain-5 stage takes, so it cancels, and what is read twice is the plate and the CDS OTA through the closed-loop bandwidth, at the gain-5 reference and at the sample. A pytest case checks the cancellation.
 - **Model gain under the model fault.** With one Cs2 unit left out on the OUTP side, the model gave 88.77 V/V and the transistors 84.47 V/V at +50 mT and 90.38 V/V at -50 mT, 3.99% apart (model bench and probe copies of the gain deck at tt, on a scratch copy of 6d74173 with the slip). The model held the CDS output common mode at one level, but in the chain it falls between the gain-5 reference and the sample, and unequal Cs2 turns that into a differential error (0.225 of the step in the transistor runs). In steady state the CMFB's share on p2 lowers it by 21.6 mV. The gain deck also starts with the CDS outputs at VDD, and that error halves only once a period, so the periods that it reads carry steps of 130 and 77 mV at +50 mT and 36 and 29 mV at -50 mT. A fit of the transistor outputs against the step left 88.73 V/V, within 0.05% of the model. The model now takes the step from its CDS block run, and for the comparison the bench gives it the CDS output common mode that the transistor run had at the same readings. With the slip and the range bank the model then agrees within 0.27% (0.08% in range mode), where the block's step alone leaves 7.8% at +50 mT (Recorded sweeps, section on the model in range mode and under the Cs2 slip). A matched gain-5 stage rejects the unsettled common mode, and the chain benches still read it, which stays open.
 - **Bank gates on ideal sources.** The gain-5 block transient stopped at 10 us with 'timestep too small' on the branch of the source that held prb, once pr and prb were driven straight from voltage sources. They now get the 200 Ohm of the other phase sources, and the deck runs at tt (model bench run of the range-mode work).
+
+## Temperature sensor (alfos_temp, layout/alfos_temp.tcl)
+
+Figures in this section come from `signoff run signoff/alfos_temp.toml` and scratch runs of its bench on the sensor's extraction.
+
+- **Slope above (k/q) ln 8.** With each branch at the full 10 uA of IB, the slope read 3.2 % above (k/q) ln 8 at tt, and 3.1 % at 125 C with IB/2. The kit's PNP model steepens the slope with current (its high-injection knee and its Early voltage of 4.3 V, which alone adds 1.1 to 1.6 %). Each branch now gets IB/4, which leaves 1.1 to 2.3 % at the three corners. The two-point trim takes up what is left.
+- **Bench readings lost.** The slope bench lost its first readings at the next op, because every op opens a new plot, and carrying them in variables cut them to six digits. The bench now reads the earlier plots by name.
+- **IB gate track across a dummy.** The first draft of the mirror ran the IB gate track out to its port across a dummy's gate pad, which sits on VTP. It was found before any run, and IB now leaves on its drain track.
+- **Sensor in the chain.** With the sensor in alfos_top and a fourth sink in the bias block for its IB, the frozen-phase loop benches found no operating point at slow_cold within 12 minutes, and at fast_hot the autozero configuration needed the fourth try (19:10 to 19:24 UTC). A nodeset on VTP and VTN did not help at slow_cold, and the cause is not found yet. The sensor stays out of alfos_top until the loop benches find their operating point with it (signoff/pending).
+
+## Compensation block and digital top (alfos_tcomp, alfos_digital)
+
+- **Latch without a warning.** read_slang infers a latch from an incomplete combinational block without a warning, so the logic script now stops when synthesis leaves any latch in either block.
+- **Unknown check on a concatenation.** In Icarus 13, `$isunknown` on the concatenation of y and valid returned true for known values, so the reset test checks each output alone.
