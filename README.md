@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE on the PDK's 5 V devices (g5v0d10v5) un
 
 Both switched-capacitor stages are drawn, and every chain figure below is simulated with both extractions (capacitance only, the fingers of each device merged) in the whole chain. The other blocks are schematic with estimated wire loads and junction areas on every MOS. The model rows come from the behavioural model (`alfos/model.py`), whose parameters its bench takes from block runs at the same corner. The noise figure is an estimate from .noise in a frozen amplifying phase, because ngspice has no periodic noise analysis. It leaves out sampled noise and puts back the channel noise of the two sense switches as 4kT Ron, since the PDK's fully-on 5 V NMOS gives undefined noise. The model gives the sampled noise instead (doc/datasheet.md).
 
-All figures are from `.ci/run` in a clean clone of commit 7b5ca15 on 2026-12-23, with an empty HOME, which took 981 s on 8 cores (872 s for signoff/alfos.toml, 30 s for signoff/alfos_cds.toml, 45 s for signoff/alfos_gain5.toml, 13 s for signoff/alfos_temp.toml), and from the spec/table.md of each configuration. Every row of the chain configuration was met (32 of 32 items). The chain configuration ended with SIGNOFF OPEN, because its two gain-5 layout faults are open in `signoff/pending`: signoff simulates the project's netlist of a stage only when it matches the schematic, so a slipped layout reaches no chain bench. The same two slips are caught in the gain-5 stage's own configuration, and the chain configuration caught its two logic faults (the sequencer's and the compensation block's). The three block configurations ended with SIGNOFF PASS, the two stages with their layout faults caught.
+All figures are from `.ci/run` in a clean clone of commit 68edfad on 2026-12-23, with an empty HOME, which took 1009 s on 8 cores (907 s for signoff/alfos.toml, 26 s for signoff/alfos_cds.toml, 44 s for signoff/alfos_gain5.toml, 13 s for signoff/alfos_temp.toml), and from the spec/table.md of each configuration. Every row of the chain configuration was met (33 of 33 items). The chain configuration ended with SIGNOFF OPEN, because its two gain-5 layout faults are open in `signoff/pending`: signoff simulates the project's netlist of a stage only when it matches the schematic, so a slipped layout reaches no chain bench. The same two slips are caught in the gain-5 stage's own configuration, and the chain configuration caught its two logic faults (the sequencer's and the compensation block's). The three block configurations ended with SIGNOFF PASS, the two stages with their layout faults caught.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
@@ -53,6 +53,7 @@ All figures are from `.ci/run` in a clean clone of commit 7b5ca15 on 2026-12-23,
 | Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | -0.0119 to -0.0034 % | model and extracted stages, all corners |
 | Model nonlinearity over +/-200 mT (range_linearity, own stretch row) | at most 0.1 % | 0.0035 % | model, slow_cold |
 | Sense-to-bias gap at the spin matrix (sense_bias_gap, own row) | at least 3 ns | 14.4 ns | schematic clock generator and spin matrix in the chain, all corners (worst at tt) |
+| Compensated sensitivity at -40 C after the trim at 27 C and 125 C, alpha 1e-3 /K (tcomp_error, own row) | within +/-0.5 % | -0.022 to -0.003 % (raw drift -6.68 to -6.67 %) | extracted stages, sensor beside the chain, RTL in Icarus, all corners |
 | Logic bench failures, sequencer and compensation block (logic) | 0 | 0 | RTL in Icarus |
 | Digital top setup / hold slack, slow and fast, 5% derate | at least 0 ns | 238.1 / 0.119 ns | routed sky130hd netlist of alfos_digital |
 | Digital top routing violations (route_drc) | 0 | 0 | routed sky130hd netlist of alfos_digital |
@@ -69,7 +70,7 @@ The output samples of the chain at tt against the field, from the chain run of t
 
 ![chain at tt](doc/chain_tt.png)
 
-The open items in `signoff/pending` are the two gain-5 layout faults of the chain configuration, the blocks not drawn yet, the temperature compensation not built yet, and block figures that miss what the design aimed at, with no row of the specification on them.
+The open items in `signoff/pending` are the two gain-5 layout faults of the chain configuration, the blocks not drawn yet, the temperature sensor not yet in the chain and the model's compensation records, and block figures that miss what the design aimed at, with no row of the specification on them.
 
 ## Use
 

@@ -76,6 +76,12 @@ The sensor (cells/alfos_temp.sp) gives the converter a delta-VBE voltage, VTP - 
 
 The kit's PNP model makes the slope 1 to 2.5 % steeper than (k/q) ln 8, which the two-point trim takes up. One code of the 16-bit converter over +/-1.25 V is 0.21 K.
 
+## Trim of the sensitivity
+
+A part is trimmed at 27 C and 125 C. At each temperature the converter reads the Hall code at +50 and -50 mT and the sensor's temperature code. T0 is the 27 C temperature code and G0 is 1, so the compensated code at 27 C is the raw one. G1 follows from the 125 C reading, and G2 is tied to G1^2 / G0, the inverse of a sensitivity that is linear in temperature, so one trim serves any alpha from 0 to 1e-3 /K. The design constant for the chain's own curvature is 0.
+
+The trim bench (alfos/tcomp_bench.py, row tcomp_error) does this on transistors at each corner's process and supply, with the plate's n-well coefficients and alpha = 1e-3 /K, the sensor beside the chain, and an ideal 16-bit bench converter over +/-1.25 V. It then runs rtl/alfos_tcomp.sv in Icarus on the -40 C codes and checks the RTL against the bit-exact model. In the CI run of 68edfad the raw sensitivity fell by 6.67 to 6.68 % from 27 C to -40 C, and the compensated sensitivity at -40 C was -0.003 % (tt), -0.022 % (slow_cold) and -0.014 % (fast_hot) from the 27 C target. The temperature code moves by about 4.8 codes per kelvin at a gain of 1.
+
 ## Phase timing
 
 | Phase at 5 V | High during | Function |
@@ -97,7 +103,7 @@ The sequencer takes RANGE into its range register only on the clock edge that ra
 
 ## Figures
 
-Every figure in this section is from `.ci/run` in a clean clone of commit 7b5ca15 on 2026-12-23, with an empty HOME (981 s on 8 cores, 872 s of it for signoff/alfos.toml), read from the spec/table.md of each configuration. Every row was met. The chain configuration ended with SIGNOFF OPEN, because signoff does not simulate the project's netlist of a slipped layout, so its two gain-5 layout faults stay open in signoff/pending; the configurations of both stages and of the temperature sensor ended with SIGNOFF PASS, the stages with their layout faults caught. The source column says whether a figure comes from a transistor run with both drawn stages extracted in the whole chain (the other blocks schematic, with estimated wire loads), from a stage alone, or from the model. Rows marked as the project's own are not rows of the specification. The noise on the schematic, 17.92 nV/rtHz at fast_hot, is a recorded run in doc/sweeps.md.
+Every figure in this section is from `.ci/run` in a clean clone of commit 68edfad on 2026-12-23, with an empty HOME (1009 s on 8 cores, 907 s of it for signoff/alfos.toml), read from the spec/table.md of each configuration. Every row was met. The chain configuration ended with SIGNOFF OPEN, because signoff does not simulate the project's netlist of a slipped layout, so its two gain-5 layout faults stay open in signoff/pending; the configurations of both stages and of the temperature sensor ended with SIGNOFF PASS, the stages with their layout faults caught. The source column says whether a figure comes from a transistor run with both drawn stages extracted in the whole chain (the other blocks schematic, with estimated wire loads), from a stage alone, or from the model. Rows marked as the project's own are not rows of the specification. The noise on the schematic, 17.92 nV/rtHz at fast_hot, is a recorded run in doc/sweeps.md.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
@@ -133,6 +139,7 @@ Every figure in this section is from `.ci/run` in a clean clone of commit 7b5ca1
 | Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | -0.0119 to -0.0034 % | model and extracted stages, all corners |
 | Model nonlinearity over +/-200 mT (range_linearity, own stretch row) | at most 0.1 % | 0.0035 % | model, slow_cold |
 | Sense-to-bias gap at the spin matrix (sense_bias_gap, own row) | at least 3 ns | 14.4 ns | schematic clock generator and spin matrix in the chain, all corners (worst at tt) |
+| Compensated sensitivity at -40 C after the trim at 27 C and 125 C, alpha 1e-3 /K (tcomp_error, own row) | within +/-0.5 % | -0.022 to -0.003 % (raw drift -6.68 to -6.67 %) | extracted stages, sensor beside the chain, RTL in Icarus, all corners |
 | Logic bench failures, sequencer and compensation block (logic) | 0 | 0 | RTL in Icarus |
 | Digital top setup / hold slack, slow and fast, 5% derate | at least 0 ns | 238.1 / 0.119 ns | routed sky130hd netlist of alfos_digital |
 | Digital top routing violations (route_drc) | 0 | 0 | routed sky130hd netlist of alfos_digital |
