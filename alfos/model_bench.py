@@ -87,6 +87,14 @@ def finish_deck(started):
     return folder
 
 
+def stop_decks(started):
+    """Ends every started deck that is still running."""
+    for _, process, _, _ in started:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+
+
 def run_deck(name, lines, outputs):
     return finish_deck(start_deck(name, lines, outputs))
 
@@ -480,10 +488,7 @@ def main():
     except (MeasureError, model.ModelError) as error:
         measure.fail(str(error))
     finally:
-        for _, process, _, _ in started:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+        stop_decks(started)
     print("CDS output common mode at the sample less that at the gain-5 reference: "
           f"{1e3 * chosen.cds.common_step:+.2f} mV in the block run, "
           + ", ".join(f"{1e3 * (after[0] - before[0]):+.2f} / {1e3 * (after[1] - before[1]):+.2f} mV in the {label} "

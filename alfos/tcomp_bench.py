@@ -14,7 +14,7 @@ import numpy as np
 
 from alfos import benches, measure, tcomp
 from alfos.measure import PERIOD, MeasureError
-from alfos.model_bench import ROOT, environment, expand, finish_deck, read_netlist, start_deck
+from alfos.model_bench import ROOT, environment, expand, finish_deck, read_netlist, start_deck, stop_decks
 
 # RUNS
 TRIM_TEMPERATURES = (27, 125)
@@ -225,10 +225,7 @@ def main():
     except (MeasureError, tcomp.TcompError) as error:
         measure.fail(str(error))
     finally:
-        for _, process, _, _ in started:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+        stop_decks(started)
 
     count = len(POSITIVE_PERIODS) + len(NEGATIVE_PERIODS)
     compensated = {run["temperature"]: modelled[index * count:(index + 1) * count]
