@@ -109,70 +109,41 @@ foreach amplifying 1 0
   * ngspice starts each op from the state that the last one left, so which try converges
   * would hang on the tries before it. Each try resets the circuit, sets the phases and
   * all of its own settings.
-  reset
-  alter vspin dc = $amplifying * logic_high
-  alter vazc dc = (1 - $amplifying) * logic_high
-  alter vaza dc = (1 - $amplifying) * logic_high
-  option gmin=1e-12 gminsteps=200 srcsteps=1
   let running = 0
-  op
-  let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
-  let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
-  let held = abs(v(xtop.xcds.vgn) - v(xtop.cdsp)) + abs(v(xtop.xcds.vgp) - v(xtop.cdsn))
-  let held = held + abs(v(xtop.xcds.cmc) - v(cmc_dc))
-  let held = held + abs(v(xtop.xgain5.groundn) - v(outp)) + abs(v(xtop.xgain5.groundp) - v(outn))
-  let running = abs(cds_cm) <= 0.05 & abs(gain5_cm) <= 0.05 & held <= 1m
-  if running
-    echo "amp_loop: $config operating point found"
-  else
-    echo "amp_loop: $config operating point off, trying dynamic gmin stepping with 100 source steps and a junction gmin of 1e-10"
-    reset
-    alter vspin dc = $amplifying * logic_high
-    alter vazc dc = (1 - $amplifying) * logic_high
-    alter vaza dc = (1 - $amplifying) * logic_high
-    option gmin=1e-10 gminsteps=1 srcsteps=100
-    let running = 0
-    op
-    let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
-    let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
-    let held = abs(v(xtop.xcds.vgn) - v(xtop.cdsp)) + abs(v(xtop.xcds.vgp) - v(xtop.cdsn))
-    let held = held + abs(v(xtop.xcds.cmc) - v(cmc_dc))
-    let held = held + abs(v(xtop.xgain5.groundn) - v(outp)) + abs(v(xtop.xgain5.groundp) - v(outn))
-    let running = abs(cds_cm) <= 0.05 & abs(gain5_cm) <= 0.05 & held <= 1m
-  end
-  if running
-  else
-    echo "amp_loop: $config operating point off, trying a junction gmin of 1e-10"
-    reset
-    alter vspin dc = $amplifying * logic_high
-    alter vazc dc = (1 - $amplifying) * logic_high
-    alter vaza dc = (1 - $amplifying) * logic_high
-    option gmin=1e-10 gminsteps=200 srcsteps=1
-    let running = 0
-    op
-    let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
-    let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
-    let held = abs(v(xtop.xcds.vgn) - v(xtop.cdsp)) + abs(v(xtop.xcds.vgp) - v(xtop.cdsn))
-    let held = held + abs(v(xtop.xcds.cmc) - v(cmc_dc))
-    let held = held + abs(v(xtop.xgain5.groundn) - v(outp)) + abs(v(xtop.xgain5.groundp) - v(outn))
-    let running = abs(cds_cm) <= 0.05 & abs(gain5_cm) <= 0.05 & held <= 1m
-  end
-  if running
-  else
-    echo "amp_loop: $config operating point off, trying dynamic gmin stepping with 100 source steps"
-    reset
-    alter vspin dc = $amplifying * logic_high
-    alter vazc dc = (1 - $amplifying) * logic_high
-    alter vaza dc = (1 - $amplifying) * logic_high
-    option gmin=1e-12 gminsteps=1 srcsteps=100
-    let running = 0
-    op
-    let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
-    let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
-    let held = abs(v(xtop.xcds.vgn) - v(xtop.cdsp)) + abs(v(xtop.xcds.vgp) - v(xtop.cdsn))
-    let held = held + abs(v(xtop.xcds.cmc) - v(cmc_dc))
-    let held = held + abs(v(xtop.xgain5.groundn) - v(outp)) + abs(v(xtop.xgain5.groundp) - v(outn))
-    let running = abs(cds_cm) <= 0.05 & abs(gain5_cm) <= 0.05 & held <= 1m
+  foreach try 1 2 3 4
+    if running
+    else
+      reset
+      alter vspin dc = $amplifying * logic_high
+      alter vazc dc = (1 - $amplifying) * logic_high
+      alter vaza dc = (1 - $amplifying) * logic_high
+      if $try eq 1
+        option gmin=1e-12 gminsteps=200 srcsteps=1
+      end
+      if $try eq 2
+        echo "amp_loop: $config operating point off, trying dynamic gmin stepping with 100 source steps and a junction gmin of 1e-10"
+        option gmin=1e-10 gminsteps=1 srcsteps=100
+      end
+      if $try eq 3
+        echo "amp_loop: $config operating point off, trying a junction gmin of 1e-10"
+        option gmin=1e-10 gminsteps=200 srcsteps=1
+      end
+      if $try eq 4
+        echo "amp_loop: $config operating point off, trying dynamic gmin stepping with 100 source steps"
+        option gmin=1e-12 gminsteps=1 srcsteps=100
+      end
+      let running = 0
+      op
+      let cds_cm = (v(xtop.cdsp) + v(xtop.cdsn))/2 - v(xtop.vcm1)
+      let gain5_cm = (v(outp) + v(outn))/2 - v(xtop.vcm2)
+      let held = abs(v(xtop.xcds.vgn) - v(xtop.cdsp)) + abs(v(xtop.xcds.vgp) - v(xtop.cdsn))
+      let held = held + abs(v(xtop.xcds.cmc) - v(cmc_dc))
+      let held = held + abs(v(xtop.xgain5.groundn) - v(outp)) + abs(v(xtop.xgain5.groundp) - v(outn))
+      let running = abs(cds_cm) <= 0.05 & abs(gain5_cm) <= 0.05 & held <= 1m
+      if running
+        echo "amp_loop: $config operating point found on try $try"
+      end
+    end
   end
   echo "amp_loop: $config configuration"
   print cds_cm gain5_cm held
