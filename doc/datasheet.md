@@ -66,7 +66,7 @@ Over 4 to 40 temperature codes per kelvin, alpha from 0 to 1e-3 /K and -40 to 12
 
 ## Temperature sensor alfos_temp
 
-The sensor (cells/alfos_temp.sp) gives the converter a delta-VBE voltage, VTP - VTN = (kT/q) ln 8, at a gain of 1. A PMOS mirror feeds IB/4 to one vertical PNP (VTP) and IB/4 to a group of eight (VTN), each with its base on the substrate. The single unit sits in the middle of a 3 by 3 common-centroid array inside a ring of dummies. The outputs sit between 0.51 and 0.84 V and drive the converter's 2 pF per side. The sensor is drawn and signed off alone (signoff/alfos_temp.toml) and is not part of alfos_top yet.
+The sensor (cells/alfos_temp.sp) gives the converter a delta-VBE voltage, VTP - VTN = (kT/q) ln 8, at a gain of 1. A PMOS mirror feeds IB/4 to one vertical PNP (VTP) and IB/4 to a group of eight (VTN), each with its base on the substrate. The single unit sits in the middle of a 3 by 3 common-centroid array inside a ring of dummies. In scratch runs of its bench over the three processes, -40 to 125 C and 4.5 to 5.5 V, the outputs sat between 0.51 and 0.84 V. They drive the converter's 2 pF per side. The sensor is drawn and signed off alone (signoff/alfos_temp.toml) and is not part of alfos_top yet.
 
 | Port | Function |
 |---|---|
@@ -74,7 +74,7 @@ The sensor (cells/alfos_temp.sp) gives the converter a delta-VBE voltage, VTP - 
 | IB | bias current of about 10 uA, sunk by the bias block |
 | VTP, VTN | differential output, 53.7 mV at 27 C and 0.179 mV/K ideally |
 
-The kit's PNP model makes the slope 1 to 2.5 % steeper than (k/q) ln 8, which the two-point trim takes up. One code of the 16-bit converter over +/-1.25 V is 0.21 K.
+The kit's PNP model makes the slope 1.1 to 2.3 % steeper than (k/q) ln 8 (temp_slope row, CI run of 68edfad), which the two-point trim takes up. One code of the 16-bit converter over +/-1.25 V is 0.21 K.
 
 ## Trim of the sensitivity
 
