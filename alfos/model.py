@@ -162,21 +162,19 @@ def frozen_charge(stage, inputs, outputs, grounds, extra):
     return charge
 
 
-def amplify(stage, charge, inputs, noise=0.0, clock=True, range_mode=False, common=None):
+def amplify(stage, charge, inputs, noise=0.0, clock=True, range_mode=False):
     """Outputs (p, n) for given input plates and frozen charge, solving the OTA's transfer.
 
     clock is False for a reading before the spin edge, which has neither the phase lines'
     charge nor the common-mode step of the edge. In range mode the bank's plates follow the
-    outputs, otherwise they stay on the reset level. common overrides the stage's own output
-    common mode of that reading.
+    outputs, otherwise they stay on the reset level.
 
     Given the differential output v, the two charge equations are linear in the virtual grounds,
     so side n's less side p's is a + b v, and the OTA needs g(v) = a + b v - noise.
     """
     cs, cf, bank, cp, cb = stage.sampling, stage.feedback, stage.bank, stage.parasitic, stage.bridge
     coupled = stage.clock_charge if clock else (0.0, 0.0)
-    if common is None:
-        common = stage.output_common if clock else stage.output_common - stage.common_step
+    common = stage.output_common if clock else stage.output_common - stage.common_step
     diagonal = [cs[side] + cf[side] + bank[side] + cp[side] + cb for side in (0, 1)]
     determinant = diagonal[0] * diagonal[1] - cb * cb
 
@@ -205,11 +203,10 @@ def amplify(stage, charge, inputs, noise=0.0, clock=True, range_mode=False, comm
     raise ModelError("the amplifying solve did not converge")
 
 
-def freeze(stage, inputs, noise=0.0, sampled=(0.0, 0.0), common=None):
+def freeze(stage, inputs, noise=0.0, sampled=(0.0, 0.0)):
     """Charge frozen when the autozero opens, with the OTA settled in unity feedback before the spin edge."""
     output = autozero(stage, noise)
-    if common is None:
-        common = stage.output_common - stage.common_step
+    common = stage.output_common - stage.common_step
     outputs = (common + output / 2, common - output / 2)
     return frozen_charge(stage, inputs, outputs, outputs, sampled)
 
@@ -251,27 +248,22 @@ def plate_inputs(parameters, hall, offset, orientation, noise=0.0):
     return common + differential / 2, common - differential / 2
 
 
-def chain(parameters, field, offset, rng=None, range_mode=False, cds_common=None):
-    """Differential output samples, one per period, for arrays of field (T) and plate offset (V).
-
-    cds_common, if given, is the CDS output common mode at the gain-5 reference and at the
-    sample, each a value or one for each period, in place of the CDS block's settled levels.
-    """
+def chain(parameters, field, offset, rng=None, range_mode=False):
+    """Differential output samples, one per period, for arrays of field (T) and plate offset (V)."""
     field = np.asarray(field, dtype=float)
     offset = np.broadcast_to(np.asarray(offset, dtype=float), field.shape)
     hall = parameters.hall_per_tesla * field
     noise = Noise(parameters, field.shape, rng)
     cds, gain5 = parameters.cds, parameters.gain5
-    before_edge, after_edge = (None, None) if cds_common is None else cds_common
 
     # CDS: autozero in orientation I, hold through the spin edge, read in orientation II
     autozeroed, reading = ORIENTATIONS
     first = plate_inputs(parameters, hall, offset, autozeroed)
-    charge = freeze(cds, first, noise.cds_autozero, noise.cds_sampled, before_edge)
+    charge = freeze(cds, first, noise.cds_autozero, noise.cds_sampled)
     first = plate_inputs(parameters, hall, offset, autozeroed, noise.plate_first)
     second = plate_inputs(parameters, hall, offset, reading, noise.plate_second)
-    reference = amplify(cds, charge, first, noise.cds_reference, clock=False, common=before_edge)
-    final = amplify(cds, charge, second, noise.cds_amplify, common=after_edge)
+    reference = amplify(cds, charge, first, noise.cds_reference, clock=False)
+    final = amplify(cds, charge, second, noise.cds_amplify)
 
     # GAIN-5: its reference is the CDS output after the CDS autozero has opened; the inputs are crossed
     charge5 = freeze(gain5, (reference[1], reference[0]), noise.gain5_autozero, noise.gain5_sampled)
@@ -337,14 +329,10 @@ def full_scale(range_mode):
     return RANGE_FIELD if range_mode else FULL_SCALE_FIELD
 
 
-def gain(parameters, range_mode=False, cds_common=None):
-    """Output over the plate's Hall voltage at +full scale and -full scale, as the gain bench reads it.
-
-    cds_common, if given, holds the CDS output common mode before the spin edge and at the
-    sample, each as a pair for the two signs.
-    """
+def gain(parameters, range_mode=False):
+    """Output over the plate's Hall voltage at +full scale and -full scale, as the gain bench reads it."""
     field = full_scale(range_mode)
-    output = chain(parameters, [field, -field], PLATE_OFFSET, range_mode=range_mode, cds_common=cds_common)
+    output = chain(parameters, [field, -field], PLATE_OFFSET, range_mode=range_mode)
     hall = parameters.hall_per_tesla * np.array([field, -field])
     return output / hall
 

@@ -449,6 +449,7 @@ def transistor_gain(started):
     """Gain for each sign as the gain bench reads it, and the CDS output common mode at the same readings.
 
     The common mode comes as (before the spin edge, at the sample), each a pair for the two signs.
+    It is only printed beside the block run's step, which the model takes.
     """
     name = started[0]
     folder = finish_deck(started)
@@ -481,10 +482,8 @@ def main():
         started.insert(0, start_gain(range_mode=False))
         transistors, common = transistor_gain(started[0])
         range_transistors, range_common = transistor_gain(started[1])
-        # The gain deck reads the chain before the CDS output common mode has settled from the
-        # operating point, so the model is compared at the common mode of the same readings.
-        modelled = model.gain(chosen, cds_common=common)
-        range_modelled = model.gain(chosen, range_mode=True, cds_common=range_common)
+        modelled = model.gain(chosen)
+        range_modelled = model.gain(chosen, range_mode=True)
     except (MeasureError, model.ModelError) as error:
         measure.fail(str(error))
     finally:

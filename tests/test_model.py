@@ -85,10 +85,6 @@ def test_cds_common_mode_step_through_one_short_sampling_unit():
     shift = (5 / 9 - 4 / 8) / ((1 / 8 + 1 / 9) / 2) * step
     hall = parameters.hall_per_tesla * model.FULL_SCALE_FIELD
     assert model.gain(parameters) == pytest.approx(settled + shift / hall * np.array([1, -1]), rel=1e-9)
-    common = (np.array([2.0, 2.0]), np.array([2.0, 2.0]) + step)
-    parameters.cds.common_step = 0.0
-    assert model.gain(parameters, cds_common=common) == pytest.approx(settled + shift / hall * np.array([1, -1]),
-                                                                    rel=1e-9)
 
 
 def test_matched_stages_reject_the_cds_common_mode_step():
