@@ -158,8 +158,11 @@ def step():
     print(f"settle_periods = {periods}")
 
 
+STEADY_PERIODS = (11, 12)      # the last two samples before VDD18 falls in the start-up run
+
+
 def startup():
-    record = load("startup.txt", ["outp", "outn", "sample", "vh"], 115e-6)
+    record = load("startup.txt", ["outp", "outn", "sample", "vh", "xtop.cdsp", "xtop.cdsn"], 115e-6)
     found = samples_by_period(record, range(5, 23))
     full_scale = hall_reference(record, found[12][0])
     if full_scale <= 0:
@@ -172,6 +175,13 @@ def startup():
             raise MeasureError(f"settled output {final:.4f} V is not near 100 x V_H = {full_scale:.4f} V")
         count = measure.settle_periods(instants, values, event, final, 0.01 * full_scale)
         print(f"settle_periods = {count}")
+
+    # CDS output common mode at the first strobe after reset against its settled level
+    common = (record["xtop.cdsp"] + record["xtop.cdsn"]) / 2
+    first = found[min(found)][0]
+    steady = np.mean(measure.sample(record["time"], common, series(found, STEADY_PERIODS)[0]))
+    distance = abs(measure.sample(record["time"], common, first) - steady)
+    print(f"cm_distance_mv = {1e3 * float(distance):.3f}")
 
 
 def rail18():

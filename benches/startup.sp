@@ -14,11 +14,11 @@ vrange range_pin 0 0
 
 .control
 set num_threads=1
-save outp outn sample vh
+save outp outn sample vh xtop.cdsp xtop.cdsn
 tran 10n 115.2u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata startup.txt outp outn sample vh
+wrdata startup.txt outp outn sample vh xtop.cdsp xtop.cdsn
 .endc
 .end

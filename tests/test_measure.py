@@ -296,6 +296,38 @@ def test_gain5_record_cut_short_fails(tmp_path, monkeypatch, capsys):
     assert "truncated" in capsys.readouterr().err
 
 
+# START-UP
+
+def startup_record(distance, hall=6.15e-3, steady=1.98):
+    """Settled output from period 5, the first strobe, and a CDS common mode off by distance up to period 6."""
+    record = strobe_record([100 * hall] * 23, hall)
+    record["sample"][record["time"] < 5 * PERIOD] = 0.0
+    common = np.where(record["time"] < 6 * PERIOD, steady + distance, steady)
+    record["xtop.cdsp"] = common + 0.05
+    record["xtop.cdsn"] = common - 0.05
+    return record
+
+
+@pytest.mark.parametrize("distance", [12.5e-3, -3e-3, 0.0])
+def test_startup_common_mode_at_the_first_strobe(tmp_path, monkeypatch, capsys, distance):
+    write_record(tmp_path / "startup.txt", startup_record(distance))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    benches.main(["benches", "startup"])
+    printed = capsys.readouterr().out
+    assert f"cm_distance_mv = {1e3 * abs(distance):.3f}" in printed
+    assert printed.count("settle_periods = ") == 2
+
+
+def test_startup_without_the_cds_outputs_fails(tmp_path, monkeypatch, capsys):
+    record = startup_record(0.0)
+    del record["xtop.cdsn"]
+    write_record(tmp_path / "startup.txt", record)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        benches.main(["benches", "startup"])
+    assert "xtop.cdsn" in capsys.readouterr().err
+
+
 # RANGE LEVEL
 
 @pytest.mark.parametrize("levels, expected", [((0.0, 0.0), benches.CHAIN_GAIN), ((1.8, 1.8), benches.RANGE_GAIN)])
