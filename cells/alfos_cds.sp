@@ -62,11 +62,17 @@ XMAZNN OUTN pa vgp VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5
 XMAZPN OUTN pab vgp VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
 
 * COMMON-MODE FEEDBACK
-* Cr equals Cc, so a common-mode error halves every period.
+* Cr is four times Cc, so a common-mode error falls to a fifth every period.
 XCCP cmc OUTP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCCN cmc OUTN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCRP crcp crop sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCRN crcn cron sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCRP1 crcp crop sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCRP2 crcp crop sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCRP3 crcp crop sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCRP4 crcp crop sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCRN1 crcn cron sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCRN2 crcn cron sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCRN3 crcn cron sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCRN4 crcn cron sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * refresh on p1
 XMR1NP crop p1 VCM1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3

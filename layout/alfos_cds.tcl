@@ -412,15 +412,19 @@ proc draw_ota {} {
 
 # CAPACITOR ARRAY
 
-# Bottom-plate net and role of the active unit in column c (-4..-1, 1..4) and row r (1..6).
+# Role, side and bottom-plate net of the active unit in column c (-4..-1, 1..4) and row r (1..7).
 proc caps_role {c r} {
     set left [expr {$c < 0}]
-    set pleft [expr {$r in {2 3 6}}]
+    if {$r == 1} {
+        set side [expr {$left ? "P" : "N"}]
+        return [list CR $side [expr {$left ? "crop" : "cron"}]]
+    }
+    set pleft [expr {$r in {3 4 7}}]
     set side [expr {$left == $pleft ? "P" : "N"}]
     set inner [expr {abs($c) == 1}]
-    if {$inner && $r in {3 4}} {return [list CF $side [expr {$side eq "P" ? "OUTP" : "OUTN"}]]}
-    if {$inner && $r == 5} {return [list CC $side [expr {$side eq "P" ? "OUTP" : "OUTN"}]]}
-    if {$inner && $r == 2} {return [list CR $side [expr {$side eq "P" ? "crop" : "cron"}]]}
+    if {$inner && $r == 3} {return [list DUMMY - VSS]}
+    if {$inner && $r in {4 5}} {return [list CF $side [expr {$side eq "P" ? "OUTP" : "OUTN"}]]}
+    if {$inner && $r == 6} {return [list CC $side [expr {$side eq "P" ? "OUTP" : "OUTN"}]]}
     return [list CS $side [expr {$side eq "P" ? "INP" : "INN"}]]
 }
 
@@ -429,48 +433,50 @@ proc draw_caps {} {
     edit
 
     # FLOORPLAN
-    # Columns -5 and 5, and rows 0 and 7, are the dummy ring.
+    # Columns -5 and 5, and rows 0 and 8, are the dummy ring. Row 1 holds the refresh
+    # capacitors, so their nets reach the switch row without passing a virtual-ground plate.
     set pitch 12.25
-    foreach c {-5 -4 -3 -2 -1 1 2 3 4 5} {
+    set columns {-5 -4 -3 -2 -1 1 2 3 4 5}
+    set rows {0 1 2 3 4 5 6 7 8}
+    foreach c $columns {
         set xc($c) [expr {($c > 0 ? 1 : -1) * (abs($c) - 0.5) * $pitch}]
     }
-    # Rows alternate a top-plate channel (4.0 um between capm) and a tab channel.
-    set y 13.285
-    foreach r {0 1 2 3 4 5 6 7} {
+    # Rows alternate a tab channel and a top-plate channel (4.0 um between capm). The bottom
+    # ring's bottom plate is kept 1.2 um above the INP line of the band (capm.2b_a, capm.11).
+    set y 12.45
+    foreach r $rows {
         set yc($r) $y
-        set tab($r) [expr {$r % 2 ? "N" : "S"}]
-        set y [expr {$y + ($r % 2 ? 13.67 : 13.85)}]
+        set tab($r) [expr {$r % 2 ? "S" : "N"}]
+        set y [expr {$y + ($r % 2 ? 13.85 : 13.67)}]
     }
-    foreach r {0 2 4 6} {
+    foreach r {1 3 5 7} {
         set channel($r) [expr {($yc($r) + $yc([expr {$r + 1}])) / 2.0}]
     }
-    set toptab [expr {$yc(7) + 6.585}]
+    set toptab [expr {$yc(8) + 6.585}]
 
     # UNITS
-    set count(CS,P) 0; set count(CS,N) 0; set count(CF,P) 0; set count(CF,N) 0
+    foreach kind {CS CF CR} {set count($kind,P) 0; set count($kind,N) 0}
     set dummies 0
-    foreach r {0 1 2 3 4 5 6 7} {
-        foreach c {-5 -4 -3 -2 -1 1 2 3 4 5} {
-            if {$r == 0 || $r == 7 || abs($c) == 5} {
-                set net($c,$r) VSS
-                set name XD[incr dummies]
+    foreach r $rows {
+        foreach c $columns {
+            if {$r == 0 || $r == 8 || abs($c) == 5} {
+                lassign {DUMMY - VSS} kind side net($c,$r)
             } else {
                 lassign [caps_role $c $r] kind side net($c,$r)
-                switch $kind {
-                    CS {set name XCS$side[incr count(CS,$side)]}
-                    CF {set name XCF$side[incr count(CF,$side)]}
-                    CC {set name XCC$side}
-                    CR {set name XCR$side}
-                }
-                set role($c,$r) $kind
             }
+            switch $kind {
+                DUMMY {set name XD[incr dummies]}
+                CC {set name XCC$side}
+                default {set name X$kind$side[incr count($kind,$side)]}
+            }
+            set role($c,$r) $kind
             mim_unit $name $xc($c) $yc($r) $tab($r)
         }
     }
 
     # TAB POSITIONS
     # Vias to the bottom plate sit in the tab, between the plate and the via3 row.
-    foreach r {0 1 2 3 4 5 6 7} {
+    foreach r $rows {
         if {$tab($r) eq "S"} {
             set tabfrom($r) [expr {$yc($r) - 6.585}]
             set tabto($r) [expr {$yc($r) - 5.125}]
@@ -484,8 +490,8 @@ proc draw_caps {} {
 
     # DUMMY TIES
     # Each dummy's top plate is strapped on metal4 to its own tab, so both plates sit on VSS.
-    foreach r {0 1 2 3 4 5 6 7} {
-        foreach c {-5 -4 -3 -2 -1 1 2 3 4 5} {
+    foreach r $rows {
+        foreach c $columns {
             if {$net($c,$r) ne "VSS"} continue
             if {$tab($r) eq "S"} {
                 rect metal4 [expr {$xc($c) - 1}] [expr {$yc($r) - 6.4}] [expr {$xc($c) + 1}] [expr {$yc($r) - 4.6}]
@@ -497,8 +503,7 @@ proc draw_caps {} {
 
     # BOTTOM-PLATE BRIDGES
     # Neighbours in a row on the same net are joined through their tabs on metal3.
-    set columns {-5 -4 -3 -2 -1 1 2 3 4 5}
-    foreach r {0 1 2 3 4 5 6 7} {
+    foreach r $rows {
         for {set i 0} {$i < 9} {incr i} {
             set a [lindex $columns $i]
             set b [lindex $columns [expr {$i + 1}]]
@@ -509,7 +514,7 @@ proc draw_caps {} {
 
     # SHIELDS
     # A VSS strip on metal3 runs under every top-plate bus, 1.34 um clear of the capm on both sides.
-    foreach r {0 2 4 6} {
+    foreach r {1 3 5 7} {
         rect metal3 -61.0 [expr {$channel($r) - 0.66}] 61.0 [expr {$channel($r) + 0.66}]
         foreach x {-55.125 55.125} {via via2 $x $channel($r)}
     }
@@ -518,16 +523,25 @@ proc draw_caps {} {
     # One metal2 spine under each dummy column picks up every dummy tab and shield.
     foreach c {-5 5} {
         set x $xc($c)
-        rect metal2 [expr {$x - 0.25}] 0.4 [expr {$x + 0.25}] [expr {$tabvia(7) + 0.25}]
-        foreach r {0 1 2 3 4 5 6 7} {via via2 $x $tabvia($r)}
+        rect metal2 [expr {$x - 0.25}] 0.4 [expr {$x + 0.25}] [expr {$tabvia(8) + 0.25}]
+        foreach r $rows {via via2 $x $tabvia($r)}
+    }
+
+    # INNER DUMMIES
+    # The two dummies beside the Cf pair reach the shield above them off the centre line,
+    # clear of the cmc wire and of the bus ends.
+    foreach s {-1 1} {
+        set x [expr {$s * 3.0}]
+        rect metal4 [expr {$x - 0.3}] [expr {$yc(3) + 4.5}] [expr {$x + 0.3}] [expr {$channel(3) + 0.22}]
+        via via3 $x $channel(3)
     }
 
     # TOP-PLATE STUBS
-    # Rows 2-3 and 4-5 share a channel. The Cc and Cr units are wired from the centre instead.
-    foreach r {1 2 3 4 5 6} {
+    # Rows 3-4 and 5-6 share a channel. The Cc and Cr units are wired apart.
+    foreach r {2 3 4 5 6 7} {
         set chan [expr {$tab($r) eq "N" ? $r - 1 : $r}]
         foreach c {-4 -3 -2 -1 1 2 3 4} {
-            if {$role($c,$r) in {CC CR}} continue
+            if {$role($c,$r) ni {CS CF}} continue
             if {$tab($r) eq "N"} {
                 rect metal4 [expr {$xc($c) - 0.3}] [expr {$channel($chan) - 0.3}] [expr {$xc($c) + 0.3}] [expr {$yc($r) - 4.5}]
             } else {
@@ -538,20 +552,20 @@ proc draw_caps {} {
 
     # BUSES AND EDGE TRUNKS
     # The bus of each half channel ends at the stub of column -1 or 1. On each side the inner
-    # trunk takes the channels 0|1 and 4|5, and the outer trunk the channels 2|3 and 6|7,
+    # trunk takes the channels 1|2 and 5|6, and the outer trunk the channels 3|4 and 7|8,
     # which pass under the inner trunk on a short metal3 jumper.
     set lower [expr {$toptab + 1.2}]
     set upper [expr {$toptab + 2.3}]
     foreach s {-1 1} {
         set inner [lsort -real [list [expr {$s * 62.22}] [expr {$s * 62.72}]]]
         set outer [lsort -real [list [expr {$s * 63.42}] [expr {$s * 63.92}]]]
-        rect metal4 [lindex $inner 0] [expr {$channel(0) - 0.3}] [lindex $inner 1] [expr {$lower + 0.6}]
+        rect metal4 [lindex $inner 0] [expr {$channel(1) - 0.3}] [lindex $inner 1] [expr {$lower + 0.6}]
         rect metal4 [lindex $outer 0] 0 [lindex $outer 1] [expr {$upper + 0.6}]
-        foreach r {0 4} {
+        foreach r {1 5} {
             set span [lsort -real [list [expr {$s * 62.72}] [expr {$s * 5.825}]]]
             rect metal4 [lindex $span 0] [expr {$channel($r) - 0.3}] [lindex $span 1] [expr {$channel($r) + 0.3}]
         }
-        foreach r {2 6} {
+        foreach r {3 7} {
             set span [lsort -real [list [expr {$s * 61.9}] [expr {$s * 5.825}]]]
             rect metal4 [lindex $span 0] [expr {$channel($r) - 0.3}] [lindex $span 1] [expr {$channel($r) + 0.3}]
             via via3 [expr {$s * 61.68}] $channel($r)
@@ -577,17 +591,24 @@ proc draw_caps {} {
     via via3 1.9 [expr {$lower + 0.3}]
 
     # CENTRE COLUMN
-    # cmc comes down the middle from the Cc pair in row 5. crcp and crcn run beside it from the
-    # Cr pair in row 2 and turn out under the ring to sit above their switches.
-    rect metal4 -1.5 [expr {$yc(5) - 0.3}] 1.5 [expr {$yc(5) + 0.3}]
-    rect metal4 -0.15 0 0.15 [expr {$yc(5) + 0.3}]
+    # cmc comes down the middle from the Cc pair in row 6.
+    rect metal4 -1.5 [expr {$yc(6) - 0.3}] 1.5 [expr {$yc(6) + 0.3}]
+    rect metal4 -0.15 0 0.15 [expr {$yc(6) + 0.3}]
+
+    # REFRESH TOP PLATES
+    # The four plates of each side are bridged on metal4 across the column gaps. crcp and
+    # crcn drop through the gap beside column -1 or 1 and jog out to their pins under the ring.
     foreach s {-1 1} {
-        set stub [lsort -real [list [expr {$s * 1.5}] [expr {$s * 0.45}]]]
-        set wire [lsort -real [list [expr {$s * 0.75}] [expr {$s * 0.45}]]]
+        foreach c {1 2 3} {
+            set a [expr {$s * $c}]
+            set b [expr {$s * ($c + 1)}]
+            set span [lsort -real [list [expr {$xc($a) + $s * 4.5}] [expr {$xc($b) - $s * 4.5}]]]
+            rect metal4 [lindex $span 0] [expr {$yc(1) - 0.5}] [lindex $span 1] [expr {$yc(1) + 0.5}]
+        }
+        set x [expr {$s * $pitch}]
         set pin [lsort -real [list [expr {$s * 13.3}] [expr {$s * 12.9}]]]
-        set jog [lsort -real [list [expr {$s * 13.3}] [expr {$s * 0.45}]]]
-        rect metal4 {*}[linsert $stub 1 [expr {$yc(2) - 0.3}]] [expr {$yc(2) + 0.3}]
-        rect metal4 [lindex $wire 0] 1.6 [lindex $wire 1] [expr {$yc(2) + 0.3}]
+        set jog [lsort -real [list [expr {$s * 13.3}] [expr {$x - $s * 0.3}]]]
+        rect metal4 [expr {$x - 0.3}] 1.6 [expr {$x + 0.3}] $yc(1)
         rect metal4 [lindex $jog 0] 1.6 [lindex $jog 1] 2.0
         rect metal4 [lindex $pin 0] 0 [lindex $pin 1] 2.0
     }
@@ -597,22 +618,22 @@ proc draw_caps {} {
     # a pin or the metal3 line in the band under the ring that joins the two halves of the net.
     set line(INP) 5.5; set line(INN) 4.4; set line(OUTP) 3.3; set line(OUTN) 2.2
     set trunks {
-        INP  -30.625 {2 3 6} pin
-        INN  -18.375 {1 4 5} INN
-        INN   30.625 {2 3 6} pin
-        INP   18.375 {1 4 5} INP
-        OUTP  -4.54  {3}     pin
-        OUTN  -6.6   {4 5}   OUTN
-        OUTN   4.54  {3}     pin
-        OUTP   6.6   {4 5}   OUTP
-        crop  -8.82  {2}     pin
-        cron   8.82  {2}     pin
+        INP  -30.625 {3 4 7} pin
+        INN  -18.375 {2 5 6} INN
+        INN   30.625 {3 4 7} pin
+        INP   18.375 {2 5 6} INP
+        OUTP  -4.54  {4}     pin
+        OUTN  -6.6   {5 6}   OUTN
+        OUTN   4.54  {4}     pin
+        OUTP   6.6   {5 6}   OUTP
+        crop  -8.82  {1}     pin
+        cron   8.82  {1}     pin
     }
-    foreach {netname x rows end} $trunks {
+    foreach {netname x served end} $trunks {
         set from [expr {$end eq "pin" ? 0.4 : $line($end)}]
-        set to [expr {[tcl::mathfunc::max {*}[lmap r $rows {set tabvia($r)}]] + 0.25}]
+        set to [expr {[tcl::mathfunc::max {*}[lmap r $served {set tabvia($r)}]] + 0.25}]
         rect metal2 [expr {$x - 0.25}] $from [expr {$x + 0.25}] $to
-        foreach r $rows {via via2 $x $tabvia($r)}
+        foreach r $served {via via2 $x $tabvia($r)}
         if {$end eq "pin"} {
             rect metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.3
             via via2 $x 0.7
