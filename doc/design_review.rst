@@ -39,7 +39,7 @@ The last column names the run or test that covers the case, and says where that 
    * - 5
      - A refresh capacitor of a quarter of the hold capacitor needs 14 periods to recover a 1.1 V common-mode error after a long reset, past the 10-period start-up row.
      - medium
-     - Cr equals Cc in the CDS stage, so the error halves every period, and the sequencer gives no sample strobe for four periods after reset.
+     - Cr equals Cc in the CDS stage, so the error halves every period, and the sequencer gives no sample strobe for four periods after reset. Cr became four times Cc with case 28.
      - startup row
    * - 6
      - A chain with its common mode at a rail has no differential output, so offset reads 0 and the ripple fit finds nothing, and both rows pass on a dead chain.
@@ -164,7 +164,7 @@ The compensation figures of case 22 were recomputed from the trim equations, and
      - Drawing the gain-5 stage breaks the model bench and both circuit faults. The gain-5 model decks instantiate alfos_ota_miller, which the flat extraction no longer holds, and gain5_cs2_short and miller_cap_small patch schematics that no longer reach a simulation.
      - high
      - The gain-5 model decks are built around the whole stage and probe only nets labelled in its top cell. Both faults are slips in layout/alfos_gain5.tcl, whose entries redraw the stage (build = "make layout").
-     - model rows at every corner; the faults check of signoff/alfos_gain5.toml, which simulates signoff's own extraction of the slipped stage. In signoff/alfos.toml both faults stay in signoff/pending, because signoff does not simulate the project's netlist of a slipped layout; the hand run of the Cs2 slip is in doc/sweeps.md
+     - model rows at every corner; the faults checks of signoff/alfos_gain5.toml and, since case 26, of signoff/alfos.toml, both on signoff's own extraction of the slipped stage
    * - 24
      - Drawing the spin matrix would fail the noise row at every corner, because the noise post restores the 4kT Ron of two sense switches found by their schematic names, and an extraction renumbers devices.
      - high, once the spin matrix is drawn
@@ -175,3 +175,56 @@ The compensation figures of case 22 were recomputed from the trim equations, and
      - medium
      - Every existing bench was timed at tt with the extracted gain-5 stage before the range benches landed. The range gain and error, both mode changes, the over-range case and start-up with RANGE high share one deck. The spin matrix, bias block and clock generator are drawn once the measured time leaves room. The first CI run with both stages drawn took 5,219 s, so the chain benches now simulate each stage with the fingers of each device merged, which halves every run.
      - bench times in doc/sweeps.md; CI time of each configuration, printed by .ci/run
+
+Drawn-block faults, common mode at start-up and the last three blocks
+----------------------------------------------------------------------
+
+The landing of the range mode and the drawn gain-5 stage was read and run, and the plans for its repair and for drawing the spin matrix, the bias block and the clock generator were then given, with the specification, the whole plan and the landed project, to one reviewer who had no part in them.
+Cases 26 to 28 come from runs on clean clones of that landing.
+Cases 29 to 32 come from reading and hand calculation, and the delay chain of case 31 and the counter width of case 29 were checked against the clock generator's netlist and the sequencer's RTL.
+The runs named in the last column are recorded in doc/sweeps.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - The chain configuration listed both gain-5 layout slips as faults of the sign-off tool. Its rule that a netlist named by ``extracted`` must match the schematic is documented, and it simulates its own extraction of a slipped layout. On that extraction the Miller slip gave amp_dm_pm = -0.6 deg at fast_hot against 69.4 deg clean.
+     - high
+     - Each patch of a drawn-block fault also removes that block's ``extracted`` line, so the chain benches simulate signoff's own extraction of the slipped block.
+     - faults check of signoff/alfos.toml at every corner: amp_dm_pm -0.57 deg at fast_hot under the Miller slip and model_gain_vv 89.2 to 89.4 V/V under the Cs2 slip (23:00 UTC run, before case 28's change), and the CI run of the landing
+   * - 27
+     - The model bench gave the model the CDS output common mode of the transistor gain run that it was compared with. Under the Cs2 slip the model's own gain was 89.35 V/V against the transistors' 83.56 V/V, and the two agreed (0.12 %) only through that input.
+     - high
+     - The model takes no figure of the transistor run. The chain's common mode settles before the first sample (case 28).
+     - model rows at every corner; the Cs2 slip by hand on signoff's extraction in both ranges
+   * - 28
+     - The CDS output common mode started near VDD and halved once a period, so the gain deck read a step of -103 mV across the spin edge against -21.6 mV settled, and the first samples after the warm-up carried a few microvolts at the plate.
+     - medium
+     - Cr is four units per side, four times Cc, so the error falls to a fifth each period. The array gained a row of eight units.
+     - startup_cm row at every corner (0.26 to 0.30 mV against 10 mV in the 23:21 UTC run)
+   * - 29
+     - More warm-up periods alone need nine to reach 10 mV, which puts the start-up count at 11 against the locked 10, and the three-bit warm-up counter truncates 9 to 1.
+     - high
+     - Not taken. The chain keeps four warm-up periods.
+     - startup and range_startup rows; logic bench
+   * - 30
+     - A refresh capacitor of three times Cc leaves 11.7 mV at tt and 12.9 mV at fast_hot after four shares, over 10 mV.
+     - medium
+     - Four times Cc, about 5 mV after four shares and 1 mV after the five that precede the first strobe.
+     - startup_cm row
+   * - 31
+     - The planned clock-generator slip, the gap delay tapped one stage early, inverts p1_fb, so p2 becomes a runt or never rises, and the gap bench stops, which is a crash and not a catch.
+     - medium
+     - The slip bypasses both long delay stages, which keeps the polarity, and is run by hand on signoff's extraction before it lands.
+     - not built yet, since the clock generator is not drawn (signoff/pending)
+   * - 32
+     - The CI budget counted benches on merged netlists only. Faults on drawn blocks run on signoff's own extraction after every other check, and the model bench took 177 s a corner there, so the gain-5 faults and the clock slip could add 210 to 530 s.
+     - medium
+     - ``signoff run --only faults`` is timed with every new patch and its time is counted with the benches.
+     - fault times in doc/sweeps.md; CI time of each configuration, printed by .ci/run

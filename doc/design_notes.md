@@ -29,6 +29,7 @@ Each entry is a failure met while designing, with its cause and the fix. Block f
 - **OTA gain at 125 C.** The sinks sat at the edge of saturation at sf, 125 C and 4.5 V (74.7 dB). A narrower bottom diode in the ncas stack lets the bias follow the sinks' overdrive. The gain is now at least 79.6 dB over the crossings run.
 - **Virtual-ground leakage.** A 2 um NMOS autozero switch leaked 16.6 pA per side at fast_hot. A 1 um switch halves it with no change in phase margin.
 - **Transient abort.** The block testbench stopped with "timestep too small" at the pa falling edge at slow_cold. That bench uses gear integration.
+- **Common mode still moving at the first sample.** With a refresh capacitor Cr equal to the hold capacitor Cc, a common-mode error of the CDS output halved once a period. From supplies at 0 V the output common mode was still 19.4 mV off its settled level at the first sample strobe (start-up bench at tt, merged netlists), and after a reset with the supplies already up it started near VDD, so the gain deck read a common-mode step of -103 mV across the spin edge where the settled stage gives about -22 mV. A matched gain-5 stage rejects that, but the model could be compared with those readings only by borrowing the transistor run's common mode, and the nine warm-up periods that would settle it put the start-up count past 10. Cr is now four units per side, so the error falls to a fifth each period (0.17 mV at the first strobe, schematic stage at tt). We chose this over a precharge of Cc while reset holds the sequencer, which needs a reset output of the sequencer, a level shifter in the clock generator, precharge switches and ports in the CDS stage and a new port of alfos_top. The cost is one more array row of eight MIM units (5.6 % of the stage's area) and 0.6 pF more load on each CDS output during p2 (Recorded sweeps, common mode at start-up).
 
 ## Drawn CDS stage (layout/alfos_cds.tcl)
 
@@ -41,6 +42,7 @@ Figures in this section come from `signoff run` or `signoff extract` on scratch 
 - **Virtual ground to output in the switch row.** The first switch row gave 0.83 fF from vgn to OUTP, because the autozero pair's leads ran side by side up to a strap and the generator's full-length metal1 on the 4 um PMOS added 0.37 fF. The vgn strap now lands on the PMOS source and the PMOS has metal1 on the middle quarter of its diffusions only (0.46 fF).
 - **Erase took a via with it.** Opening the VSS shield round a vgn via stack with `erase metal3` also removed the stack's via2, because Magic erases a contact together with its residue layer. The NMOS source fell off vgn in LVS. The shield is now drawn round the opening.
 - **Mirrored half on the wrong side.** A sign error put each half of the switch row at the other half's position, and LVS reported vgn, vgp, OUTP and OUTN shorted. The P-side devices are placed at negative x and mirrored.
+- **Ring row on the input line.** With the eight Cr units in a new bottom row of the array, the bottom ring row turned its plate rather than its tab towards the band below the array, 0.6 um above the INP line on metal3, where capm needs 1.34 um and the bottom plate 1.2 um (22 capm.11 errors in Magic, 5 capm.2b_a in KLayout). The ring row was raised by 0.625 um.
 - **Via3 too long at the virtual grounds.** The top cell first put a via3 on every top-plate net where it meets the switch row. The switch row already brings vgn and vgp up to its edge on metal4 with its own via3, and the two overlapping cuts failed via3.1_b (maximum via3 length) in KLayout. The top cell now places a via3 only on cmc, crcp and crcn.
 
 ## Gain-5 stage (alfos_gain5, alfos_ota_miller)
@@ -68,6 +70,7 @@ Figures in this section come from Magic's full rules run on a flattened copy of 
 - **Chain runs twice as long.** Once both stages were drawn, a clean-clone CI run of bb63528 took 5,219 s on 8 cores, against 921 s before. Magic extracts each finger as a device, and the gain-5 stage's 278 devices doubled every chain run again (offset 56 to about 150 s a run at tt). `make layout` now extracts each stage flat with Magic and merges the parallel fingers of each device into one multi-finger device (scripts/extract.tcl, scripts/stage_netlist.py), which halves every run and moves no figure beyond the benches' scatter (Recorded sweeps, run time with both stages drawn). Magic names an unlabelled net by its position, so the CDS stage's vgn, vgp, cmc and cmref, which the benches and the model read, are now labelled in its top cell.
 - **Loop benches without an operating point.** In the same CI run the frozen-phase loop benches found no operating point at tt. ngspice started each try from the state of the one before, so which try converged hung on the order, and a try that ended in a failed transient operating point voided the run. The decks' checks also let a run with no operating point go on, because ngspice takes a condition it can't read as false. Each try now resets the circuit, and every check fails in its else branch (Recorded sweeps, operating point of the loop benches).
 - **Cs2 slip with a floating plate.** The first layout form of the Cs2 fault left one unit's trunk out, so its bottom plate floated, and the model's open-loop deck of the gain-5 stage stopped on a singular matrix at that node instead of failing its row. The slip now draws that trunk to the VSS line in place of the INP line, which keeps the plate on a net. The chain configuration simulates the project's netlists, which signoff refuses when they do not match the schematic, so both gain-5 slips are also planted in the stage's own configuration (Recorded sweeps, layout slips of the gain-5 stage).
+- **Slips that reached no chain bench.** Because of that rule neither slip reached a chain bench, and both stood open in signoff/pending as faults of the tool. The rule is documented, so they were faults of ours. Each patch now also removes the stage's `extracted` line from the chain configuration, and signoff then simulates its own extraction of the slipped stage finger by finger. Every fault planted in a drawn block follows this rule, and the benches that such a fault aims at must run on both netlists (Recorded sweeps, layout slips of the gain-5 stage).
 
 The stage is 25,665 um2, with 278 extracted devices (222 MOS fingers, 44 MIM units including 24 dummies, 12 resistor bars) and 2,499 fF of extracted wiring. As in the CDS stage, about 9.4 fF per MIM unit between its own plates is reported as wiring, so every unit carries the same share and the ratios keep. The extraction gives 0.64 fF from groundn to OUTP and 0.74 fF from groundp to OUTN, against 200 fF of Cf2. groundn and groundp have 27.6 and 27.5 fF to VSS, 12.6 fF each to the tail and 11.0 and 9.8 fF to VDD.
 
@@ -91,7 +94,8 @@ Figures in this section come from `signoff sim` runs of the model bench at tt on
 - **Block transient far from its common mode.** The CMFB hold node of the CDS stage has no DC path, so the operating point of the transient put it near 0 V and the outputs at 3.97 V. The common mode halved its error every period and was still 0.3 to 0.9 V high in the periods that were read, where the OTA has less gain, and the closed-loop gain read 0.107% short of the capacitor ratio. The deck now starts cmc at the level that the DC run settles to (`.ic`), and the outputs start within 3 mV of VCM1.
 - **Fitted capacitance on the wrong side.** The gain-5 block's closed-loop gain was 0.098% short of its ratio, where its open-loop gain of 33,800 and feedback factor of 0.166 give 0.018%. Fitting the rest as device capacitance from the virtual grounds to ground needed 5.4 pF and found no root within the bounds. The input pair's gate-drain overlap ends on drains that follow the output through the second stage, so it acts as a little more Cf. Fitted there, it is 0.16 fF for the gain-5 stage and 0.14 fF for the CDS stage.
 - **Sampled noise that cancels.** The first noise model read the CDS stage's kT/C on Cs into the output. The charge that the CDS autozero stores is in both readings that the gain-5 stage takes, so it cancels, and what is read twice is the plate and the CDS OTA through the closed-loop bandwidth, at the gain-5 reference and at the sample. A pytest case checks the cancellation.
-- **Model gain under the model fault.** With one Cs2 unit left out on the OUTP side, the model gave 88.77 V/V and the transistors 84.47 V/V at +50 mT and 90.38 V/V at -50 mT, 3.99% apart (model bench and probe copies of the gain deck at tt, on a scratch copy of 6d74173 with the slip). The model held the CDS output common mode at one level, but in the chain it falls between the gain-5 reference and the sample, and unequal Cs2 turns that into a differential error (0.225 of the step in the transistor runs). In steady state the CMFB's share on p2 lowers it by 21.6 mV. The gain deck also starts with the CDS outputs at VDD, and that error halves only once a period, so the periods that it reads carry steps of 130 and 77 mV at +50 mT and 36 and 29 mV at -50 mT. A fit of the transistor outputs against the step left 88.73 V/V, within 0.05% of the model. The model now takes the step from its CDS block run, and for the comparison the bench gives it the CDS output common mode that the transistor run had at the same readings. With the slip and the range bank the model then agrees within 0.27% (0.08% in range mode), where the block's step alone leaves 7.8% at +50 mT (Recorded sweeps, section on the model in range mode and under the Cs2 slip). A matched gain-5 stage rejects the unsettled common mode, and the chain benches still read it, which stays open.
+- **Model gain under the model fault.** With one Cs2 unit left out on the OUTP side, the model gave 88.77 V/V and the transistors 84.47 V/V at +50 mT and 90.38 V/V at -50 mT, 3.99% apart (model bench and probe copies of the gain deck at tt, on a scratch copy of 6d74173 with the slip). The model held the CDS output common mode at one level, but in the chain it falls between the gain-5 reference and the sample, and unequal Cs2 turns that into a differential error (0.225 of the step in the transistor runs). In steady state the CMFB's share on p2 lowers it by 21.6 mV. The gain deck also starts with the CDS outputs at VDD, and that error halves only once a period, so the periods that it reads carry steps of 130 and 77 mV at +50 mT and 36 and 29 mV at -50 mT. A fit of the transistor outputs against the step left 88.73 V/V, within 0.05% of the model. The model now takes the step from its CDS block run, and for the comparison the bench gives it the CDS output common mode that the transistor run had at the same readings. With the slip and the range bank the model then agrees within 0.27% (0.08% in range mode), where the block's step alone leaves 7.8% at +50 mT (Recorded sweeps, section on the model in range mode and under the Cs2 slip). A matched gain-5 stage rejects the unsettled common mode, and the chain benches still read it.
+- **Model compared on the transistor run's own common mode.** That input made the agreement under the slip lean on the very run it was judged against: at tt the model's own gain was 89.35 V/V against the transistors' 83.56 V/V. Once the CDS refresh capacitor was four times the hold capacitor (CDS stage section), the gain deck read a settled chain, and the bench stopped passing any transistor figure into the model. Under the slip the model then agreed with the transistors within 0.17 to 0.39 % (0.07 to 0.14 % in range mode) at the three corners (Recorded sweeps, Cs2 slip on the settled chain).
 - **Bank gates on ideal sources.** The gain-5 block transient stopped at 10 us with 'timestep too small' on the branch of the source that held prb, once pr and prb were driven straight from voltage sources. They now get the 200 Ohm of the other phase sources, and the deck runs at tt (model bench run of the range-mode work).
 
 ## Temperature sensor (alfos_temp, layout/alfos_temp.tcl)

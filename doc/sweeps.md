@@ -394,7 +394,69 @@ The same runs showed a fault in the decks' own checks: when an op failed outrigh
 
 The chain configuration names the project's netlists with `extracted`, and signoff simulates such a netlist only when it matches the schematic. A planted layout slip therefore reaches no chain bench: in a scratch copy with tests/faults/gain5_cs2_short.patch applied, `make layout` built the slipped netlist and `signoff sim signoff/alfos.toml model` stopped with "build/merged/alfos_gain5.spice is not an extraction of this cell" (17:14 UTC), and likewise amp_loop under miller_cap_small. Both slips are therefore also planted in signoff/alfos_gain5.toml, where signoff simulates its own extraction of the slipped layout: `signoff run signoff/alfos_gain5.toml` (17:24 UTC, 30 s) caught the Cs2 slip on gain5_gain (4.478 to 4.484 V/V, 1.124 V/V in range mode, at the three corners) and the Miller slip on LVS. The Miller slip leaves the stage gain at 4.975 to 4.983 V/V, so only a loop bench of the chain sees it.
 
-By hand, a scratch copy with the Cs2 slip and the gain-5 stage's `extracted` line taken out of signoff/alfos.toml, so that signoff simulated its own extraction of the slipped stage beside the merged CDS stage, ran the model bench at tt (17:43 UTC): model 89.349 V/V against the transistors' 83.559 V/V at the common mode of their own run (gain_error_pct = 0.1245), and 22.408 against 22.042 V/V in range mode (range_gain_error_pct = -0.0161). model_gain_vv and model_range_gain_vv missed, as the fault requires, and the model agrees with the slipped transistors within 0.5 % in both ranges. The two chain faults stay in signoff/pending with this record.
+By hand, a scratch copy with the Cs2 slip and the gain-5 stage's `extracted` line taken out of signoff/alfos.toml, so that signoff simulated its own extraction of the slipped stage beside the merged CDS stage, ran the model bench at tt (17:43 UTC): model 89.349 V/V against the transistors' 83.559 V/V at the common mode of their own run (gain_error_pct = 0.1245), and 22.408 against 22.042 V/V in range mode (range_gain_error_pct = -0.0161). model_gain_vv and model_range_gain_vv missed, as the fault requires, and the model agreed with the slipped transistors within 0.5 % in both ranges, but only through the common mode of their own run. The two chain faults then stood in signoff/pending with this record.
+
+### Both slips in the chain configuration
+
+signoff's rule is documented, so the two slips were faults of ours and not of the tool. Each patch now also removes the gain-5 stage's `extracted` line from signoff/alfos.toml, and signoff simulates its own extraction of the slipped stage finger by finger (222 MOS fingers) in the patched copy. `signoff run signoff/alfos.toml --only faults -j 4` ran on 2026-12-23 from 22:59 to 23:20 UTC on the working tree of commit 51b8676 with the new patches, before the CDS stage's refresh capacitor grew (next section). Each fault's log named the slipped netlist: the Miller capacitors read w = 12.2 um in its alfos_gain5.spice, and the model bench's netlist held the Cs2 unit on VSS.
+
+| Fault | Row | Figures under the fault | Time of its rows |
+|---|---|---|---|
+| miller_cap_small | amp_dm_pm | -0.571 deg at fast_hot, 3 of 6 values under 60 deg (74.9 deg at best) | 199 s |
+| gain5_cs2_short | model_gain_vv | 89.22 to 89.42 V/V at the three corners | 883 s |
+| az_amp_short, tcomp_rounding | logic | caught | a few seconds |
+
+The faults shared four cores. `--only faults` also starts a clean run of every row on one core, to show that each row passes without the fault, and we stopped that run after the faults had ended. Under the Cs2 slip the model bench's log gave gain_error_pct = 16.7 to 20.3 % (model against transistors), because the gain deck still read a CDS common-mode step of -92 to -118 mV at +50 mT, where the block run gives -16 to -31 mV, and the model no longer takes the transistor run's common mode (next section). The CI run's fault times are in the README.
+
+### Cs2 slip on the settled chain
+
+With the refresh capacitor of four units (next section) the gain deck reads a settled chain. A scratch copy of commit ae05f33 with tests/faults/gain5_cs2_short.patch applied, so that signoff simulated its own extraction of the slipped gain-5 stage beside the merged CDS stage, ran `signoff sim signoff/alfos.toml model --corner tt,slow_cold,fast_hot -j 3` on 2026-12-23 from 23:29 to 23:38 UTC. The model takes its parameters from its block runs alone. Its gain against the transistor gain deck at each field sign, worked out from each corner's parameters.json and records:
+
+| Corner | +50 mT, model / transistors | -50 mT | +200 mT, range mode | -200 mT, range mode | CDS common-mode step, block run / gain run at + and - |
+|---|---|---|---|---|---|
+| tt | 85.921 / 85.704 V/V (+0.254 %) | 92.848 / 92.775 V/V (+0.079 %) | 22.200 / 22.183 V/V (+0.080 %) | 22.634 / 22.623 V/V (+0.049 %) | -21.30 / -21.86, -20.10 mV |
+| slow_cold | 86.974 / 86.824 V/V (+0.172 %) | 91.921 / 91.796 V/V (+0.136 %) | 22.266 / 22.251 V/V (+0.065 %) | 22.576 / 22.560 V/V (+0.070 %) | -15.19 / -15.58, -13.91 mV |
+| fast_hot | 84.231 / 84.265 V/V (-0.041 %) | 94.280 / 93.912 V/V (+0.392 %) | 22.086 / 22.084 V/V (+0.008 %) | 22.716 / 22.685 V/V (+0.136 %) | -30.94 / -29.59, -27.58 mV |
+
+The bench printed gain_error_pct = 0.254, 0.172 and 0.392 and range_gain_error_pct = 0.080, 0.070 and 0.136, so the model agrees with the slipped transistors within 0.5 % in both ranges at every corner, while model_gain_vv (89.26 to 89.45 V/V) and model_range_gain_vv (22.40 to 22.42 V/V) miss as the fault requires. What is left is mostly the difference between the CDS common-mode step of the block run and that of the chain, up to 1.4 mV, which the one-sided slip turns into a differential error of about its own size at the output.
+
+### Model and loop benches on both netlists
+
+The benches that the two slips aim at ran at the three corners on the commit ae05f33 tree with both netlists of the gain-5 stage (2026-12-23, 23:21 to 23:31 UTC): on the project's merged netlist with `signoff sim signoff/alfos.toml startup model amp_loop --corner tt,slow_cold,fast_hot -j 5`, and on signoff's own extraction, finger by finger, with `signoff sim` of model and amp_loop on a copy whose gain-5 `extracted` line was removed (`-j 3`). Both ran at once on the 8 cores.
+
+| Corner | Model gain, merged / own | Transistor gain | model_gain | range_gain_error_pct | Deficit ratio | amp_dm_pm | amp_cm_pm |
+|---|---|---|---|---|---|---|---|
+| tt | 99.309 / 99.309 V/V | 99.309 / 99.309 V/V | 0.0049 / 0.0048 % | 0.0082 / 0.0082 % | 0.9992 / 0.9992 | 78.21 / 78.29 deg | 89.27 / 89.27 deg |
+| slow_cold | 99.380 / 99.380 V/V | 99.376 / 99.376 V/V | 0.0134 / 0.0129 % | 0.0145 / 0.0150 % | 0.9939 / 0.9940 | 83.76 / 83.67 deg | 91.15 / 91.13 deg |
+| fast_hot | 99.166 / 99.165 V/V | 99.161 / 99.160 V/V | 0.0158 / 0.0169 % | 0.0083 / 0.0082 % | 0.9946 / 0.9942 | 69.36 / 69.46 deg | 87.46 / 87.47 deg |
+
+Both netlists give the same figures within the benches' scatter, and amp_loop found its operating points at every corner on both. With the cores shared, the model bench took 297 to 326 s a corner on the merged netlist and 514 to 563 s on signoff's extraction, and amp_loop 36 to 58 s and 28 to 76 s.
+
+## Common mode at start-up
+
+The switched-capacitor CMFB of the CDS stage shares its refresh capacitors Cr with the hold capacitors Cc on p2, so a common-mode error of the output falls to Cc / (Cc + Cr) of itself at every share. With Cr = Cc it halved once a period. After a reset with the supplies already up, the chain benches started with the CDS outputs near VDD, and the gain deck read a common-mode step of -103 mV across the spin edge against about -22 mV settled. From supplies at 0 V the error was about 0.6 V when reset was released.
+
+The start-up deck now writes the CDS outputs, and its post prints the distance of their common mode at the first sample strobe after reset from its mean at the samples of periods 11 and 12, the last two before VDD18 falls (row startup_cm, at most 10 mV at every corner). The runs were `signoff sim signoff/alfos.toml startup` on 2026-12-23, on commit 51b8676 and on scratch copies of it with the CDS schematic changed, and then on commit ae05f33 with the redrawn stage.
+
+| Run | Cr | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| merged netlists, 22:51 UTC | Cc | 19.447 mV | | |
+| schematic stages (`--schematic`), 22:54 UTC | Cc | 14.857 mV | | |
+| schematic stages, 22:54 UTC | 4 Cc | 0.174 mV | | |
+| merged netlists of the redrawn stage, 23:21 UTC | 4 Cc | 0.264 mV | 0.300 mV | 0.287 mV |
+
+In the last run the common mode just before the release of reset and at the end of each of the next four periods was 2.5576, 2.0987, 2.0072, 1.9871 and 1.9827 V at tt against 1.9815 V settled, so the error falls to about a fifth each period, as Cc / (Cc + 4 Cc) gives. The start-up counts stayed at 6 periods after the supplies come up and 1 period after VDD18 returns, at every corner. The two schematic runs ran side by side and took 193 and 195 s, so the three more units per side cost no bench time.
+
+We weighed the two ways that the plan leaves open before drawing:
+
+| | Precharge of Cc while reset holds the sequencer | Cr of four units per side |
+|---|---|---|
+| Blocks changed | sequencer (a reset output, its bench and the flow), clock generator (one more level shifter), CDS stage (precharge switches, two ports, switch row redrawn), alfos_top and the harness | CDS stage (three more units per side, one more array row) |
+| Area | a few switches and a shifter | 1,758 um2 more, 5.6 % of the stage (31,439 to 33,197 um2) |
+| Load | switch junctions on the outputs and on cmc | 0.6 pF more on each CDS output during p2 (Cc + Cr from 0.4 to 1.0 pF), and 0.6 pF more per side on VCM1 when p1 rises |
+| Bench time | none expected | none measured (above) |
+
+Three times Cc with a fifth warm-up period would also meet the row (about 4 mV), but it moves the start-up count to 7 and every bench's warm-up with it. The four-unit Cr changes one block, so it was taken. A larger Cr also lowers the hold node's kT/C noise, which is common mode in any case. With Cr = 4 Cc the CDS gain at the stage bench moved from 19.932 to 19.944 V/V at tt (signoff/alfos_cds.toml), and the extraction gives 1.48 fF (0.77 fF before) from each virtual ground to the other side's Cr top plate, which faces the lowest top-plate bus, and 0.15 fF (0.02 fF before) to the other side's Cr bottom plate.
 
 ## Plate over temperature
 
