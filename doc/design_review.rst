@@ -197,7 +197,7 @@ The runs named in the last column are recorded in doc/sweeps.md.
      - The chain configuration listed both gain-5 layout slips as faults of the sign-off tool. Its rule that a netlist named by ``extracted`` must match the schematic is documented, and it simulates its own extraction of a slipped layout. On that extraction the Miller slip gave amp_dm_pm = -0.6 deg at fast_hot against 69.4 deg clean.
      - high
      - Each patch of a drawn-block fault also removes that block's ``extracted`` line, so the chain benches simulate signoff's own extraction of the slipped block.
-     - faults check of signoff/alfos.toml at every corner: amp_dm_pm -0.57 deg at fast_hot under the Miller slip and model_gain_vv 89.2 to 89.4 V/V under the Cs2 slip (23:00 UTC run, before case 28's change), and the CI run of the landing
+     - faults check of signoff/alfos.toml at every corner: amp_dm_pm -0.57 deg at fast_hot under the Miller slip and model_gain_vv 89.2 to 89.4 V/V under the Cs2 slip (run of 22:59 to 23:20 UTC, before case 28's change); the CI run of 17530aa caught all four faults of the configuration
    * - 27
      - The model bench gave the model the CDS output common mode of the transistor gain run that it was compared with. Under the Cs2 slip the model's own gain was 89.35 V/V against the transistors' 83.56 V/V, and the two agreed (0.12 %) only through that input.
      - high
@@ -207,7 +207,7 @@ The runs named in the last column are recorded in doc/sweeps.md.
      - The CDS output common mode started near VDD and halved once a period, so the gain deck read a step of -103 mV across the spin edge against -21.6 mV settled, and the first samples after the warm-up carried a few microvolts at the plate.
      - medium
      - Cr is four units per side, four times Cc, so the error falls to a fifth each period. The array gained a row of eight units.
-     - startup_cm row at every corner (0.26 to 0.30 mV against 10 mV in the 23:21 UTC run)
+     - startup_cm row at every corner (0.26 to 0.30 mV against 10 mV in the CI run of 17530aa)
    * - 29
      - More warm-up periods alone need nine to reach 10 mV, which puts the start-up count at 11 against the locked 10, and the three-bit warm-up counter truncates 9 to 1.
      - high

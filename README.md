@@ -11,54 +11,57 @@ ALFOS is the Hall-plate readout of an automotive linear current-sensor IC on SKY
  RANGE pin ----------^    `--- sample (converter strobe)
 ```
 
-The analog blocks are hand-written SPICE on the PDK's 5 V devices (g5v0d10v5) under `cells/`, one block a file. Both switched-capacitor stages are also drawn, each by one Magic script that places the kit's device generators and routes them, with the geometry procedures that both share in `layout/geometry.tcl`. `layout/alfos_cds.tcl` draws the CDS stage (folded-cascode OTA with a common-centroid input pair, a common-centroid array of 48 MIM units in a dummy ring, the switch row), and `layout/alfos_gain5.tcl` the gain-5 stage (two-stage Miller OTA with its CMFB sense pairs, matched Miller capacitors, one common-centroid array of Cs2, Cf2 and the range bank in a dummy ring, the switch row). Every chain testbench simulates both stages as extracted: `make layout` extracts each flat with Magic (capacitance only, `scripts/extract.tcl`) and merges the parallel fingers of each device into one multi-finger device (`scripts/stage_netlist.py`), which halves a chain run and moves no figure beyond the benches' scatter (doc/sweeps.md); signoff checks that each netlist matches its schematic. The sequencer is synthesisable SystemVerilog in `rtl/`, and the chain testbenches run it from the RTL in Icarus through ngspice's d_cosim. The first parts of the temperature compensation that the specification names as later work are built: a delta-VBE temperature sensor (`cells/alfos_temp.sp`, drawn by `layout/alfos_temp.tcl`), signed off alone and not yet part of the chain, and a compensation block (`rtl/alfos_tcomp.sv`) that scales the Hall code by a polynomial in temperature and is routed with the sequencer as one digital top (`rtl/alfos_digital.sv`). The bench plate takes the n-well's temperature coefficients and a sensitivity coefficient, zero by default. The plate is a bench model (`benches/plate.sp`) of eight resistors and four current-controlled sources, 7.5 kOhm across each contact pair, 0.082 /T, with +/-4.36 mV of offset at 200 uA.
+The analog blocks are hand-written SPICE on the PDK's 5 V devices (g5v0d10v5) under `cells/`, one block a file. Both switched-capacitor stages are also drawn, each by one Magic script that places the kit's device generators and routes them, with the geometry procedures that both share in `layout/geometry.tcl`. `layout/alfos_cds.tcl` draws the CDS stage (folded-cascode OTA with a common-centroid input pair, a common-centroid array of Cs, Cf and the CMFB's hold capacitors in a dummy ring, a row of CMFB refresh capacitors, the switch row), and `layout/alfos_gain5.tcl` the gain-5 stage (two-stage Miller OTA with its CMFB sense pairs, matched Miller capacitors, one common-centroid array of Cs2, Cf2 and the range bank in a dummy ring, the switch row). Every chain testbench simulates both stages as extracted: `make layout` extracts each flat with Magic (capacitance only, `scripts/extract.tcl`) and merges the parallel fingers of each device into one multi-finger device (`scripts/stage_netlist.py`), which halves a chain run and moves no figure beyond the benches' scatter (doc/sweeps.md); signoff checks that each netlist matches its schematic. The sequencer is synthesisable SystemVerilog in `rtl/`, and the chain testbenches run it from the RTL in Icarus through ngspice's d_cosim. The first parts of the temperature compensation that the specification names as later work are built: a delta-VBE temperature sensor (`cells/alfos_temp.sp`, drawn by `layout/alfos_temp.tcl`), signed off alone and not yet part of the chain, and a compensation block (`rtl/alfos_tcomp.sv`) that scales the Hall code by a polynomial in temperature and is routed with the sequencer as one digital top (`rtl/alfos_digital.sv`). The bench plate takes the n-well's temperature coefficients and a sensitivity coefficient, zero by default. The plate is a bench model (`benches/plate.sp`) of eight resistors and four current-controlled sources, 7.5 kOhm across each contact pair, 0.082 /T, with +/-4.36 mV of offset at 200 uA.
 
 ## Results
 
 Both switched-capacitor stages are drawn, and every chain figure below is simulated with both extractions (capacitance only, the fingers of each device merged) in the whole chain. The other blocks are schematic with estimated wire loads and junction areas on every MOS. The model rows come from the behavioural model (`alfos/model.py`), whose parameters its bench takes from block runs at the same corner. The noise figure is an estimate from .noise in a frozen amplifying phase, because ngspice has no periodic noise analysis. It leaves out sampled noise and puts back the channel noise of the two sense switches as 4kT Ron, since the PDK's fully-on 5 V NMOS gives undefined noise. The model gives the sampled noise instead (doc/datasheet.md).
 
-All figures are from `.ci/run` in a clean clone of commit 68edfad on 2026-12-23, with an empty HOME, which took 1009 s on 8 cores (907 s for signoff/alfos.toml, 26 s for signoff/alfos_cds.toml, 44 s for signoff/alfos_gain5.toml, 13 s for signoff/alfos_temp.toml), and from the spec/table.md of each configuration. Every row of the chain configuration was met (33 of 33 items). The chain configuration ended with SIGNOFF OPEN, because its two gain-5 layout faults are open in `signoff/pending`: signoff simulates the project's netlist of a stage only when it matches the schematic, so a slipped layout reaches no chain bench. The same two slips are caught in the gain-5 stage's own configuration, and the chain configuration caught its two logic faults (the sequencer's and the compensation block's). The three block configurations ended with SIGNOFF PASS, the two stages with their layout faults caught.
+All figures are from `.ci/run` in a clean clone of commit 17530aa on 2026-12-23, with an empty HOME, which took 2,940 s on 8 cores (2,778 s for signoff/alfos.toml, 42 s for signoff/alfos_cds.toml, 67 s for signoff/alfos_gain5.toml, 19 s for signoff/alfos_temp.toml), and from the spec/table.md of each configuration. Every configuration ended with SIGNOFF PASS. The chain configuration met all 34 of its rows and caught all four planted faults (the sequencer's and the compensation block's logic faults, and both gain-5 layout slips, which it simulates from signoff's own extraction of the slipped stage). The two stages caught their layout faults in their own configurations too.
+
+That run is above the 30 minutes that CI aims at. The faults on signoff's own extraction of the gain-5 stage take 496 s of it. The rows took 2,268 s, about 2.7 times the whole chain configuration's 826 s in the clean-clone run of the previous landing (b93c290) that the fourth design review made on another machine. Run side by side on this machine, the gain bench took 155 s on that landing's netlists and 150 s on this one's (79 and 87 s alone), so the change of design does not account for it (doc/sweeps.md, CI time).
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.751 % | extracted stages, tt |
-| Chain error at every corner (function) | at most 5 % | 0.916 % | extracted stages, fast_hot |
-| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -6.81 to +3.70 uV | extracted stages, tt |
-| Residual offset at the extremes (offset_corners) | within +/-100 uV | -4.62 to +0.30 uV | extracted stages, slow_cold and fast_hot |
-| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.01 to 99.37 V/V | extracted stages, all corners |
-| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 86.8 dB | extracted stages, fast_hot |
-| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 86.4 dB | extracted stages, tt |
+| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.707 % | extracted stages, tt |
+| Chain error at every corner (function) | at most 5 % | 0.871 % | extracted stages, fast_hot |
+| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -4.32 to +4.16 uV | extracted stages, tt |
+| Residual offset at the extremes (offset_corners) | within +/-100 uV | -2.00 to +0.56 uV | extracted stages, slow_cold and fast_hot |
+| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.13 to 99.40 V/V | extracted stages, all corners |
+| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 111.1 dB | extracted stages, slow_cold |
+| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 104.7 dB | extracted stages, tt |
 | Input-referred noise at 100 kHz, .noise estimate (noise) | at most 40 nV/rtHz | 18.47 nV/rtHz | extracted stages, fast_hot |
 | Step 0 to 50 mT (step) | at most 3 periods | 2 periods | extracted stages, all corners |
-| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.987 mA | extracted stages, tt |
+| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.988 mA | extracted stages, tt |
 | Start-up, and VDD18 lost and restored (startup) | at most 10 periods | 6 and 1 periods | extracted stages, all corners |
+| CDS output common mode at the first sample after power-up, from its settled level (startup_cm, own row) | at most 10 mV | 0.30 mV | extracted stages, slow_cold |
 | CDS differential phase margin (cds_dm_pm) | at least 60 deg | 81.3 deg | extracted stages, fast_hot |
-| CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 87.1 deg | extracted stages, fast_hot |
+| CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 82.4 deg | extracted stages, fast_hot |
 | Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 69.4 deg | extracted stages, fast_hot |
 | Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.5 deg | extracted stages, fast_hot |
-| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 91.8 dB | extracted stages, fast_hot |
-| Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 93.5 dB | extracted stages, tt |
+| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 115.2 dB | extracted stages, tt |
+| Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 105.0 dB | extracted stages, tt |
 | Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | 0.00028 % | model, fast_hot |
-| Model against transistors on gain (model_gain) | within +/-0.5 % | -0.011 to +0.018 % | model and extracted stages, all corners |
-| Model gain (model_gain_vv, own row) | 97.5 to 102.5 V/V | 99.12 to 99.35 V/V | model, all corners |
-| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.996 to 1.007 | model and extracted stages, all corners |
-| Range gain at +/-200 mT (range_gain, own row) | 24.375 to 25.625 V/V | 24.874 to 24.900 V/V | extracted stages, all corners |
-| Range chain error at tt, -200/0/+200 mT (range_function_tt, own row) | at most 2.5 % of full scale | 0.426 % | extracted stages, tt |
+| Model against transistors on gain (model_gain) | within +/-0.5 % | +0.005 to +0.016 % | model and extracted stages, all corners |
+| Model gain (model_gain_vv, own row) | 97.5 to 102.5 V/V | 99.17 to 99.38 V/V | model, all corners |
+| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.994 to 0.999 | model and extracted stages, all corners |
+| Range gain at +/-200 mT (range_gain, own row) | 24.375 to 25.625 V/V | 24.885 to 24.909 V/V | extracted stages, all corners |
+| Range chain error at tt, -200/0/+200 mT (range_function_tt, own row) | at most 2.5 % of full scale | 0.385 % | extracted stages, tt |
 | RANGE toggled, periods to the new range's value (range_change, own row) | at most 2 periods | 2 periods | extracted stages, all corners |
 | 400 mT in the +/-50 mT range, then 25 mT (overrange, own row) | at most 3 periods | 1 period | extracted stages, all corners |
 | Start-up with RANGE high (range_startup, own row) | at most 10 periods | 6 periods | extracted stages, all corners |
-| Range-mode offset, 5 mismatch samples (range_offset, own row) | within +/-100 uV | -4.75 to +1.42 uV | extracted stages, tt |
-| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -4.63 to +0.19 uV | extracted stages, slow_cold and fast_hot |
-| Model range gain (model_range_gain_vv, own row) | 24.375 to 25.625 V/V | 24.877 to 24.901 V/V | model, all corners |
-| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | -0.0119 to -0.0034 % | model and extracted stages, all corners |
+| Range-mode offset, 5 mismatch samples (range_offset, own row) | within +/-100 uV | -2.67 to +1.34 uV | extracted stages, tt |
+| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -1.84 to +0.46 uV | extracted stages, slow_cold and fast_hot |
+| Model range gain (model_range_gain_vv, own row) | 24.375 to 25.625 V/V | 24.888 to 24.910 V/V | model, all corners |
+| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | +0.008 to +0.015 % | model and extracted stages, all corners |
 | Model nonlinearity over +/-200 mT (range_linearity, own stretch row) | at most 0.1 % | 0.0035 % | model, slow_cold |
 | Sense-to-bias gap at the spin matrix (sense_bias_gap, own row) | at least 3 ns | 14.4 ns | schematic clock generator and spin matrix in the chain, all corners (worst at tt) |
-| Compensated sensitivity at -40 C after the trim at 27 C and 125 C, alpha 1e-3 /K (tcomp_error, own row) | within +/-0.5 % | -0.022 to -0.003 % (raw drift -6.68 to -6.67 %) | extracted stages, sensor beside the chain, RTL in Icarus, all corners |
+| Compensated sensitivity at -40 C after the trim at 27 C and 125 C, alpha 1e-3 /K (tcomp_error, own row) | within +/-0.5 % | -0.030 to -0.005 % (raw drift -6.67 to -6.66 %) | extracted stages, sensor beside the chain, RTL in Icarus, all corners |
 | Logic bench failures, sequencer and compensation block (logic) | 0 | 0 | RTL in Icarus |
 | Digital top setup / hold slack, slow and fast, 5% derate | at least 0 ns | 238.1 / 0.119 ns | routed sky130hd netlist of alfos_digital |
 | Digital top routing violations (route_drc) | 0 | 0 | routed sky130hd netlist of alfos_digital |
-| CDS stage alone, gain on V_H (cds_gain, own row) | 19.5 to 20.5 V/V | 19.92 to 19.94 V/V | extracted CDS stage, all corners |
-| CDS stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn CDS stage, 31,439 um2 |
+| CDS stage alone, gain on V_H (cds_gain, own row) | 19.5 to 20.5 V/V | 19.93 to 19.95 V/V | extracted CDS stage, all corners |
+| CDS stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn CDS stage, 33,197 um2 |
 | Gain-5 stage alone, both ranges (gain5_gain, gain5_range_gain, own rows) | 4.875 to 5.125 and 1.21875 to 1.28125 V/V | 4.975 to 4.983 and 1.2485 to 1.2490 V/V | extracted gain-5 stage, all corners |
 | Gain-5 stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn gain-5 stage, 25,665 um2 |
 | Temperature sensor alone, slope against (k/q) ln 8 (temp_slope, own row) | 0.97 to 1.03 | 1.011 to 1.023 | extracted sensor, all corners |
@@ -70,7 +73,7 @@ The output samples of the chain at tt against the field, from the chain run of t
 
 ![chain at tt](doc/chain_tt.png)
 
-The open items in `signoff/pending` are the two gain-5 layout faults of the chain configuration, the blocks not drawn yet, the temperature sensor not yet in the chain and the model's compensation records, and block figures that miss what the design aimed at, with no row of the specification on them.
+The open items in `signoff/pending` are the blocks not drawn yet, the temperature sensor not yet in the chain and the model's compensation records, and block figures that miss what the design aimed at, with no row of the specification on them.
 
 ## Use
 

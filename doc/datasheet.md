@@ -93,6 +93,8 @@ The trim bench (alfos/tcomp_bench.py, row tcomp_error) does this on transistors 
 | sample | tick 14 | read at its falling edge, one tick before the spin edge |
 | pr | range and not pb | joins the output plates of the gain-5 range bank to the outputs; low while VDD18 is absent |
 
+In reset the sequencer holds tick 0, and the first four periods after its release give no sample strobe while the common-mode loops settle. The CDS stage's CMFB refresh capacitor is four times its hold capacitor, so a common-mode error of the CDS output falls to a fifth every period, and at the first strobe after a power-up it lies within 10 mV of its settled level (startup_cm row).
+
 The non-overlap gap between p1 and p2 is made at the 5 V gates, 16.4 to 17.5 ns at the three sign-off corners, 11.7 ns at fs, -40 C, 5.5 V and VDD18 = 1.62 V, and 23.9 ns at sf, 125 C and 4.5 V (block runs of alfos_clkgen, doc/design_notes.md). The sense switches break before they make. Each orientation's bias switches close on the other phase's delay tap, at least 3 ns after the last sense switches have opened (sense_bias_gap row), and open only once the other orientation's bias switches have closed, so the plate current always has a path through the gap. Every sampling instant lies a full tick from every plate switching edge.
 
 ## Range mode
@@ -103,48 +105,49 @@ The sequencer takes RANGE into its range register only on the clock edge that ra
 
 ## Figures
 
-Every figure in this section is from `.ci/run` in a clean clone of commit 68edfad on 2026-12-23, with an empty HOME (1009 s on 8 cores, 907 s of it for signoff/alfos.toml), read from the spec/table.md of each configuration. Every row was met. The chain configuration ended with SIGNOFF OPEN, because signoff does not simulate the project's netlist of a slipped layout, so its two gain-5 layout faults stay open in signoff/pending; the configurations of both stages and of the temperature sensor ended with SIGNOFF PASS, the stages with their layout faults caught. The source column says whether a figure comes from a transistor run with both drawn stages extracted in the whole chain (the other blocks schematic, with estimated wire loads), from a stage alone, or from the model. Rows marked as the project's own are not rows of the specification. The noise on the schematic, 17.92 nV/rtHz at fast_hot, is a recorded run in doc/sweeps.md.
+Every figure in this section is from `.ci/run` in a clean clone of commit 17530aa on 2026-12-23, with an empty HOME (2,940 s on 8 cores, 2,778 s of it for signoff/alfos.toml), read from the spec/table.md of each configuration. Every row was met, and every configuration ended with SIGNOFF PASS with its planted faults caught. The source column says whether a figure comes from a transistor run with both drawn stages extracted in the whole chain (the other blocks schematic, with estimated wire loads), from a stage alone, or from the model. Rows marked as the project's own are not rows of the specification. The noise on the schematic, 17.92 nV/rtHz at fast_hot, is a recorded run in doc/sweeps.md.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.751 % | extracted stages, tt |
-| Chain error at every corner (function) | at most 5 % | 0.916 % | extracted stages, fast_hot |
-| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -6.81 to +3.70 uV | extracted stages, tt |
-| Residual offset at the extremes (offset_corners) | within +/-100 uV | -4.62 to +0.30 uV | extracted stages, slow_cold and fast_hot |
-| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.01 to 99.37 V/V | extracted stages, all corners |
-| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 86.8 dB | extracted stages, fast_hot |
-| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 86.4 dB | extracted stages, tt |
+| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.707 % | extracted stages, tt |
+| Chain error at every corner (function) | at most 5 % | 0.871 % | extracted stages, fast_hot |
+| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -4.32 to +4.16 uV | extracted stages, tt |
+| Residual offset at the extremes (offset_corners) | within +/-100 uV | -2.00 to +0.56 uV | extracted stages, slow_cold and fast_hot |
+| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.13 to 99.40 V/V | extracted stages, all corners |
+| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 111.1 dB | extracted stages, slow_cold |
+| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 104.7 dB | extracted stages, tt |
 | Input-referred noise at 100 kHz, .noise estimate (noise) | at most 40 nV/rtHz | 18.47 nV/rtHz | extracted stages, fast_hot |
 | Step 0 to 50 mT (step) | at most 3 periods | 2 periods | extracted stages, all corners |
-| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.987 mA | extracted stages, tt |
+| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.988 mA | extracted stages, tt |
 | Start-up, and VDD18 lost and restored (startup) | at most 10 periods | 6 and 1 periods | extracted stages, all corners |
+| CDS output common mode at the first sample after power-up, from its settled level (startup_cm, own row) | at most 10 mV | 0.30 mV | extracted stages, slow_cold |
 | CDS differential phase margin (cds_dm_pm) | at least 60 deg | 81.3 deg | extracted stages, fast_hot |
-| CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 87.1 deg | extracted stages, fast_hot |
+| CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 82.4 deg | extracted stages, fast_hot |
 | Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 69.4 deg | extracted stages, fast_hot |
 | Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.5 deg | extracted stages, fast_hot |
-| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 91.8 dB | extracted stages, fast_hot |
-| Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 93.5 dB | extracted stages, tt |
+| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 115.2 dB | extracted stages, tt |
+| Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 105.0 dB | extracted stages, tt |
 | Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | 0.00028 % | model, fast_hot |
-| Model against transistors on gain (model_gain) | within +/-0.5 % | -0.011 to +0.018 % | model and extracted stages, all corners |
-| Model gain (model_gain_vv, own row) | 97.5 to 102.5 V/V | 99.12 to 99.35 V/V | model, all corners |
-| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.996 to 1.007 | model and extracted stages, all corners |
-| Range gain at +/-200 mT (range_gain, own row) | 24.375 to 25.625 V/V | 24.874 to 24.900 V/V | extracted stages, all corners |
-| Range chain error at tt, -200/0/+200 mT (range_function_tt, own row) | at most 2.5 % of full scale | 0.426 % | extracted stages, tt |
+| Model against transistors on gain (model_gain) | within +/-0.5 % | +0.005 to +0.016 % | model and extracted stages, all corners |
+| Model gain (model_gain_vv, own row) | 97.5 to 102.5 V/V | 99.17 to 99.38 V/V | model, all corners |
+| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.994 to 0.999 | model and extracted stages, all corners |
+| Range gain at +/-200 mT (range_gain, own row) | 24.375 to 25.625 V/V | 24.885 to 24.909 V/V | extracted stages, all corners |
+| Range chain error at tt, -200/0/+200 mT (range_function_tt, own row) | at most 2.5 % of full scale | 0.385 % | extracted stages, tt |
 | RANGE toggled, periods to the new range's value (range_change, own row) | at most 2 periods | 2 periods | extracted stages, all corners |
 | 400 mT in the +/-50 mT range, then 25 mT (overrange, own row) | at most 3 periods | 1 period | extracted stages, all corners |
 | Start-up with RANGE high (range_startup, own row) | at most 10 periods | 6 periods | extracted stages, all corners |
-| Range-mode offset, 5 mismatch samples (range_offset, own row) | within +/-100 uV | -4.75 to +1.42 uV | extracted stages, tt |
-| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -4.63 to +0.19 uV | extracted stages, slow_cold and fast_hot |
-| Model range gain (model_range_gain_vv, own row) | 24.375 to 25.625 V/V | 24.877 to 24.901 V/V | model, all corners |
-| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | -0.0119 to -0.0034 % | model and extracted stages, all corners |
+| Range-mode offset, 5 mismatch samples (range_offset, own row) | within +/-100 uV | -2.67 to +1.34 uV | extracted stages, tt |
+| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -1.84 to +0.46 uV | extracted stages, slow_cold and fast_hot |
+| Model range gain (model_range_gain_vv, own row) | 24.375 to 25.625 V/V | 24.888 to 24.910 V/V | model, all corners |
+| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | +0.008 to +0.015 % | model and extracted stages, all corners |
 | Model nonlinearity over +/-200 mT (range_linearity, own stretch row) | at most 0.1 % | 0.0035 % | model, slow_cold |
 | Sense-to-bias gap at the spin matrix (sense_bias_gap, own row) | at least 3 ns | 14.4 ns | schematic clock generator and spin matrix in the chain, all corners (worst at tt) |
-| Compensated sensitivity at -40 C after the trim at 27 C and 125 C, alpha 1e-3 /K (tcomp_error, own row) | within +/-0.5 % | -0.022 to -0.003 % (raw drift -6.68 to -6.67 %) | extracted stages, sensor beside the chain, RTL in Icarus, all corners |
+| Compensated sensitivity at -40 C after the trim at 27 C and 125 C, alpha 1e-3 /K (tcomp_error, own row) | within +/-0.5 % | -0.030 to -0.005 % (raw drift -6.67 to -6.66 %) | extracted stages, sensor beside the chain, RTL in Icarus, all corners |
 | Logic bench failures, sequencer and compensation block (logic) | 0 | 0 | RTL in Icarus |
 | Digital top setup / hold slack, slow and fast, 5% derate | at least 0 ns | 238.1 / 0.119 ns | routed sky130hd netlist of alfos_digital |
 | Digital top routing violations (route_drc) | 0 | 0 | routed sky130hd netlist of alfos_digital |
-| CDS stage alone, gain on V_H (cds_gain, own row) | 19.5 to 20.5 V/V | 19.92 to 19.94 V/V | extracted CDS stage, all corners |
-| CDS stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn CDS stage, 31,439 um2 |
+| CDS stage alone, gain on V_H (cds_gain, own row) | 19.5 to 20.5 V/V | 19.93 to 19.95 V/V | extracted CDS stage, all corners |
+| CDS stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn CDS stage, 33,197 um2 |
 | Gain-5 stage alone, both ranges (gain5_gain, gain5_range_gain, own rows) | 4.875 to 5.125 and 1.21875 to 1.28125 V/V | 4.975 to 4.983 and 1.2485 to 1.2490 V/V | extracted gain-5 stage, all corners |
 | Gain-5 stage DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn gain-5 stage, 25,665 um2 |
 | Temperature sensor alone, slope against (k/q) ln 8 (temp_slope, own row) | 0.97 to 1.03 | 1.011 to 1.023 | extracted sensor, all corners |
@@ -154,17 +157,17 @@ The noise row is an estimate from .noise in a frozen amplifying phase, with the 
 
 ## Behavioural model
 
-The model (alfos/model.py) solves both switched-capacitor stages once per period, side by side, from charge conservation on their virtual grounds between the opening of each autozero and the sample. Each OTA needs the input that its open-loop transfer gives for the differential output, so finite gain and its dependence on swing are in it. Settling is that of two first-order stages in cascade from the spin edge to the sample. The charge that each autozero switch leaves, the charge that the phase lines couple onto the virtual grounds, kT/C on every sampling capacitor, and white OTA and plate noise read through the closed-loop bandwidth are in it too. Its parameters come from the model bench at the same corner, which reads every capacitor of both stages from the netlist that is signed off (both drawn stages as extracted, their fingers merged) and runs the decks of benches/model: the plate current, common mode and sense switches from the bias block and spin matrix, a DC sweep of each OTA's open-loop transfer in its stage, a transient of each stage in its running phases for the closed-loop gain, the injection step and the settling, and a .noise run of each stage. One parameter is fitted: the capacitance that the OTA's input devices add on the output side of each virtual ground, 0.13 to 0.22 fF, so that the model reproduces each stage's closed-loop gain in its block run. It takes no mismatch.
+The model (alfos/model.py) solves both switched-capacitor stages once per period, side by side, from charge conservation on their virtual grounds between the opening of each autozero and the sample. Each OTA needs the input that its open-loop transfer gives for the differential output, so finite gain and its dependence on swing are in it. Settling is that of two first-order stages in cascade from the spin edge to the sample. The charge that each autozero switch leaves, the charge that the phase lines couple onto the virtual grounds, kT/C on every sampling capacitor, and white OTA and plate noise read through the closed-loop bandwidth are in it too. Its parameters come from the model bench at the same corner, which reads every capacitor of both stages from the netlist that is signed off (both drawn stages as extracted, their fingers merged) and runs the decks of benches/model: the plate current, common mode and sense switches from the bias block and spin matrix, a DC sweep of each OTA's open-loop transfer in its stage, a transient of each stage in its running phases for the closed-loop gain, the injection step and the settling, and a .noise run of each stage. One parameter is fitted: the capacitance that the OTA's input devices add on the output side of each virtual ground, so that the model reproduces each stage's closed-loop gain in its block run. In the CI run of the figures above it came out within 0.05 fF of zero in the CDS stage and at 0.80 to 0.88 fF in the gain-5 stage. It takes no mismatch, and nothing from the transistor gain run that it is compared with.
 
 The model's figures from the same CI run, in its bench's log at each corner:
 
 | Corner | Model gain | Transistor gain deck | model_gain | Deficit, model / transistors | Nonlinearity | Offset, both signs | Noise per output sample at the plate |
 |---|---|---|---|---|---|---|---|
-| tt | 99.270 V/V | 99.240 V/V | +0.0059 % | 0.757 / 0.760 V/V | 0.00016 % | -0.833 uV | 16.5 uV rms (134 uT) |
-| slow_cold | 99.345 V/V | 99.326 V/V | -0.0113 % | 0.678 / 0.674 V/V | 0.00024 % | -0.619 uV | 14.1 uV rms (115 uT) |
-| fast_hot | 99.122 V/V | 99.085 V/V | +0.0177 % | 0.912 / 0.916 V/V | 0.00028 % | -1.310 uV | 19.6 uV rms (159 uT) |
+| tt | 99.309 V/V | 99.309 V/V | +0.0049 % | 0.691 / 0.691 V/V | 0.00016 % | -0.817 uV | 16.1 uV rms (131 uT) |
+| slow_cold | 99.380 V/V | 99.376 V/V | +0.0134 % | 0.620 / 0.624 V/V | 0.00024 % | -0.592 uV | 13.8 uV rms (112 uT) |
+| fast_hot | 99.166 V/V | 99.161 V/V | +0.0160 % | 0.834 / 0.839 V/V | 0.00028 % | -1.314 uV | 19.1 uV rms (155 uT) |
 
-The noise per output sample is the rms of 4096 seeded samples at zero field, referred to the plate. Spread over the 100 kHz below half the sample rate it is 44.7 to 62.0 nV/rtHz, 3.1 to 3.4 times the .noise estimate, because the output is a sample and the noise of the cascade's closed-loop bandwidth, about 3 MHz, folds into it. The model's offset is the asymmetry of the drawn stages alone, since it takes no mismatch. Its offset over temperature and its spectrum are recorded in doc/sweeps.md.
+The noise per output sample is the rms of 4096 seeded samples at zero field, referred to the plate. Spread over the 100 kHz below half the sample rate it is 43.7 to 60.4 nV/rtHz, 3.0 to 3.3 times the .noise estimate, because the output is a sample and the noise of the cascade's closed-loop bandwidth, about 3 MHz, folds into it. The model's offset is the asymmetry of the drawn stages alone, since it takes no mismatch. Its offset over temperature and its spectrum are recorded in doc/sweeps.md.
 
 The model's output spectrum at tt over 2^16 samples, with a 20 mT sine at 1010 Hz and every noise source on (`make model-spectrum`, run on 2026-12-23 on commit 56ed8b1, doc/sweeps.md). The floor is the noise per sample spread over the 100 kHz below half the sample rate, and no harmonic of the tone stands above it:
 
@@ -188,7 +191,7 @@ The step from 0 to 50 mT (step row). The field rises in 1 us from tick 10 of per
 
 ## Layout of the CDS stage
 
-The stage is 137 um wide and 229.5 um tall (31,439 um2). The folded-cascode OTA sits at the bottom with its input pair in a common-centroid row and its own n-well tied to the tail. The switch row lies above a routing channel, and the 48 MIM units form an 8 by 6 common-centroid array inside a ring of 32 dummy units at the top. Both halves are mirrored about the vertical centre line. The virtual grounds cross the outputs once in the channel, on metal4 over metal3, and the extraction gives about 1.0 fF from each virtual ground to its output beyond the feedback units, against the 2 fF of the gain budget. Ports are labelled on metal: the clocks, VCM1, IB, INP and INN at the left and right edges, VDD and VSS on the side straps, and OUTP and OUTN on their channel tracks.
+The stage is 137 um wide and 242.3 um tall (33,197 um2). The folded-cascode OTA sits at the bottom with its input pair in a common-centroid row and its own n-well tied to the tail. The switch row lies above a routing channel, and the capacitor array sits on top inside a ring of 34 dummy units. Its lowest row holds the eight refresh units of the CMFB, next to their switches, and the six rows above hold Cs, Cf and the hold capacitors in a common-centroid pattern with two inner dummies. Both halves are mirrored about the vertical centre line. The virtual grounds cross the outputs once in the channel, on metal4 over metal3, and the extraction gives about 1.0 fF from each virtual ground to its output beyond the feedback units, against the 2 fF of the gain budget. Ports are labelled on metal: the clocks, VCM1, IB, INP and INN at the left and right edges, VDD and VSS on the side straps, and OUTP and OUTN on their channel tracks.
 
 ![CDS stage layout](alfos_cds_layout.png)
 

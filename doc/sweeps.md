@@ -458,6 +458,14 @@ We weighed the two ways that the plan leaves open before drawing:
 
 Three times Cc with a fifth warm-up period would also meet the row (about 4 mV), but it moves the start-up count to 7 and every bench's warm-up with it. The four-unit Cr changes one block, so it was taken. A larger Cr also lowers the hold node's kT/C noise, which is common mode in any case. With Cr = 4 Cc the CDS gain at the stage bench moved from 19.932 to 19.944 V/V at tt (signoff/alfos_cds.toml), and the extraction gives 1.48 fF (0.77 fF before) from each virtual ground to the other side's Cr top plate, which faces the lowest top-plate bus, and 0.15 fF (0.02 fF before) to the other side's Cr bottom plate.
 
+## CI time with the faults on signoff's extraction
+
+`.ci/run` in a clean clone of commit 17530aa, with an empty HOME, took 2,940 s on 8 cores on 2026-12-23 (23:39 to 00:28 UTC): 2,778 s for signoff/alfos.toml, of which 2,268 s for its rows and 496 s for its four faults, and 42, 67 and 19 s for the CDS stage, the gain-5 stage and the sensor. That is above the 30 minutes aimed at. The wall time of each bench's runs, read from the run folders, added up to about 19,700 s for the rows: offset 7,356 s (39 runs, the 30 and 5 mismatch samples and four extreme-corner runs), psrr 2,848 s (8 runs), startup 1,304 s, range 1,205 s, rail18 1,164 s, chain 872 s, tcomp 737 s, model 605 s, flow 565 s, step 389 s, gain 372 s, clkgen_gap 152 s, idd 82 s, amp_loop 63 s, cds_loop 62 s and noise 26 s. The faults' 496 s are mostly the model bench of gain5_cs2_short on signoff's extraction, finger by finger, at the three corners.
+
+The same benches ran about 2.7 times as long as in the fourth design review's clean-clone run of the previous landing (b93c290, 826 s for the whole chain configuration), which was made on another machine. On this machine the gain bench at tt took 155 s on the netlists of commit 51b8676 (Cr = Cc) and 150 s on those of ae05f33 (Cr = 4 Cc) when both ran side by side with this CI run, and 79 and 87 s when each ran alone (00:14 to 00:40 UTC), against 49 s with up to eight runs at once in the merged-netlist timing above. ngspice's KLU solver in place of the default sparse solver took the gain bench from 87 to 74 s and the offset bench from 133 to 125 s, with the figures within the scatter (scratch copies, 00:37 to 00:45 UTC), which is not enough to bring the run under 30 minutes, so the decks keep the default solver for now.
+
+In the same run the supply rejection rose from 86.8 to 111.1 dB and the rail18 rejection from 91.8 to 115.2 dB against the CI run of 68edfad, and the mismatch rows likewise (104.7 and 105.0 dB). Both fits start at period 4, where the CDS output common mode with Cr = Cc was still some 0.2 V from its settled level and halving each period, so part of its decay through the drawn stages' unequal virtual grounds fell into the fitted sine. We take that to be the cause. No run isolates it.
+
 ## Plate over temperature
 
 benches/plate.sp takes four parameters of the plate instance: nwell (Ohm per square, 1,700 by default), tc1 and tc2 of the arms about 27 C, and alpha, the change of the current-related sensitivity per kelvin about 27 C. Their defaults (1,700, 0, 0, 0) leave the 7.5 kOhm plate of every row. A scratch deck with the plate alone, 200 uA from C1 to C3 and 50 mT, with tc1 = 1.483e-3 /K, tc2 = 7.824e-6 /K2 and alpha = 1e-3 /K (18:38 UTC on 2026-12-23) read 7.500, 9.154 and 7.018 kOhm and a Hall voltage of 6.150, 6.753 and 5.738 mV at 27, 125 and -40 C, as the coefficients give by hand.
