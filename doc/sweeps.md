@@ -456,7 +456,7 @@ We weighed the two ways that the plan leaves open before drawing:
 | Load | switch junctions on the outputs and on cmc | 0.6 pF more on each CDS output during p2 (Cc + Cr from 0.4 to 1.0 pF), and 0.6 pF more per side on VCM1 when p1 rises |
 | Bench time | none expected | none measured (above) |
 
-Three times Cc with a fifth warm-up period would also meet the row (about 4 mV), but it moves the start-up count to 7 and every bench's warm-up with it. The four-unit Cr changes one block, so it was taken. A larger Cr also lowers the hold node's kT/C noise, which is common mode in any case. With Cr = 4 Cc the CDS gain at the stage bench moved from 19.932 to 19.944 V/V at tt (signoff/alfos_cds.toml), and the extraction gives 1.48 fF (0.77 fF before) from each virtual ground to the other side's Cr top plate, which faces the lowest top-plate bus, and 0.15 fF (0.02 fF before) to the other side's Cr bottom plate.
+Three times Cc with a fifth warm-up period would also meet the row (about 4 mV), but it moves the start-up count to 7 and every bench's warm-up with it. The four-unit Cr changes one block, so it was taken. A larger Cr also lowers the hold node's kT/C noise, which is common mode in any case. In the CI run of 17530aa the CDS common-mode margin (cds_cm_pm) fell from 87.1 to 82.4 deg at fast_hot. In the amplifying configuration Cr now adds four units to Cc between the outputs and cmc, so more of the output common mode reaches the cmc gates against their own capacitance and the loop crosses over higher. We take that to be the cause, without a run to show it, and the row keeps 37 deg of margin. With Cr = 4 Cc the CDS gain at the stage bench moved from 19.932 to 19.944 V/V at tt (signoff/alfos_cds.toml), and the extraction gives 1.48 fF (0.77 fF before) from each virtual ground to the other side's Cr top plate, which faces the lowest top-plate bus, and 0.15 fF (0.02 fF before) to the other side's Cr bottom plate.
 
 ## CI time with the faults on signoff's extraction
 
