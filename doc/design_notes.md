@@ -20,6 +20,7 @@ Each entry is a failure met while designing, with its cause and the fix. Block f
 - **Chain stopped at a 0.5 ns step.** With its step cut to 0.5 ns the chain stopped at az_amp's first fall with 'timestep too small' on the VDD18 ramp branch. The straight 1 ns clock and reset edges, the bridges' 1 ns delays and the time step fell on one grid. Decoupling VDD18 only moved the stop to the next spin edge. The harness now puts 1 pF of pin and wire on the clock and reset inputs, and the chain runs at 0.5, 2, 10 and 20 ns.
 - **Finer step, larger offset error.** On the extracted stage the offset bench read +3 to +6 uV at a 0.5 ns step and -2.7 to +0.8 uV at 10 ns, against -2.8 to +0.5 uV with reltol = 1e-4. At the default tolerance a finer step lands further from the tight-tolerance run, which we take to be charge error that grows with the number of time points in a period. The chain decks cap their step at 10 ns, which also halves their run time (doc/sweeps.md).
 - **Sense-to-bias race at the fall of p1.** The orientation II bias switches closed as the orientation I sense switches opened, because their gates ran on p1b and p1, so senn dipped to 0.08 V while the CDS held. With p1 1.6 to 1.9 ns late at the spin gates the CDS outputs reached 1.13 and 3.22 V during the hold, and the offset of that crossing depended on the step (-26 to +8 uV between 2 and 0.25 ns). The bias switches now have their own phases from the clock generator, which hand the plate current from one pair to the other inside the non-overlap gap (see the clock generator section). The p1-late crossing then read +0.11 / -0.03 uV at a 10 ns step, -0.01 / +0.00 uV at 2 ns and -0.01 / -0.00 uV at 0.5 ns (copies of offset_skew on sweeps/crossings.toml at tt, schematic CDS stage, doc/sweeps.md).
+- **Common-mode row taken for a wrong unit.** The first run of the start-up row printed 0.26 to 0.30 mV against its 10 mV bar, and the sign-off did not judge it, because a figure so far under its bar looks to it like one printed without its unit's prefix. The bench now lists cm_distance_mv as printed.
 
 ## CDS stage (alfos_cds, alfos_ota_fc)
 
