@@ -79,7 +79,7 @@ def start_run(temperature, nwell, cells):
     edit(lines, r"vfield field 0 pwl\(0 \{field_peak\} 35u \{field_peak\} 35\.1u \{-field_peak\}\)",
          f"vfield field 0 pwl(0 {{field_peak}} {FLIP_TIME:.6g} {{field_peak}} {FLIP_TIME + 0.1e-6:.6g} {{-field_peak}})")
     edit(lines, r"save outp outn sample vh", "save outp outn sample vh tsense_p tsense_n")
-    edit(lines, r"tran 10n 50\.2u", f"option temp = {temperature}\ntran 10n {STOP_TIME:.6g}")
+    edit(lines, r"tran 20n 50\.2u", f"option temp = {temperature}\ntran 20n {STOP_TIME:.6g}")
     edit(lines, r"wrdata gain\.txt outp outn sample vh", f"wrdata {name}.txt outp outn sample vh tsense_p tsense_n")
 
     sensor = ["* TEMPERATURE SENSOR",

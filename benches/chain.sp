@@ -10,8 +10,9 @@ vrange range_pin 0 0
 
 .control
 set num_threads=1
+set xtrtol=7
 save outp outn sample vh field
-tran 10n 95.2u
+tran 20n 95.2u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

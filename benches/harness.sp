@@ -1,8 +1,9 @@
 * Shared chain testbench: supplies, reference current, sequencer, plate and converter load.
 * A deck sets the parameters below and drives the nets field, ofs and range_pin (0 V or VDD18)
 * before including this file.
-* Decks cap the time step at 10 ns. Finer caps moved offset and gain only within the solver's
-* own scatter at reltol = 1e-3 and cost up to six times the run time (recorded sweeps).
+* Decks cap the time step at 20 ns and keep ngspice's own truncation-error tolerance
+* (set xtrtol=7), which XSPICE would cut to 1 for the whole circuit. Gain and offset then move
+* only within the solver's own scatter, at about a quarter of the time points (recorded sweeps).
 .include ../cells/alfos_top.sp
 .include plate.sp
 
@@ -31,13 +32,20 @@ ibias ibias 0 10u
 * SEQUENCER
 * The sequencer RTL runs in Icarus. Its outputs leave through 1.8 V bridges with 1 ns edges
 * and two 1.8 V inverters each, so the clock generator sees real gates on VDD18.
-* The clock and reset inputs carry 1 pF of pin and wire. With bare straight edges, the edges, the
-* bridge delays and a 0.5 ns step fall on one time grid, and ngspice stops at a spin edge with
-* 'timestep too small' on whichever branch it names first.
-vclk clk_src 0 pulse(0 {vdd18} 0 1n 1n {tick/2 - 1n} {tick})
-rclk clk_src clk 50
-cclk clk 0 1p
-vrst rst_src 0 pwl(0 0 {t_release} 0 {t_release + 2n} {vdd18})
+* The clock is an event source with rising edges at every multiple of the tick. An analog clock
+* cost some 30 time points at each of its edges, about 40% of every run, though only the
+* sequencer reads it.
+* Icarus misses an input that changes at time zero, so reset is high for 5 ns and then falls,
+* which resets the sequencer asynchronously before the first clock edge at one tick.
+* The co-simulation can't step back, so its outputs follow the clock by 30 ns, more than the
+* largest time step: an output due inside an analog step would otherwise cut that step short,
+* and where the cut step then failed, ngspice stopped with 'time reversal' in the Icarus shim.
+vclk_control clk_control 0 0
+aclk clk_control clk_d tick_clock
+.model tick_clock d_osc(cntl_array = [-1 1] freq_array = [{1/tick} {1/tick}] duty_cycle = 0.5 init_phase = 180)
+* The reset input carries 1 pF of pin and wire, so that its edge never falls on one time grid with
+* the bridge events (recorded sweeps, time step of the chain benches).
+vrst rst_src 0 pwl(0 {vdd18} 5n {vdd18} 7n 0 {t_release} 0 {t_release + 2n} {vdd18})
 rrst rst_src rst_n 50
 crst rst_n 0 1p
 rrange range_pin range_in 50
@@ -45,8 +53,8 @@ crange range_in 0 1p
 * One threshold, so an edge never passes through an unknown state that the RTL would take as a second edge.
 .model bridge_in adc_bridge(in_low = 0.9 in_high = 0.9)
 .model bridge_out dac_bridge(out_low = 0 out_high = 1.8 t_rise = 1n t_fall = 1n)
-.model sequencer d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/alfos_seq.vvp"]
-abridge_in [clk rst_n range_in] [clk_d rst_n_d range_in_d] bridge_in
+.model sequencer d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/alfos_seq.vvp"] delay = 30n
+abridge_in [rst_n range_in] [rst_n_d range_in_d] bridge_in
 aseq [clk_d rst_n_d range_in_d] [spin_d az_cds_d az_amp_d sample_d range_d] sequencer
 abridge_out [spin_d az_cds_d az_amp_d sample_d range_d] [spin_b az_cds_b az_amp_b sample range_b] bridge_out
 xdrive_spin vdd18 0 spin_b spin bench_driver

@@ -8,8 +8,9 @@ vrange range_pin 0 0
 
 .control
 set num_threads=1
+set xtrtol=7
 save i(vdd)
-tran 10n 30u
+tran 20n 30u
 meas tran idd_avg avg i(vdd) from=20u to=30u
 if idd_avg > -1e-6
   echo "idd: no current measured"

@@ -11,8 +11,9 @@ vrange range_pin 0 {range_mode*vdd18}
 
 .control
 set num_threads=1
+set xtrtol=7
 save outp outn sample vh xtop.vcm2 range
-tran 10n 70.2u
+tran 20n 70.2u
 let vcm2 = v(xtop.vcm2)
 set wr_singlescale
 set wr_vecnames

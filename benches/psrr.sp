@@ -10,8 +10,9 @@ vrange range_pin 0 0
 
 .control
 set num_threads=1
+set xtrtol=7
 save outp outn sample vh xtop.vcm2
-tran 10n 135.2u
+tran 20n 135.2u
 let vcm2 = v(xtop.vcm2)
 set wr_singlescale
 set wr_vecnames

@@ -14,8 +14,9 @@ vrange range_pin 0 0
 
 .control
 set num_threads=1
+set xtrtol=7
 save outp outn sample vh xtop.cdsp xtop.cdsn
-tran 10n 115.2u
+tran 20n 115.2u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

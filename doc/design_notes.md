@@ -21,6 +21,8 @@ Each entry is a failure met while designing, with its cause and the fix. Block f
 - **Finer step, larger offset error.** On the extracted stage the offset bench read +3 to +6 uV at a 0.5 ns step and -2.7 to +0.8 uV at 10 ns, against -2.8 to +0.5 uV with reltol = 1e-4. At the default tolerance a finer step lands further from the tight-tolerance run, which we take to be charge error that grows with the number of time points in a period. The chain decks cap their step at 10 ns, which also halves their run time (doc/sweeps.md).
 - **Sense-to-bias race at the fall of p1.** The orientation II bias switches closed as the orientation I sense switches opened, because their gates ran on p1b and p1, so senn dipped to 0.08 V while the CDS held. With p1 1.6 to 1.9 ns late at the spin gates the CDS outputs reached 1.13 and 3.22 V during the hold, and the offset of that crossing depended on the step (-26 to +8 uV between 2 and 0.25 ns). The bias switches now have their own phases from the clock generator, which hand the plate current from one pair to the other inside the non-overlap gap (see the clock generator section). The p1-late crossing then read +0.11 / -0.03 uV at a 10 ns step, -0.01 / +0.00 uV at 2 ns and -0.01 / -0.00 uV at 0.5 ns (copies of offset_skew on sweeps/crossings.toml at tt, schematic CDS stage, doc/sweeps.md).
 - **Common-mode row taken for a wrong unit.** The first run of the start-up row printed 0.26 to 0.30 mV against its 10 mV bar, and the sign-off did not judge it, because a figure so far under its bar looks to it like one printed without its unit's prefix. The bench now lists cm_distance_mv as printed.
+- **Sequencer idle on an event clock.** With the clock as an event source (d_osc) in place of an analog pulse through a bridge, the sequencer never left its unknown state unless a clock edge came while reset was low: Icarus does not see an input that changes at time zero, so the reset that is low from the start never reached its flip-flops, and the outputs stayed at the bridges' initial zero. The harness now holds reset high for 5 ns and lets it fall, which resets the sequencer asynchronously before the first clock edge (small scratch decks with the sequencer alone, 2026-12-24).
+- **Time reversal in the co-simulation.** With the event clock and a 20 ns step at the tolerance that XSPICE sets, the offset bench at tt stopped with 'time reversal' in the Icarus shim, at 30.3 us with d_osc as the clock and at 40.3 us with a d_source clock read from a file. The sequencer's outputs, due 1 ns after a clock edge that fell inside an analog step, cut that step short, and when the shortened step failed, ngspice went back to a time before the one that Icarus had reached, which the co-simulation can't undo. Its outputs now follow the clock by 30 ns, more than the largest step, so they never fall inside the step that carries the edge, and the offset bench ran at 10 and 20 ns (scratch copies, 2026-12-24). The phases then start 30 ns after each clock edge in every chain bench.
 
 ## CDS stage (alfos_cds, alfos_ota_fc)
 

@@ -466,6 +466,50 @@ The same benches ran about 2.7 times as long as in the fourth design review's cl
 
 In the same run the supply rejection rose from 86.8 to 111.1 dB and the rail18 rejection from 91.8 to 115.2 dB against the CI run of 68edfad, and the mismatch rows likewise (104.7 and 105.0 dB). Both fits start at period 4, where the CDS output common mode with Cr = Cc was still some 0.2 V from its settled level and halving each period, so part of its decay through the drawn stages' unequal virtual grounds fell into the fitted sine. We take that to be the cause. No run isolates it.
 
+## Event clock and the time step of the chain benches
+
+The time points of the offset bench at tt (the deck of commit c74c8e0, 26,094 accepted points in 70.2 us) sat mostly at the clock's edges: 8,596 in the first 10 ns of a tick and 6,601 in the 10 ns after its middle, where the clock falls and nothing but the sequencer's input bridge reads it. A quiet tick took about 79 points, 31 of them at the 10 ns cap. The clock now is an event source (d_osc) that reaches only the sequencer, and the same deck took 15,563 points (60,000 iterations against 87,000), with every tick that switches nothing at the cap. XSPICE also lowers the truncation-error tolerance of the whole circuit from ngspice's 7 to 1 when any event device is present; `set xtrtol=7` keeps the default. Two faults of the co-simulation met on the way are in doc/design_notes.md (chain testbenches): the sequencer needs a reset edge after time zero, and its outputs must follow the clock by more than the largest step.
+
+Convergence of the gain bench at tt on the event clock, scratch copies of the working tree after commit c74c8e0 with only the step and tolerance changed, run with `signoff sim` on 2026-12-24 between 02:50 and 02:56 UTC; the first line is the deck as it was, with the analog clock, run beside them:
+
+| Clock, step cap, trtol | Gain, +50 / -50 mT | Time points |
+|---|---|---|
+| analog, 10 ns, 1 (deck before) | 99.291 / 99.326 V/V | 18,662 |
+| event, 5 ns, 1 | 99.275 / 99.291 V/V | 15,757 |
+| event, 10 ns, 1 | 99.289 / 99.324 V/V | 11,089 |
+| event, 20 ns, 1 | 99.289 / 99.322 V/V | 8,629 |
+| event, 10 ns, 7 | 99.285 / 99.332 V/V | 6,769 |
+| event, 20 ns, 7 | 99.285 / 99.332 V/V | 4,217 |
+
+Every gain lies within 0.04 V/V (0.04 %) of every other, inside the scatter of about 0.05 % recorded for the step cap on the extracted stage. The offset bench at tt read -1.22 / +0.99 uV as before, -1.11 / +0.94 uV on the event clock at 10 ns and trtol 1, and -1.47 / +0.65 uV at 20 ns and trtol 7, within the scatter of about 3 uV. The chain decks now run on the event clock at a 20 ns cap with trtol 7.
+
+The same benches at the extreme corners, deck before against deck now, run side by side with `signoff sim` on 2026-12-24 between 03:09 and 03:14 UTC (deck now on the working tree of that change, deck before on c74c8e0):
+
+| Corner | Gain before | Gain now | Offset before | Offset now | Range-mode offset before | Range-mode offset now |
+|---|---|---|---|---|---|---|
+| slow_cold | 99.357 / 99.395 V/V | 99.361 / 99.349 V/V | -1.20 / +0.56 uV | -1.14 / +0.63 uV | -1.31 / +0.46 uV | -0.58 / +0.55 uV |
+| fast_hot | 99.129 / 99.194 V/V | 99.127 / 99.191 V/V | -1.94 / +0.29 uV | -1.96 / +0.40 uV | -1.89 / +0.44 uV | -1.86 / +0.50 uV |
+
+These took 15.9 CPU-minutes before and 6.0 now.
+
+Every bench that includes the harness, and the model and trim benches that run the gain deck, at tt with no mismatch samples, before and now, both sets at once with four runs each on the 8 cores (2026-12-24, 02:53 to 03:06 UTC). Times are each run's wall-clock seconds under that load:
+
+| Bench | Figures before | Figures now | Run before | Run now |
+|---|---|---|---|---|
+| chain | 0.7074 % | 0.7219 % | 270 s | 91 s |
+| offset (+/-50 mT range, then +/-200 mT range) | -1.22 / +0.99, -1.52 / +0.42 uV | -1.47 / +0.65, -1.02 / +0.57 uV | 205, 136 s | 63, 65 s |
+| gain | 99.291 / 99.326 V/V | 99.285 / 99.332 V/V | 146 s | 48 s |
+| psrr | 117.54 dB | 118.33 dB | 367 s | 131 s |
+| step | 2 periods | 2 periods | 131 s | 43 s |
+| idd | 0.98834 mA | 0.98869 mA | 88 s | 33 s |
+| rail18 | 115.16 dB | 134.4 dB | 185 s | 123 s |
+| startup | 1 to 6 periods, 0.264 mV | 1 to 6 periods, 0.436 mV | 246 s | 138 s |
+| range | 6 periods, 0.385 %, 24.904 to 24.907 V/V, 2, 1 periods | 6 periods, 0.3832 %, 24.904 to 24.907 V/V, 2, 1 periods | 301 s | 129 s |
+| model | deficit ratio 0.9992, model against transistors +0.0049 % | 0.9989, +0.0111 % | | |
+| tcomp | compensated error -0.0109 % | -0.0109 % | | |
+
+The whole set took 43.3 CPU-minutes before and 17.7 now. The rail18 figure is the response of the disturbed samples against two quiet ones, tens of microvolts at the output where two quiet periods alone differ by up to 100 uV (time step of the chain benches, above), so it moves by 19 dB with the numerics while staying 65 dB above its 50 dB row.
+
 ## Plate over temperature
 
 benches/plate.sp takes four parameters of the plate instance: nwell (Ohm per square, 1,700 by default), tc1 and tc2 of the arms about 27 C, and alpha, the change of the current-related sensitivity per kelvin about 27 C. Their defaults (1,700, 0, 0, 0) leave the 7.5 kOhm plate of every row. A scratch deck with the plate alone, 200 uA from C1 to C3 and 50 mT, with tc1 = 1.483e-3 /K, tc2 = 7.824e-6 /K2 and alpha = 1e-3 /K (18:38 UTC on 2026-12-23) read 7.500, 9.154 and 7.018 kOhm and a Hall voltage of 6.150, 6.753 and 5.738 mV at 27, 125 and -40 C, as the coefficients give by hand.
