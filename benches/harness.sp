@@ -4,6 +4,11 @@
 * Decks cap the time step at 20 ns and keep ngspice's own truncation-error tolerance
 * (set xtrtol=7), which XSPICE would cut to 1 for the whole circuit. Gain and offset then move
 * only within the solver's own scatter, at about a quarter of the time points (recorded sweeps).
+* Every node has 1 TOhm to ground (rshunt), the conductance of the gmin that ngspice already
+* puts across every junction. Without it the operating point of one offset mismatch sample
+* needed ngspice's last resort, a transient run of its own, which failed with the event clock
+* and, with a clock read from a file, left the sequencer without a single strobe.
+.option rshunt = 1e12
 .include ../cells/alfos_top.sp
 .include plate.sp
 
@@ -32,9 +37,9 @@ ibias ibias 0 10u
 * SEQUENCER
 * The sequencer RTL runs in Icarus. Its outputs leave through 1.8 V bridges with 1 ns edges
 * and two 1.8 V inverters each, so the clock generator sees real gates on VDD18.
-* The clock is an event source with rising edges at every multiple of the tick. An analog clock
-* cost some 30 time points at each of its edges, about 40% of every run, though only the
-* sequencer reads it.
+* The clock is an event source (d_osc) with rising edges at every multiple of the tick. An
+* analog clock cost some 30 time points at each of its edges, about 40% of every run, though
+* only the sequencer reads it.
 * Icarus misses an input that changes at time zero, so reset is high for 5 ns and then falls,
 * which resets the sequencer asynchronously before the first clock edge at one tick.
 * The co-simulation can't step back, so its outputs follow the clock by 30 ns, more than the

@@ -23,6 +23,7 @@ Each entry is a failure met while designing, with its cause and the fix. Block f
 - **Common-mode row taken for a wrong unit.** The first run of the start-up row printed 0.26 to 0.30 mV against its 10 mV bar, and the sign-off did not judge it, because a figure so far under its bar looks to it like one printed without its unit's prefix. The bench now lists cm_distance_mv as printed.
 - **Sequencer idle on an event clock.** With the clock as an event source (d_osc) in place of an analog pulse through a bridge, the sequencer never left its unknown state unless a clock edge came while reset was low: Icarus does not see an input that changes at time zero, so the reset that is low from the start never reached its flip-flops, and the outputs stayed at the bridges' initial zero. The harness now holds reset high for 5 ns and lets it fall, which resets the sequencer asynchronously before the first clock edge (small scratch decks with the sequencer alone, 2026-12-24).
 - **Time reversal in the co-simulation.** With the event clock and a 20 ns step at the tolerance that XSPICE sets, the offset bench at tt stopped with 'time reversal' in the Icarus shim, at 30.3 us with d_osc as the clock and at 40.3 us with a d_source clock read from a file. The sequencer's outputs, due 1 ns after a clock edge that fell inside an analog step, cut that step short, and when the shortened step failed, ngspice went back to a time before the one that Icarus had reached, which the co-simulation can't undo. Its outputs now follow the clock by 30 ns, more than the largest step, so they never fall inside the step that carries the edge, and the offset bench ran at 10 and 20 ns (scratch copies, 2026-12-24). The phases then start 30 ns after each clock edge in every chain bench.
+- **Operating point of one mismatch sample.** In the first clean-clone CI run on the event clock (commit 0bfb519), the offset bench's mismatch sample 8 at tt found no operating point: gmin and source stepping failed, as they had with the analog clock, and ngspice's last resort, a transient run of its own, now failed too (copies of that run's deck, 2026-12-24). With a clock read from a file (d_source) that last resort passed but left the sequencer's co-simulation without a single strobe, since the co-simulation can't undo the time it ran through. The chain's DC state holds nodes that only capacitors and open switches reach. With 1 TOhm from every node to ground (rshunt), the conductance of the gmin that ngspice already puts across every junction, dynamic gmin stepping converges for that sample, and the offset and gain at tt moved by less than 0.1 uV and 0.001 V/V.
 
 ## CDS stage (alfos_cds, alfos_ota_fc)
 
