@@ -110,12 +110,17 @@ leakage: venv rtl
 	signoff sim sweeps/crossings.toml offset_leak --corner fast_hot --at junction_scale=1,2 --schematic -j 2 --out build/crossings/leakage > build/crossings/leakage.log 2>&1; \
 	  status=$$?; tail -n 20 build/crossings/leakage.log; exit $$status
 
-# The model's records: its offset over temperature with parameters from block runs at each
-# temperature, and a long output spectrum with its sampled noise at the typical corner.
+# The model's records: its gain and offset over temperature with parameters from block runs at
+# each temperature, the compensation trimmed at 27 C and 125 C on those parameters and the
+# extracted sensor's own runs for three plate alphas, and a long output spectrum with its sampled
+# noise at the typical corner.
 model-temperature: venv rtl layout
 	mkdir -p build/model
 	signoff sim $(CONFIG) model --corner tt --at temp=-40,0,27,85,125 -j 5 --out build/model/temperature > build/model/temperature.log 2>&1; \
-	  status=$$?; tail -n 12 build/model/temperature.log; exit $$status
+	  status=$$?; tail -n 12 build/model/temperature.log; test $$status -eq 0
+	signoff sim signoff/alfos_temp.toml temp_sensor --corner tt --at temp=-40,0,27,85,125 -j 5 --out build/model/sensor > build/model/sensor.log 2>&1; \
+	  status=$$?; tail -n 7 build/model/sensor.log; test $$status -eq 0
+	$(VPY) -m alfos.compensation build/model/temperature/spec/model build/model/sensor/spec/temp_sensor doc/tcomp_model.png
 
 model-spectrum: venv rtl layout
 	mkdir -p build/model
