@@ -17,46 +17,46 @@ The analog blocks are hand-written SPICE on the PDK's 5 V devices (g5v0d10v5) un
 
 Both switched-capacitor stages are drawn, and every chain figure below is simulated with both extractions (capacitance only, the fingers of each device merged) in the whole chain. The other blocks are schematic with estimated wire loads and junction areas on every MOS. The model rows come from the behavioural model (`alfos/model.py`), whose parameters its bench takes from block runs at the same corner. The noise figure is an estimate from .noise in a frozen amplifying phase, because ngspice has no periodic noise analysis. It leaves out sampled noise and puts back the channel noise of the two sense switches as 4kT Ron, since the PDK's fully-on 5 V NMOS gives undefined noise. The model gives the sampled noise instead (doc/datasheet.md).
 
-All figures are from `.ci/run` in a clean clone of commit 17530aa on 2026-12-23, with an empty HOME, which took 2,940 s on 8 cores (2,778 s for signoff/alfos.toml, 42 s for signoff/alfos_cds.toml, 67 s for signoff/alfos_gain5.toml, 19 s for signoff/alfos_temp.toml), and from the spec/table.md of each configuration. Every configuration ended with SIGNOFF PASS. The chain configuration met all 34 of its rows and caught all four planted faults (the sequencer's and the compensation block's logic faults, and both gain-5 layout slips, which it simulates from signoff's own extraction of the slipped stage). The two stages caught their layout faults in their own configurations too.
+All figures are from `.ci/run` in a clean clone of commit 07dc6ac on 2026-12-24, with an empty HOME, which took 1,389 s on 8 cores (1,210 s for signoff/alfos.toml, 52 s for signoff/alfos_cds.toml, 81 s for signoff/alfos_gain5.toml, 20 s for signoff/alfos_temp.toml), and from the spec/table.md of each configuration. Every configuration ended with SIGNOFF PASS. The chain configuration met all 34 of its rows and caught all four planted faults (the sequencer's and the compensation block's logic faults, and both gain-5 layout slips, which it simulates from signoff's own extraction of the slipped stage). The two stages caught their layout faults in their own configurations too.
 
-That run is above the 30 minutes that CI aims at. The faults on signoff's own extraction of the gain-5 stage take 496 s of it. The rows took 2,268 s, about 2.7 times the whole chain configuration's 826 s in the clean-clone run of the previous landing (b93c290) that the fourth design review made on another machine. Run side by side on this machine, the gain bench took 155 s on that landing's netlists and 150 s on this one's (79 and 87 s alone), so the change of design does not account for it (doc/sweeps.md, CI time).
+That is within the 30 minutes that CI aims at: 914 s of rows and 281 s of faults on signoff's own extraction of the gain-5 stage, with 128.8 CPU-minutes in all. The previous clean-clone run, of 17530aa, took 2,940 s. The chain benches now clock the sequencer from an event source in place of an analog pulse, whose edges held some 40 % of every run's time points, and step at up to 20 ns at ngspice's own truncation-error tolerance, which XSPICE would otherwise cut to a seventh. That took every chain bench to about a quarter of its time points with gain and offset within the solver's own scatter (doc/sweeps.md, event clock and the time step of the chain benches).
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.707 % | extracted stages, tt |
-| Chain error at every corner (function) | at most 5 % | 0.871 % | extracted stages, fast_hot |
-| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -4.32 to +4.16 uV | extracted stages, tt |
-| Residual offset at the extremes (offset_corners) | within +/-100 uV | -2.00 to +0.56 uV | extracted stages, slow_cold and fast_hot |
-| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.13 to 99.40 V/V | extracted stages, all corners |
-| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 111.1 dB | extracted stages, slow_cold |
-| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 104.7 dB | extracted stages, tt |
+| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.714 % | extracted stages, tt |
+| Chain error at every corner (function) | at most 5 % | 0.875 % | extracted stages, fast_hot |
+| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -5.68 to +3.83 uV | extracted stages, tt |
+| Residual offset at the extremes (offset_corners) | within +/-100 uV | -1.94 to +0.71 uV | extracted stages, slow_cold and fast_hot |
+| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.14 to 99.40 V/V | extracted stages, all corners |
+| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 104.2 dB | extracted stages, fast_hot |
+| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 100.5 dB | extracted stages, tt |
 | Input-referred noise at 100 kHz, .noise estimate (noise) | at most 40 nV/rtHz | 18.47 nV/rtHz | extracted stages, fast_hot |
 | Step 0 to 50 mT (step) | at most 3 periods | 2 periods | extracted stages, all corners |
-| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.988 mA | extracted stages, tt |
+| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.989 mA | extracted stages, tt |
 | Start-up, and VDD18 lost and restored (startup) | at most 10 periods | 6 and 1 periods | extracted stages, all corners |
-| CDS output common mode at the first sample after power-up, from its settled level (startup_cm, own row) | at most 10 mV | 0.30 mV | extracted stages, slow_cold |
+| CDS output common mode at the first sample after power-up, from its settled level (startup_cm, own row) | at most 10 mV | 0.48 mV | extracted stages, slow_cold |
 | CDS differential phase margin (cds_dm_pm) | at least 60 deg | 81.3 deg | extracted stages, fast_hot |
 | CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 82.4 deg | extracted stages, fast_hot |
 | Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 69.4 deg | extracted stages, fast_hot |
 | Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.5 deg | extracted stages, fast_hot |
-| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 115.2 dB | extracted stages, tt |
-| Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 105.0 dB | extracted stages, tt |
+| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 101.7 dB | extracted stages, fast_hot |
+| Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 98.9 dB | extracted stages, tt |
 | Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | 0.00028 % | model, fast_hot |
-| Model against transistors on gain (model_gain) | within +/-0.5 % | +0.005 to +0.016 % | model and extracted stages, all corners |
+| Model against transistors on gain (model_gain) | within +/-0.5 % | -0.007 to +0.010 % | model and extracted stages, all corners |
 | Model gain (model_gain_vv, own row) | 97.5 to 102.5 V/V | 99.17 to 99.38 V/V | model, all corners |
-| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.994 to 0.999 | model and extracted stages, all corners |
+| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.997 to 1.009 | model and extracted stages, all corners |
 | Range gain at +/-200 mT (range_gain, own row) | 24.375 to 25.625 V/V | 24.885 to 24.909 V/V | extracted stages, all corners |
-| Range chain error at tt, -200/0/+200 mT (range_function_tt, own row) | at most 2.5 % of full scale | 0.385 % | extracted stages, tt |
+| Range chain error at tt, -200/0/+200 mT (range_function_tt, own row) | at most 2.5 % of full scale | 0.384 % | extracted stages, tt |
 | RANGE toggled, periods to the new range's value (range_change, own row) | at most 2 periods | 2 periods | extracted stages, all corners |
 | 400 mT in the +/-50 mT range, then 25 mT (overrange, own row) | at most 3 periods | 1 period | extracted stages, all corners |
 | Start-up with RANGE high (range_startup, own row) | at most 10 periods | 6 periods | extracted stages, all corners |
-| Range-mode offset, 5 mismatch samples (range_offset, own row) | within +/-100 uV | -2.67 to +1.34 uV | extracted stages, tt |
-| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -1.84 to +0.46 uV | extracted stages, slow_cold and fast_hot |
+| Range-mode offset, 5 mismatch samples (range_offset, own row) | within +/-100 uV | -2.71 to +1.35 uV | extracted stages, tt |
+| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -1.85 to +4.06 uV | extracted stages, slow_cold and fast_hot |
 | Model range gain (model_range_gain_vv, own row) | 24.375 to 25.625 V/V | 24.888 to 24.910 V/V | model, all corners |
-| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | +0.008 to +0.015 % | model and extracted stages, all corners |
+| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | +0.006 to +0.022 % | model and extracted stages, all corners |
 | Model nonlinearity over +/-200 mT (range_linearity, own stretch row) | at most 0.1 % | 0.0035 % | model, slow_cold |
 | Sense-to-bias gap at the spin matrix (sense_bias_gap, own row) | at least 3 ns | 14.4 ns | schematic clock generator and spin matrix in the chain, all corners (worst at tt) |
-| Compensated sensitivity at -40 C after the trim at 27 C and 125 C, alpha 1e-3 /K (tcomp_error, own row) | within +/-0.5 % | -0.030 to -0.005 % (raw drift -6.67 to -6.66 %) | extracted stages, sensor beside the chain, RTL in Icarus, all corners |
+| Compensated sensitivity at -40 C after the trim at 27 C and 125 C, alpha 1e-3 /K (tcomp_error, own row) | within +/-0.5 % | -0.013 to +0.023 % (raw drift -6.67 to -6.63 %) | extracted stages, sensor beside the chain, RTL in Icarus, all corners |
 | Logic bench failures, sequencer and compensation block (logic) | 0 | 0 | RTL in Icarus |
 | Digital top setup / hold slack, slow and fast, 5% derate | at least 0 ns | 238.1 / 0.119 ns | routed sky130hd netlist of alfos_digital |
 | Digital top routing violations (route_drc) | 0 | 0 | routed sky130hd netlist of alfos_digital |
@@ -67,13 +67,13 @@ That run is above the 30 minutes that CI aims at. The faults on signoff's own ex
 | Temperature sensor alone, slope against (k/q) ln 8 (temp_slope, own row) | 0.97 to 1.03 | 1.011 to 1.023 | extracted sensor, all corners |
 | Temperature sensor DRC (Magic and the kit's KLayout deck) and LVS | no error, match | no error, match | drawn sensor, 1,757 um2 |
 
-The chain run also noted that ngspice's transient fallback gave an operating point in some runs of the offset, noise and loop benches. In the frozen-phase benches that is a try that their common-mode and held-node checks reject before the next try, and the offset bench checks the live chain's gain and common mode in every run. The crossings of the ranges, the virtual-ground leakage run, the time-step checks, the noise on the schematic, the run times and the model's offset over temperature and output spectrum are recorded in doc/sweeps.md, outside CI.
+The chain run also noted that ngspice's transient fallback gave an operating point at slow_cold in the noise and both loop benches. In those frozen-phase benches that is a try that their common-mode and held-node checks reject before the next try. The transient chain benches no longer need it (doc/design_notes.md, operating point of one mismatch sample). The crossings of the ranges, the virtual-ground leakage run, the time-step checks, the noise on the schematic, the run times and the model's offset over temperature and output spectrum are recorded in doc/sweeps.md, outside CI.
 
 The output samples of the chain at tt against the field, from the chain run of the same CI run (both stages extracted):
 
 ![chain at tt](doc/chain_tt.png)
 
-The open items in `signoff/pending` are the blocks not drawn yet, the temperature sensor not yet in the chain and the model's compensation records, and block figures that miss what the design aimed at, with no row of the specification on them.
+The open items in `signoff/pending` are the blocks not drawn yet, the temperature sensor not yet in the chain, and block figures that miss what the design aimed at, with no row of the specification on them.
 
 ## Use
 
@@ -89,7 +89,7 @@ The project needs ngspice, Icarus Verilog (iverilog), Magic, netgen, KLayout wit
 | `make crossings` | chain, offset (in both ranges), range and clock-generator benches at the crossings of the ranges, and the chain with p1 late, outside CI (doc/sweeps.md) |
 | `make plate-source` | the plate source into a plate that follows the n-well over temperature, at 4.5 V and 125 C, outside CI (doc/sweeps.md) |
 | `make leakage` | offset at fast_hot with one virtual-ground junction doubled, outside CI (doc/sweeps.md) |
-| `make model-temperature` | the model bench at tt from -40 to 125 C, block runs at each temperature (doc/sweeps.md) |
+| `make model-temperature` | the model bench at tt from -40 to 125 C, block runs at each temperature, and the compensation trimmed at 27 C and 125 C for three plate alphas with the extracted sensor's runs, plot doc/tcomp_model.png (doc/sweeps.md) |
 | `make model-spectrum` | the model bench at tt, then `doc/model_spectrum.png`, the model's output spectrum over 2^16 samples |
 | `make figures RUN=FOLDER` | the datasheet plots of the chain, the offset samples and the step, from one sign-off run's records |
 
@@ -103,6 +103,7 @@ The project needs ngspice, Icarus Verilog (iverilog), Magic, netgen, KLayout wit
 | `layout/` | Magic scripts that draw the CDS stage, the gain-5 stage and the temperature sensor, and the geometry procedures that they source |
 | `rtl/alfos_seq.sv` | phase sequencer |
 | `rtl/alfos_tcomp.sv`, `alfos/tcomp.py` | temperature compensation of the Hall code and its bit-exact model, which writes the bench's vectors |
+| `alfos/compensation.py` | the model's trim and compensation over temperature for three plate alphas (`make model-temperature`) |
 | `rtl/tb/`, `scripts/logic.sh` | self-checking testbenches of the sequencer and the compensation block, and their runner |
 | `rtl/alfos_digital.sv` | digital top, the sequencer and the compensation block on one clock |
 | `flow/` | OpenROAD flow script for the digital top on sky130hd, with its constraints |

@@ -254,6 +254,20 @@ The behavioural model (alfos/model.py) takes its parameters from the block decks
 
 The gain falls by 0.12 V/V from -40 to 125 C in the model and by 0.08 V/V on transistors. In the model about half of the fall comes from the CDS OTA, which loses two thirds of its gain, and most of the rest from the fitted device capacitance and the gain-5 OTA. The model's offset is -0.008 uV at every temperature. Without mismatch the two halves of both stages are equal in the netlist but for the drawn wiring at the CDS virtual grounds (117.8 and 116.8 fF to quiet nodes), the plate common mode is the same in both orientations, and the injection and clock charges that the block runs give are equal on both sides, so the model has almost nothing to turn into offset. It takes no mismatch: its capacitor unit comes from one kit capacitor, and its block decks run without mismatch. The offset with mismatch therefore stays with the transistor runs (offset row and `make offset-corners`). The one fitted parameter, the capacitance of the input devices on the output side of each virtual ground, came out at 0.12 to 0.19 fF (CDS) and 0.14 to 0.20 fF (gain-5) over these temperatures.
 
+### Compensation over temperature
+
+`make model-temperature` now also runs the sensor's own bench on its extraction at the same five temperatures (signoff/alfos_temp.toml, temp_sensor) and then `python3 -m alfos.compensation`. For each plate alpha it puts the plate's coefficients on the model's plate (the current-related sensitivity follows 1 + alpha (T - 27 C), and the arms the n-well's tc1 and tc2, which move only the plate's voltage), reads the model's chain output at +50 and -50 mT and the sensor's output through the trim bench's ideal 16-bit converter, trims at 27 C and 125 C with the trim bench's own procedure (G0 = 1, G2 = G1^2 / G0), and applies the compensation block's arithmetic (alfos.tcomp, bit-exact to the RTL). It was run on 2026-12-24 between 04:27 and 04:30 UTC on the working tree after commit 07dc6ac, at tt (5.0 V, VDD18 1.8 V), with the model's parameters from block runs at each temperature.
+
+The sensor read 42.237, 49.511, 54.431, 65.024 and 72.348 mV at -40, 0, 27, 85 and 125 C, and the model's gain was 99.349, 99.326, 99.309, 99.265 and 99.221 V/V (transistor gain deck 99.347, 99.314, 99.308, 99.263 and 99.218 V/V, model_gain +0.010 to +0.024 %).
+
+| Alpha | G0, G1, G2, T0 (codes) | -40 C raw / compensated | 0 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 0 | 65536, 321, 3, 1427 | +0.025 / -0.013 % | +0.012 / +0.000 % | -0.028 / +0.003 % | -0.056 / +0.000 % |
+| 0.5e-3 /K | 65536, -27726, 23461, 1427 | -3.326 / -0.025 % | -1.339 / -0.009 % | +2.871 / +0.000 % | +4.843 / +0.000 % |
+| 1e-3 /K | 65536, -56198, 96381, 1427 | -6.674 / -0.003 % | -2.690 / +0.009 % | +5.769 / -0.028 % | +9.735 / +0.000 % |
+
+Every compensated figure lies within 0.03 % of the 27 C sensitivity, where one code of the Hall reading is about 0.006 %. At alpha = 0 the raw drift is the chain's own, 0.08 % over the range, and the trim leaves it at 0.013 %. For alpha = 1e-3 /K the trim bench on transistors at tt gave -0.0125 % at -40 C in the CI run of 07dc6ac, against -0.003 % in the model. The plot is doc/tcomp_model.png in the datasheet.
+
 ### Long output spectrum
 
 `make model-spectrum` runs the model bench at tt and then `python3 -m alfos.model spectrum`, which drives the model with a 20 mT sine at 1010 Hz (331 cycles in 2^16 samples) and every noise source on, and plots the plate-referred density of the output samples with a Hann window (doc/model_spectrum.png). The floor is white at about 35 dB above 1 nV/rtHz, near the 55.9 nV/rtHz that the noise per sample gives, and no harmonic of the tone stands above it, as the nonlinearity of 0.00013 % leads one to expect. The model's OTA noise is white, because the autozero removes the flicker part below the spin rate, so the spectrum shows no rise at low frequency.
@@ -465,6 +479,8 @@ Three times Cc with a fifth warm-up period would also meet the row (about 4 mV),
 The same benches ran about 2.7 times as long as in the fourth design review's clean-clone run of the previous landing (b93c290, 826 s for the whole chain configuration), which was made on another machine. On this machine the gain bench at tt took 155 s on the netlists of commit 51b8676 (Cr = Cc) and 150 s on those of ae05f33 (Cr = 4 Cc) when both ran side by side with this CI run, and 79 and 87 s when each ran alone (00:14 to 00:40 UTC), against 49 s with up to eight runs at once in the merged-netlist timing above. ngspice's KLU solver in place of the default sparse solver took the gain bench from 87 to 74 s and the offset bench from 133 to 125 s, with the figures within the scatter (scratch copies, 00:37 to 00:45 UTC), which is not enough to bring the run under 30 minutes, so the decks keep the default solver for now.
 
 In the same run the supply rejection rose from 86.8 to 111.1 dB and the rail18 rejection from 91.8 to 115.2 dB against the CI run of 68edfad, and the mismatch rows likewise (104.7 and 105.0 dB). Both fits start at period 4, where the CDS output common mode with Cr = Cc was still some 0.2 V from its settled level and halving each period, so part of its decay through the drawn stages' unequal virtual grounds fell into the fitted sine. We take that to be the cause. No run isolates it.
+
+After the event clock and the 20 ns step (next section), `.ci/run` in a clean clone of commit 07dc6ac, with an empty HOME, took 1,389 s on 8 cores on 2026-12-24 (04:00 to 04:24 UTC), within the 30 minutes: 1,210 s for signoff/alfos.toml, of which 914 s for its 34 rows and 281 s for its four faults, and 52, 81 and 20 s for the CDS stage, the gain-5 stage and the sensor, with 128.8 CPU-minutes in all (318 before). The wall time of each bench's runs, read from the run folders, added up to about 6,600 s: offset 2,547 s (39 runs), psrr 997 s, rail18 522 s, flow 454 s, range 412 s, startup 390 s, model 272 s, chain 242 s, tcomp 227 s, gain 135 s, step 123 s, clkgen_gap 87 s, amp_loop 79 s, cds_loop 68 s, idd 26 s and noise 25 s. The clean clone of 0bfb519 just before (03:18 to 03:43 UTC) had taken 1,471 s, with one offset mismatch sample lost for want of an operating point (doc/design_notes.md, operating point of one mismatch sample); 07dc6ac mended that and changed nothing else. Against the CI run of 17530aa the worst supply rejection moved from 111.1 dB (slow_cold) to 104.2 dB (fast_hot) and its mismatch samples from 104.7 to 100.5 dB, and the rail18 rejection from 115.2 to 101.7 dB (fast_hot) and 105.0 to 98.9 dB; side by side at tt (table in the next section) psrr read 117.5 and 118.3 dB and rail18 115.2 and 134.4 dB. No run here separates the numerics from the change of clock at the extreme corners. All stay 40 dB or more above their rows.
 
 ## Event clock and the time step of the chain benches
 
