@@ -201,8 +201,8 @@ def noise():
     """Plate-referred noise at 100 kHz with the sense switches' channel noise restored.
 
     The kit's fully-on 5 V NMOS gives undefined or negative channel noise in .noise, which the
-    total then leaves out. The sense switches of orientation II are put back as 4kT Ron each,
-    with Ron read from the same operating point.
+    total then leaves out. The sense switches of orientation II, every finger found by its
+    terminals, are put back as 4kT Ron each, with Ron read from the same operating point.
     """
     record = measure.load_record(record_path("contributions.txt"), finite=False)
     row = {name: float(values[0]) for name, values in record.items()}
@@ -220,9 +220,10 @@ def noise():
     for name in sorted(set(devices) - set(finite)):
         print(f"  undefined or negative in .noise: {name}")
 
-    switches = [name for name in devices if any(f"xspin.xn_sense{contact}." in name for contact in (1, 3))]
-    if len(switches) != 2:
-        raise MeasureError(f"found {len(switches)} of the 2 NMOS sense switches of orientation II")
+    switches = sense_switch_fingers([record_path("run.sp"), record_path("cells.spice")])
+    missing = [name for name in switches if name not in devices]
+    if missing:
+        raise MeasureError(f"no noise contribution of the sense switch finger {missing[0]}")
     resistance = read_scalar("sense_switch.txt", "ron_sense")
     if not 1 < resistance < 10e3:
         raise MeasureError(f"sense switch resistance {resistance} Ohm is not that of a closed switch")
@@ -232,6 +233,74 @@ def noise():
     print(f"sense switches: {1e9 * counted:.3f} nV/rtHz in .noise, {1e9 * restored:.3f} from 4kT Ron with Ron {resistance:.1f} Ohm")
     total = math.sqrt(hall ** 2 - counted ** 2 + restored ** 2)
     print(f"noise_nv = {1e9 * total:.3f}")
+
+
+# Orientation II's NMOS sense switches join C1 to the CDS input senp and C3 to senn, gate p2.
+SENSE_SWITCH_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
+SENSE_SWITCH_ENDS = ({"c1", "xtop.senp"}, {"c3", "xtop.senn"})
+SENSE_SWITCH_GATE = "xtop.p2"
+
+
+def sense_switch_fingers(paths):
+    """Noise names of every finger of the two sense switches, found by their terminals.
+
+    The deck's netlist is flattened from its top level, so a schematic switch of two fingers and
+    an extraction that draws each finger as a device of its own are found alike. Both switches
+    must have at least one finger.
+    """
+    cells, top = {}, []
+    for path in paths:
+        if not os.path.exists(path):
+            raise MeasureError(f"{path}: missing, so the sense switches can't be found")
+        read_cells(path, cells, top)
+    found = {index: [] for index in range(len(SENSE_SWITCH_ENDS))}
+    for name, nodes, cell in flatten(top, cells, "", {}):
+        if cell != SENSE_SWITCH_MODEL or len(nodes) != 4 or nodes[1] != SENSE_SWITCH_GATE:
+            continue
+        for index, ends in enumerate(SENSE_SWITCH_ENDS):
+            if {nodes[0], nodes[2]} == ends:
+                found[index].append(f"m.{name}.m{SENSE_SWITCH_MODEL}")
+    for index, fingers in found.items():
+        if not fingers:
+            raise MeasureError(f"no {SENSE_SWITCH_MODEL} with gate {SENSE_SWITCH_GATE} between "
+                               f"{' and '.join(sorted(SENSE_SWITCH_ENDS[index]))} in the netlist")
+    return [finger for fingers in found.values() for finger in fingers]
+
+
+def read_cells(path, cells, top):
+    """Adds each subcircuit's (ports, elements) to cells and the top-level elements to top, case folded."""
+    lines = []
+    for raw in open(path):
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip().lower())
+    current = None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            current = []
+            cells[words[1]] = ([word for word in words[2:] if "=" not in word], current)
+        elif words[0] == ".ends":
+            current = None
+        elif not words[0].startswith("."):
+            (top if current is None else current).append(words)
+
+
+def flatten(elements, cells, prefix, nets):
+    """(name, nodes, cell) of every instance that calls no subcircuit of cells, with flat names."""
+    for words in elements:
+        if not words[0].startswith("x"):
+            continue
+        fields = [word for word in words[1:] if "=" not in word]
+        cell, nodes = fields[-1], [nets.get(node, prefix + node) if node != "0" else "0" for node in fields[:-1]]
+        name = prefix + words[0]
+        if cell in cells:
+            ports, inner = cells[cell]
+            yield from flatten(inner, cells, name + ".", dict(zip(ports, nodes)))
+        else:
+            yield name, nodes, cell
 
 
 def hall_per_tesla():

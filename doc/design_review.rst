@@ -168,8 +168,8 @@ The compensation figures of case 22 were recomputed from the trim equations, and
    * - 24
      - Drawing the spin matrix would fail the noise row at every corner, because the noise post restores the 4kT Ron of two sense switches found by their schematic names, and an extraction renumbers devices.
      - high, once the spin matrix is drawn
-     - The noise post must find the sense-switch fingers by their terminals before the spin matrix is drawn.
-     - noise row; the spin matrix is not drawn yet (signoff/pending)
+     - The noise post finds every finger of the two sense switches by its terminals (gate p2, C1 or C3 to the CDS inputs) in the deck's flattened netlist, and fails when either switch has none.
+     - pytest cases on an extracted-style netlist (fingers of either direction, numbered names) and on a missing switch; the post gave the same noise_nv at all three corners as in the CI run of 07dc6ac when run again on that run's records (16.198, 14.432 and 18.469 nV/rtHz); the spin matrix is not drawn yet (signoff/pending)
    * - 25
      - Drawing the CDS stage took a chain run at tt from 54 to 101 s. The gain-5 stage adds more fingers, and the range, mode-change, over-range and trim benches come on top, so CI could pass 30 minutes on 8 cores.
      - medium
