@@ -11,7 +11,7 @@ vrange range_pin 0 {range_mode*vdd18}
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=3
 save outp outn sample vh
 tran 20n 50.2u
 set wr_singlescale

@@ -1,9 +1,10 @@
 * Shared chain testbench: supplies, reference current, sequencer, plate and converter load.
 * A deck sets the parameters below and drives the nets field, ofs and range_pin (0 V or VDD18)
 * before including this file.
-* Decks cap the time step at 20 ns and keep ngspice's own truncation-error tolerance
-* (set xtrtol=7), which XSPICE would cut to 1 for the whole circuit. Gain and offset then move
-* only within the solver's own scatter, at about a quarter of the time points (recorded sweeps).
+* Decks cap the time step at 20 ns and set the truncation-error tolerance to 3 (set xtrtol=3),
+* where XSPICE would cut ngspice's 7 to 1 for the whole circuit. At 7 one output sample in a few
+* dozen came out up to 0.6% off its neighbours, at 3 they scatter about as little as at 1
+* (recorded sweeps).
 * Every node has 1 TOhm to ground (rshunt), the conductance of the gmin that ngspice already
 * puts across every junction. Without it the operating point of one offset mismatch sample
 * needed ngspice's last resort, a transient run of its own, which failed with the event clock

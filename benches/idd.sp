@@ -8,7 +8,7 @@ vrange range_pin 0 0
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=3
 save i(vdd)
 tran 20n 30u
 meas tran idd_avg avg i(vdd) from=20u to=30u

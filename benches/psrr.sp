@@ -10,7 +10,7 @@ vrange range_pin 0 0
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=3
 save outp outn sample vh xtop.vcm2
 tran 20n 135.2u
 let vcm2 = v(xtop.vcm2)

@@ -16,7 +16,7 @@ vrange range_pin 0 pwl(0 {vdd18} 81.25u {vdd18} 81.252u 0 131.25u 0 131.252u {vd
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=3
 save outp outn sample vh range
 tran 20n 150.2u
 set wr_singlescale

@@ -14,7 +14,7 @@ vrange range_pin 0 0
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=3
 save outp outn sample vh xtop.cdsp xtop.cdsn
 tran 20n 115.2u
 set wr_singlescale

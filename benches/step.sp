@@ -8,7 +8,7 @@ vrange range_pin 0 0
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=3
 save outp outn sample vh
 tran 20n 50.2u
 set wr_singlescale

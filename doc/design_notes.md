@@ -24,6 +24,7 @@ Each entry is a failure met while designing, with its cause and the fix. Block f
 - **Sequencer idle on an event clock.** With the clock as an event source (d_osc) in place of an analog pulse through a bridge, the sequencer never left its unknown state unless a clock edge came while reset was low: Icarus does not see an input that changes at time zero, so the reset that is low from the start never reached its flip-flops, and the outputs stayed at the bridges' initial zero. The harness now holds reset high for 5 ns and lets it fall, which resets the sequencer asynchronously before the first clock edge (small scratch decks with the sequencer alone, 2026-12-24).
 - **Time reversal in the co-simulation.** With the event clock and a 20 ns step at the tolerance that XSPICE sets, the offset bench at tt stopped with 'time reversal' in the Icarus shim, at 30.3 us with d_osc as the clock and at 40.3 us with a d_source clock read from a file. The sequencer's outputs, due 1 ns after a clock edge that fell inside an analog step, cut that step short, and when the shortened step failed, ngspice went back to a time before the one that Icarus had reached, which the co-simulation can't undo. Its outputs now follow the clock by 30 ns, more than the largest step, so they never fall inside the step that carries the edge, and the offset bench ran at 10 and 20 ns (scratch copies, 2026-12-24). The phases then start 30 ns after each clock edge in every chain bench.
 - **Operating point of one mismatch sample.** In the first clean-clone CI run on the event clock (commit 0bfb519), the offset bench's mismatch sample 8 at tt found no operating point: gmin and source stepping failed, as they had with the analog clock, and ngspice's last resort, a transient run of its own, now failed too (copies of that run's deck, 2026-12-24). With a clock read from a file (d_source) that last resort passed but left the sequencer's co-simulation without a single strobe, since the co-simulation can't undo the time it ran through. The chain's DC state holds nodes that only capacitors and open switches reach. With 1 TOhm from every node to ground (rshunt), the conductance of the gmin that ngspice already puts across every junction, dynamic gmin stepping converges for that sample, and the offset and gain at tt moved by less than 0.1 uV and 0.001 V/V.
+- **Single samples off at the loose tolerance.** In the clean-clone CI run of 03c83c2 the trim bench stopped at slow_cold, because the two +50 mT samples of its 27 C run read 99.300 and 98.878 V/V, where it asks for 0.2 % at most. The CI run of 07dc6ac, with the same decks, had read 99.309 and 99.186 V/V there. The runs differ only in the order of the extracted capacitors, which Magic writes differently in every clone. The trim bench's twelve samples per corner, run at the three corners on one build (2026-12-24, 05:00 to 05:26 UTC), put the cause in the truncation-error tolerance: two samples of a pair differed by up to 0.59 V/V at trtol 7 (10 ns; 0.017 V/V at 20 ns), and by at most 0.014 V/V at trtol 3, 0.011 V/V at trtol 1 and 0.010 V/V with the analog clock and the decks as they were before. The chain decks now run at trtol 3.
 
 ## CDS stage (alfos_cds, alfos_ota_fc)
 

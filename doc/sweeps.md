@@ -497,7 +497,7 @@ Convergence of the gain bench at tt on the event clock, scratch copies of the wo
 | event, 10 ns, 7 | 99.285 / 99.332 V/V | 6,769 |
 | event, 20 ns, 7 | 99.285 / 99.332 V/V | 4,217 |
 
-Every gain lies within 0.04 V/V (0.04 %) of every other, inside the scatter of about 0.05 % recorded for the step cap on the extracted stage. The offset bench at tt read -1.22 / +0.99 uV as before, -1.11 / +0.94 uV on the event clock at 10 ns and trtol 1, and -1.47 / +0.65 uV at 20 ns and trtol 7, within the scatter of about 3 uV. The chain decks now run on the event clock at a 20 ns cap with trtol 7.
+Every gain lies within 0.04 V/V (0.04 %) of every other, inside the scatter of about 0.05 % recorded for the step cap on the extracted stage. The offset bench at tt read -1.22 / +0.99 uV as before, -1.11 / +0.94 uV on the event clock at 10 ns and trtol 1, and -1.47 / +0.65 uV at 20 ns and trtol 7, within the scatter of about 3 uV. The chain decks then ran on the event clock at a 20 ns cap with trtol 7, and run at trtol 3 since the check of single samples below.
 
 The same benches at the extreme corners, deck before against deck now, run side by side with `signoff sim` on 2026-12-24 between 03:09 and 03:14 UTC (deck now on the working tree of that change, deck before on c74c8e0):
 
@@ -525,6 +525,21 @@ Every bench that includes the harness, and the model and trim benches that run t
 | tcomp | compensated error -0.0109 % | -0.0109 % | | |
 
 The whole set took 43.3 CPU-minutes before and 17.7 now. The rail18 figure is the response of the disturbed samples against two quiet ones, tens of microvolts at the output where two quiet periods alone differ by up to 100 uV (time step of the chain benches, above), so it moves by 19 dB with the numerics while staying 65 dB above its 50 dB row.
+
+### Single samples and the tolerance
+
+The gain averages two samples of each sign, so the check above could not see one sample that strays. The trim bench prints every sample's gain, two at +50 mT and two at -50 mT in each of its three runs, and checks that the two of a sign lie within 0.2 %. In the clean-clone CI run of 03c83c2 it stopped at slow_cold on 99.300 against 98.878 V/V (doc/design_notes.md). Copies of one build (so one order of the extracted capacitors) ran the trim bench at the three corners with each setting on 2026-12-24 between 05:12 and 05:26 UTC:
+
+| Clock, step cap, trtol | Largest difference within a pair (36 samples, 18 pairs) |
+|---|---|
+| analog, 10 ns, 1 (decks before) | 0.010 V/V |
+| event, 10 ns, 1 | 0.010 V/V |
+| event, 20 ns, 1 | 0.011 V/V |
+| event, 20 ns, 3 | 0.014 V/V |
+| event, 20 ns, 7 | 0.017 V/V |
+| event, 10 ns, 7 | 0.587 V/V (tt, 125 C run, where the bench stopped), 0.065 V/V at the other corners |
+
+About 0.006 V/V of each difference is the settling from one period to the next, which every setting shows. At trtol 7 single samples stray, by up to 0.43 % in the CI run named above and 0.59 % here, and at 3 they stay close to trtol 1 and to the decks before, so the chain decks now run at trtol 3, 20 ns and the event clock.
 
 ## Plate over temperature
 
