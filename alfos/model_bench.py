@@ -472,6 +472,8 @@ def transistor_gain(started):
 def main():
     started = []
     try:
+        # Both transistor gain decks run beside the block decks, which they don't need.
+        started.append(start_gain(range_mode=False))
         started.append(start_gain(range_mode=True))
         chosen = parameters()
         path = os.path.join(environment("SIGNOFF_DIR"), "parameters.json")
@@ -479,7 +481,6 @@ def main():
         print(f"every parameter as used, also in {path}:")
         print(open(path).read())
         figures = model.report(chosen)
-        started.insert(0, start_gain(range_mode=False))
         transistors, common = transistor_gain(started[0])
         range_transistors, range_common = transistor_gain(started[1])
         modelled = model.gain(chosen)
