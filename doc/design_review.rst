@@ -159,7 +159,7 @@ The compensation figures of case 22 were recomputed from the trim equations, and
      - A fixed G2 in the compensation cannot follow the plate's sensitivity coefficient, which differs from part to part (0 to 1e-3 /K). Trimmed at 27 C and 125 C, G2 = 0 leaves -1.01% at -40 C for alpha = 1e-3 /K and G2 = 1e-6 leaves +1.11% for alpha = 0.
      - high
      - The trim ties G2 to G1^2 / G0, the inverse of a sensitivity linear in temperature, plus a design constant for the chain's own curvature.
-     - tcomp_error at every corner, -0.013 to +0.023 % with alpha = 1e-3 /K (CI run of 07dc6ac); the model's records for alpha = 0, 0.5e-3 and 1e-3 /K, within 0.03 % at -40, 0, 85 and 125 C (make model-temperature, doc/sweeps.md); pytest cases that a plate linear in temperature is compensated within 0.05 % for each alpha
+     - tcomp_error at every corner, -0.031 to -0.008 % with alpha = 1e-3 /K (CI run of 8c75957); the model's records for alpha = 0, 0.5e-3 and 1e-3 /K, within 0.03 % at -40, 0, 85 and 125 C (make model-temperature, doc/sweeps.md); pytest cases that a plate linear in temperature is compensated within 0.05 % for each alpha
    * - 23
      - Drawing the gain-5 stage breaks the model bench and both circuit faults. The gain-5 model decks instantiate alfos_ota_miller, which the flat extraction no longer holds, and gain5_cs2_short and miller_cap_small patch schematics that no longer reach a simulation.
      - high
@@ -173,8 +173,8 @@ The compensation figures of case 22 were recomputed from the trim equations, and
    * - 25
      - Drawing the CDS stage took a chain run at tt from 54 to 101 s. The gain-5 stage adds more fingers, and the range, mode-change, over-range and trim benches come on top, so CI could pass 30 minutes on 8 cores.
      - medium
-     - Every existing bench was timed at tt with the extracted gain-5 stage before the range benches landed. The range gain and error, both mode changes, the over-range case and start-up with RANGE high share one deck. The spin matrix, bias block and clock generator are drawn once the measured time leaves room. The first CI run with both stages drawn took 5,219 s, so the chain benches now simulate each stage with the fingers of each device merged, which halves every run. On the machine of a later landing a clean-clone CI run of 17530aa still took 2,940 s, so the chain benches now clock the sequencer from an event source and step at up to 20 ns at ngspice's own truncation-error tolerance, about a quarter of the time points with gain and offset within the solver's scatter.
-     - bench times and the convergence check in doc/sweeps.md; CI time of each configuration, printed by .ci/run: 1,389 s on 8 cores in a clean clone of 07dc6ac
+     - Every existing bench was timed at tt with the extracted gain-5 stage before the range benches landed. The range gain and error, both mode changes, the over-range case and start-up with RANGE high share one deck. The spin matrix, bias block and clock generator are drawn once the measured time leaves room. The first CI run with both stages drawn took 5,219 s, so the chain benches now simulate each stage with the fingers of each device merged, which halves every run. On the machine of a later landing a clean-clone CI run of 17530aa still took 2,940 s, so the chain benches now clock the sequencer from an event source and step at up to 20 ns at a truncation-error tolerance of 3, which took CI from 318 to 177 CPU-minutes with gain and offset within the solver's scatter.
+     - bench times and the convergence checks in doc/sweeps.md; CI time of each configuration, printed by .ci/run: 1,643 s on 8 cores in a clean clone of 8c75957
 
 Drawn-block faults, common mode at start-up and the last three blocks
 ----------------------------------------------------------------------

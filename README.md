@@ -17,46 +17,46 @@ The analog blocks are hand-written SPICE on the PDK's 5 V devices (g5v0d10v5) un
 
 Both switched-capacitor stages are drawn, and every chain figure below is simulated with both extractions (capacitance only, the fingers of each device merged) in the whole chain. The other blocks are schematic with estimated wire loads and junction areas on every MOS. The model rows come from the behavioural model (`alfos/model.py`), whose parameters its bench takes from block runs at the same corner. The noise figure is an estimate from .noise in a frozen amplifying phase, because ngspice has no periodic noise analysis. It leaves out sampled noise and puts back the channel noise of the two sense switches as 4kT Ron, since the PDK's fully-on 5 V NMOS gives undefined noise. The model gives the sampled noise instead (doc/datasheet.md).
 
-All figures are from `.ci/run` in a clean clone of commit 07dc6ac on 2026-12-24, with an empty HOME, which took 1,389 s on 8 cores (1,210 s for signoff/alfos.toml, 52 s for signoff/alfos_cds.toml, 81 s for signoff/alfos_gain5.toml, 20 s for signoff/alfos_temp.toml), and from the spec/table.md of each configuration. Every configuration ended with SIGNOFF PASS. The chain configuration met all 34 of its rows and caught all four planted faults (the sequencer's and the compensation block's logic faults, and both gain-5 layout slips, which it simulates from signoff's own extraction of the slipped stage). The two stages caught their layout faults in their own configurations too.
+All figures are from `.ci/run` in a clean clone of commit 8c75957 on 2026-12-24, with an empty HOME, which took 1,643 s on 8 cores (1,441 s for signoff/alfos.toml, 55 s for signoff/alfos_cds.toml, 89 s for signoff/alfos_gain5.toml, 27 s for signoff/alfos_temp.toml), and from the spec/table.md of each configuration. Every configuration ended with SIGNOFF PASS. The chain configuration met all 34 of its rows and caught all four planted faults (the sequencer's and the compensation block's logic faults, and both gain-5 layout slips, which it simulates from signoff's own extraction of the slipped stage). The two stages caught their layout faults in their own configurations too.
 
-That is within the 30 minutes that CI aims at: 914 s of rows and 281 s of faults on signoff's own extraction of the gain-5 stage, with 128.8 CPU-minutes in all. The previous clean-clone run, of 17530aa, took 2,940 s. The chain benches now clock the sequencer from an event source in place of an analog pulse, whose edges held some 40 % of every run's time points, and step at up to 20 ns at ngspice's own truncation-error tolerance, which XSPICE would otherwise cut to a seventh. That took every chain bench to about a quarter of its time points with gain and offset within the solver's own scatter (doc/sweeps.md, event clock and the time step of the chain benches).
+That is within the 30 minutes that CI aims at: 1,164 s of rows and 261 s of faults on signoff's own extraction of the gain-5 stage, with 177 CPU-minutes in all. The clean-clone run of 17530aa had taken 2,940 s. The chain benches now clock the sequencer from an event source in place of an analog pulse, whose edges held some 40 % of every run's time points, and step at up to 20 ns with a truncation-error tolerance of 3, where XSPICE would cut ngspice's 7 to 1. That took CI from 318 to 177 CPU-minutes with gain and offset within the solver's own scatter (doc/sweeps.md, event clock and the time step of the chain benches).
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.714 % | extracted stages, tt |
-| Chain error at every corner (function) | at most 5 % | 0.875 % | extracted stages, fast_hot |
-| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -5.68 to +3.83 uV | extracted stages, tt |
-| Residual offset at the extremes (offset_corners) | within +/-100 uV | -1.94 to +0.71 uV | extracted stages, slow_cold and fast_hot |
-| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.14 to 99.40 V/V | extracted stages, all corners |
-| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 104.2 dB | extracted stages, fast_hot |
-| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 100.5 dB | extracted stages, tt |
+| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.716 % | extracted stages, tt |
+| Chain error at every corner (function) | at most 5 % | 0.878 % | extracted stages, fast_hot |
+| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -4.53 to +3.91 uV | extracted stages, tt |
+| Residual offset at the extremes (offset_corners) | within +/-100 uV | -1.93 to +0.69 uV | extracted stages, slow_cold and fast_hot |
+| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.13 to 99.39 V/V | extracted stages, all corners |
+| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 115.1 dB | extracted stages, slow_cold |
+| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 107.6 dB | extracted stages, tt |
 | Input-referred noise at 100 kHz, .noise estimate (noise) | at most 40 nV/rtHz | 18.47 nV/rtHz | extracted stages, fast_hot |
 | Step 0 to 50 mT (step) | at most 3 periods | 2 periods | extracted stages, all corners |
-| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.989 mA | extracted stages, tt |
+| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.988 mA | extracted stages, tt |
 | Start-up, and VDD18 lost and restored (startup) | at most 10 periods | 6 and 1 periods | extracted stages, all corners |
-| CDS output common mode at the first sample after power-up, from its settled level (startup_cm, own row) | at most 10 mV | 0.48 mV | extracted stages, slow_cold |
+| CDS output common mode at the first sample after power-up, from its settled level (startup_cm, own row) | at most 10 mV | 0.30 mV | extracted stages, slow_cold |
 | CDS differential phase margin (cds_dm_pm) | at least 60 deg | 81.3 deg | extracted stages, fast_hot |
 | CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 82.4 deg | extracted stages, fast_hot |
 | Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 69.4 deg | extracted stages, fast_hot |
 | Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.5 deg | extracted stages, fast_hot |
-| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 101.7 dB | extracted stages, fast_hot |
-| Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 98.9 dB | extracted stages, tt |
+| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 114.0 dB | extracted stages, fast_hot |
+| Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 115.2 dB | extracted stages, tt |
 | Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | 0.00028 % | model, fast_hot |
-| Model against transistors on gain (model_gain) | within +/-0.5 % | -0.007 to +0.010 % | model and extracted stages, all corners |
+| Model against transistors on gain (model_gain) | within +/-0.5 % | +0.014 to +0.016 % | model and extracted stages, all corners |
 | Model gain (model_gain_vv, own row) | 97.5 to 102.5 V/V | 99.17 to 99.38 V/V | model, all corners |
-| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.997 to 1.009 | model and extracted stages, all corners |
+| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.991 to 0.995 | model and extracted stages, all corners |
 | Range gain at +/-200 mT (range_gain, own row) | 24.375 to 25.625 V/V | 24.885 to 24.909 V/V | extracted stages, all corners |
-| Range chain error at tt, -200/0/+200 mT (range_function_tt, own row) | at most 2.5 % of full scale | 0.384 % | extracted stages, tt |
+| Range chain error at tt, -200/0/+200 mT (range_function_tt, own row) | at most 2.5 % of full scale | 0.386 % | extracted stages, tt |
 | RANGE toggled, periods to the new range's value (range_change, own row) | at most 2 periods | 2 periods | extracted stages, all corners |
 | 400 mT in the +/-50 mT range, then 25 mT (overrange, own row) | at most 3 periods | 1 period | extracted stages, all corners |
 | Start-up with RANGE high (range_startup, own row) | at most 10 periods | 6 periods | extracted stages, all corners |
-| Range-mode offset, 5 mismatch samples (range_offset, own row) | within +/-100 uV | -2.71 to +1.35 uV | extracted stages, tt |
-| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -1.85 to +4.06 uV | extracted stages, slow_cold and fast_hot |
+| Range-mode offset, 5 mismatch samples (range_offset, own row) | within +/-100 uV | -2.75 to +1.46 uV | extracted stages, tt |
+| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -1.83 to +0.49 uV | extracted stages, slow_cold and fast_hot |
 | Model range gain (model_range_gain_vv, own row) | 24.375 to 25.625 V/V | 24.888 to 24.910 V/V | model, all corners |
-| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | +0.006 to +0.022 % | model and extracted stages, all corners |
+| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | +0.009 to +0.015 % | model and extracted stages, all corners |
 | Model nonlinearity over +/-200 mT (range_linearity, own stretch row) | at most 0.1 % | 0.0035 % | model, slow_cold |
 | Sense-to-bias gap at the spin matrix (sense_bias_gap, own row) | at least 3 ns | 14.4 ns | schematic clock generator and spin matrix in the chain, all corners (worst at tt) |
-| Compensated sensitivity at -40 C after the trim at 27 C and 125 C, alpha 1e-3 /K (tcomp_error, own row) | within +/-0.5 % | -0.013 to +0.023 % (raw drift -6.67 to -6.63 %) | extracted stages, sensor beside the chain, RTL in Icarus, all corners |
+| Compensated sensitivity at -40 C after the trim at 27 C and 125 C, alpha 1e-3 /K (tcomp_error, own row) | within +/-0.5 % | -0.031 to -0.008 % (raw drift -6.67 to -6.66 %) | extracted stages, sensor beside the chain, RTL in Icarus, all corners |
 | Logic bench failures, sequencer and compensation block (logic) | 0 | 0 | RTL in Icarus |
 | Digital top setup / hold slack, slow and fast, 5% derate | at least 0 ns | 238.1 / 0.119 ns | routed sky130hd netlist of alfos_digital |
 | Digital top routing violations (route_drc) | 0 | 0 | routed sky130hd netlist of alfos_digital |

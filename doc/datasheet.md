@@ -80,7 +80,7 @@ The kit's PNP model makes the slope 1.1 to 2.3 % steeper than (k/q) ln 8 (temp_s
 
 A part is trimmed at 27 C and 125 C. At each temperature the converter reads the Hall code at +50 and -50 mT and the sensor's temperature code. T0 is the 27 C temperature code and G0 is 1, so the compensated code at 27 C is the raw one. G1 follows from the 125 C reading, and G2 is tied to G1^2 / G0, the inverse of a sensitivity that is linear in temperature, so one trim serves any alpha from 0 to 1e-3 /K. The design constant for the chain's own curvature is 0.
 
-The trim bench (alfos/tcomp_bench.py, row tcomp_error) does this on transistors at each corner's process and supply, with the plate's n-well coefficients and alpha = 1e-3 /K, the sensor beside the chain, and an ideal 16-bit bench converter over +/-1.25 V. It then runs rtl/alfos_tcomp.sv in Icarus on the -40 C codes and checks the RTL against the bit-exact model. In the CI run of 07dc6ac the raw sensitivity fell by 6.63 to 6.67 % from 27 C to -40 C, and the compensated sensitivity at -40 C was -0.013 % (tt), +0.023 % (slow_cold) and -0.011 % (fast_hot) from the 27 C target. The temperature code moves by about 4.8 codes per kelvin at a gain of 1.
+The trim bench (alfos/tcomp_bench.py, row tcomp_error) does this on transistors at each corner's process and supply, with the plate's n-well coefficients and alpha = 1e-3 /K, the sensor beside the chain, and an ideal 16-bit bench converter over +/-1.25 V. It then runs rtl/alfos_tcomp.sv in Icarus on the -40 C codes and checks the RTL against the bit-exact model. In the CI run of 8c75957 the raw sensitivity fell by 6.66 to 6.67 % from 27 C to -40 C, and the compensated sensitivity at -40 C was -0.008 % (tt), -0.031 % (slow_cold) and -0.019 % (fast_hot) from the 27 C target. The temperature code moves by about 4.8 codes per kelvin at a gain of 1.
 
 The model's record of the trim (`make model-temperature`; doc/sweeps.md, compensation over temperature) trims the model at tt, with its parameters from block runs and the extracted sensor's output at each temperature, for alpha = 0, 0.5e-3 and 1e-3 /K, and checks it at -40, 0, 85 and 125 C. Every compensated sensitivity lay within 0.03 % of the 27 C target, where one code of the Hall reading is about 0.006 % (run of 2026-12-24 on the working tree after commit 07dc6ac, model):
 
@@ -109,44 +109,44 @@ The sequencer takes RANGE into its range register only on the clock edge that ra
 
 ## Figures
 
-Every figure in this section is from `.ci/run` in a clean clone of commit 07dc6ac on 2026-12-24, with an empty HOME (1,389 s on 8 cores, 1,210 s of it for signoff/alfos.toml), read from the spec/table.md of each configuration. Every row was met, and every configuration ended with SIGNOFF PASS with its planted faults caught. The source column says whether a figure comes from a transistor run with both drawn stages extracted in the whole chain (the other blocks schematic, with estimated wire loads), from a stage alone, or from the model. Rows marked as the project's own are not rows of the specification. The noise on the schematic, 17.92 nV/rtHz at fast_hot, is a recorded run in doc/sweeps.md.
+Every figure in this section is from `.ci/run` in a clean clone of commit 8c75957 on 2026-12-24, with an empty HOME (1,643 s on 8 cores, 1,441 s of it for signoff/alfos.toml), read from the spec/table.md of each configuration. Every row was met, and every configuration ended with SIGNOFF PASS with its planted faults caught. The source column says whether a figure comes from a transistor run with both drawn stages extracted in the whole chain (the other blocks schematic, with estimated wire loads), from a stage alone, or from the model. Rows marked as the project's own are not rows of the specification. The noise on the schematic, 17.92 nV/rtHz at fast_hot, is a recorded run in doc/sweeps.md.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.714 % | extracted stages, tt |
-| Chain error at every corner (function) | at most 5 % | 0.875 % | extracted stages, fast_hot |
-| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -5.68 to +3.83 uV | extracted stages, tt |
-| Residual offset at the extremes (offset_corners) | within +/-100 uV | -1.94 to +0.71 uV | extracted stages, slow_cold and fast_hot |
-| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.14 to 99.40 V/V | extracted stages, all corners |
-| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 104.2 dB | extracted stages, fast_hot |
-| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 100.5 dB | extracted stages, tt |
+| Chain error at tt, -50/0/+50 mT (function_tt) | at most 2.5 % of full scale | 0.716 % | extracted stages, tt |
+| Chain error at every corner (function) | at most 5 % | 0.878 % | extracted stages, fast_hot |
+| Residual offset at the plate, 30 mismatch samples (offset) | within +/-100 uV | -4.53 to +3.91 uV | extracted stages, tt |
+| Residual offset at the extremes (offset_corners) | within +/-100 uV | -1.93 to +0.69 uV | extracted stages, slow_cold and fast_hot |
+| Gain from V_H to the output (gain) | 97.5 to 102.5 V/V | 99.13 to 99.39 V/V | extracted stages, all corners |
+| Rejection of 50 mV at 10 kHz on VDD (psrr) | at least 60 dB | 115.1 dB | extracted stages, slow_cold |
+| Same with 5 mismatch samples (psrr_mismatch, own row) | at least 60 dB | 107.6 dB | extracted stages, tt |
 | Input-referred noise at 100 kHz, .noise estimate (noise) | at most 40 nV/rtHz | 18.47 nV/rtHz | extracted stages, fast_hot |
 | Step 0 to 50 mT (step) | at most 3 periods | 2 periods | extracted stages, all corners |
-| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.989 mA | extracted stages, tt |
+| Supply current at 5.0 V, 27 C (idd) | at most 1.8 mA | 0.988 mA | extracted stages, tt |
 | Start-up, and VDD18 lost and restored (startup) | at most 10 periods | 6 and 1 periods | extracted stages, all corners |
-| CDS output common mode at the first sample after power-up, from its settled level (startup_cm, own row) | at most 10 mV | 0.48 mV | extracted stages, slow_cold |
+| CDS output common mode at the first sample after power-up, from its settled level (startup_cm, own row) | at most 10 mV | 0.30 mV | extracted stages, slow_cold |
 | CDS differential phase margin (cds_dm_pm) | at least 60 deg | 81.3 deg | extracted stages, fast_hot |
 | CDS common-mode phase margin (cds_cm_pm) | at least 45 deg | 82.4 deg | extracted stages, fast_hot |
 | Gain-5 differential phase margin (amp_dm_pm) | at least 60 deg | 69.4 deg | extracted stages, fast_hot |
 | Gain-5 common-mode phase margin (amp_cm_pm) | at least 45 deg | 87.5 deg | extracted stages, fast_hot |
-| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 101.7 dB | extracted stages, fast_hot |
-| Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 98.9 dB | extracted stages, tt |
+| Rejection of 100 mV, 10 MHz edges on VDD18 (rail18, stretch) | at least 50 dB | 114.0 dB | extracted stages, fast_hot |
+| Same with 3 mismatch samples (rail18_mismatch, own stretch row) | at least 50 dB | 115.2 dB | extracted stages, tt |
 | Nonlinearity over +/-50 mT (linearity, stretch) | at most 0.1 % | 0.00028 % | model, fast_hot |
-| Model against transistors on gain (model_gain) | within +/-0.5 % | -0.007 to +0.010 % | model and extracted stages, all corners |
+| Model against transistors on gain (model_gain) | within +/-0.5 % | +0.014 to +0.016 % | model and extracted stages, all corners |
 | Model gain (model_gain_vv, own row) | 97.5 to 102.5 V/V | 99.17 to 99.38 V/V | model, all corners |
-| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.997 to 1.009 | model and extracted stages, all corners |
+| Model deficit 100 - G over the transistors' (model_deficit, own row) | 0.7 to 1.3 | 0.991 to 0.995 | model and extracted stages, all corners |
 | Range gain at +/-200 mT (range_gain, own row) | 24.375 to 25.625 V/V | 24.885 to 24.909 V/V | extracted stages, all corners |
-| Range chain error at tt, -200/0/+200 mT (range_function_tt, own row) | at most 2.5 % of full scale | 0.384 % | extracted stages, tt |
+| Range chain error at tt, -200/0/+200 mT (range_function_tt, own row) | at most 2.5 % of full scale | 0.386 % | extracted stages, tt |
 | RANGE toggled, periods to the new range's value (range_change, own row) | at most 2 periods | 2 periods | extracted stages, all corners |
 | 400 mT in the +/-50 mT range, then 25 mT (overrange, own row) | at most 3 periods | 1 period | extracted stages, all corners |
 | Start-up with RANGE high (range_startup, own row) | at most 10 periods | 6 periods | extracted stages, all corners |
-| Range-mode offset, 5 mismatch samples (range_offset, own row) | within +/-100 uV | -2.71 to +1.35 uV | extracted stages, tt |
-| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -1.85 to +4.06 uV | extracted stages, slow_cold and fast_hot |
+| Range-mode offset, 5 mismatch samples (range_offset, own row) | within +/-100 uV | -2.75 to +1.46 uV | extracted stages, tt |
+| Range-mode offset at the extremes (range_offset_corners, own row) | within +/-100 uV | -1.83 to +0.49 uV | extracted stages, slow_cold and fast_hot |
 | Model range gain (model_range_gain_vv, own row) | 24.375 to 25.625 V/V | 24.888 to 24.910 V/V | model, all corners |
-| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | +0.006 to +0.022 % | model and extracted stages, all corners |
+| Model against transistors in range mode (model_range_gain, own row) | within +/-0.5 % | +0.009 to +0.015 % | model and extracted stages, all corners |
 | Model nonlinearity over +/-200 mT (range_linearity, own stretch row) | at most 0.1 % | 0.0035 % | model, slow_cold |
 | Sense-to-bias gap at the spin matrix (sense_bias_gap, own row) | at least 3 ns | 14.4 ns | schematic clock generator and spin matrix in the chain, all corners (worst at tt) |
-| Compensated sensitivity at -40 C after the trim at 27 C and 125 C, alpha 1e-3 /K (tcomp_error, own row) | within +/-0.5 % | -0.013 to +0.023 % (raw drift -6.67 to -6.63 %) | extracted stages, sensor beside the chain, RTL in Icarus, all corners |
+| Compensated sensitivity at -40 C after the trim at 27 C and 125 C, alpha 1e-3 /K (tcomp_error, own row) | within +/-0.5 % | -0.031 to -0.008 % (raw drift -6.67 to -6.66 %) | extracted stages, sensor beside the chain, RTL in Icarus, all corners |
 | Logic bench failures, sequencer and compensation block (logic) | 0 | 0 | RTL in Icarus |
 | Digital top setup / hold slack, slow and fast, 5% derate | at least 0 ns | 238.1 / 0.119 ns | routed sky130hd netlist of alfos_digital |
 | Digital top routing violations (route_drc) | 0 | 0 | routed sky130hd netlist of alfos_digital |
@@ -167,9 +167,9 @@ The model's figures from the same CI run, in its bench's log at each corner:
 
 | Corner | Model gain | Transistor gain deck | model_gain | Deficit, model / transistors | Nonlinearity | Offset, both signs | Noise per output sample at the plate |
 |---|---|---|---|---|---|---|---|
-| tt | 99.309 V/V | 99.315 V/V | -0.0073 % | 0.691 / 0.685 V/V | 0.00016 % | -0.817 uV | 16.1 uV rms (131 uT) |
-| slow_cold | 99.380 V/V | 99.379 V/V | +0.0095 % | 0.620 / 0.621 V/V | 0.00024 % | -0.592 uV | 13.8 uV rms (112 uT) |
-| fast_hot | 99.166 V/V | 99.163 V/V | +0.0093 % | 0.834 / 0.837 V/V | 0.00028 % | -1.314 uV | 19.1 uV rms (155 uT) |
+| tt | 99.309 V/V | 99.306 V/V | +0.0143 % | 0.691 / 0.694 V/V | 0.00016 % | -0.817 uV | 16.1 uV rms (131 uT) |
+| slow_cold | 99.380 V/V | 99.374 V/V | +0.0151 % | 0.620 / 0.626 V/V | 0.00024 % | -0.592 uV | 13.8 uV rms (112 uT) |
+| fast_hot | 99.166 V/V | 99.161 V/V | +0.0159 % | 0.834 / 0.840 V/V | 0.00028 % | -1.314 uV | 19.1 uV rms (155 uT) |
 
 The noise per output sample is the rms of 4096 seeded samples at zero field, referred to the plate. Spread over the 100 kHz below half the sample rate it is 43.7 to 60.4 nV/rtHz, 3.0 to 3.3 times the .noise estimate, because the output is a sample and the noise of the cascade's closed-loop bandwidth, about 3 MHz, folds into it. The model's offset is the asymmetry of the drawn stages alone, since it takes no mismatch. Its offset over temperature and its spectrum are recorded in doc/sweeps.md.
 

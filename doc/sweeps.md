@@ -266,7 +266,7 @@ The sensor read 42.237, 49.511, 54.431, 65.024 and 72.348 mV at -40, 0, 27, 85 a
 | 0.5e-3 /K | 65536, -27726, 23461, 1427 | -3.326 / -0.025 % | -1.339 / -0.009 % | +2.871 / +0.000 % | +4.843 / +0.000 % |
 | 1e-3 /K | 65536, -56198, 96381, 1427 | -6.674 / -0.003 % | -2.690 / +0.009 % | +5.769 / -0.028 % | +9.735 / +0.000 % |
 
-Every compensated figure lies within 0.03 % of the 27 C sensitivity, where one code of the Hall reading is about 0.006 %. At alpha = 0 the raw drift is the chain's own, 0.08 % over the range, and the trim leaves it at 0.013 %. For alpha = 1e-3 /K the trim bench on transistors at tt gave -0.0125 % at -40 C in the CI run of 07dc6ac, against -0.003 % in the model. The plot is doc/tcomp_model.png in the datasheet.
+Every compensated figure lies within 0.03 % of the 27 C sensitivity, where one code of the Hall reading is about 0.006 %. At alpha = 0 the raw drift is the chain's own, 0.08 % over the range, and the trim leaves it at 0.013 %. For alpha = 1e-3 /K the trim bench on transistors at tt gave -0.0125 % at -40 C in the CI run of 07dc6ac and -0.008 % in that of 8c75957, against -0.003 % in the model. The plot is doc/tcomp_model.png in the datasheet.
 
 ### Long output spectrum
 
@@ -481,6 +481,8 @@ The same benches ran about 2.7 times as long as in the fourth design review's cl
 In the same run the supply rejection rose from 86.8 to 111.1 dB and the rail18 rejection from 91.8 to 115.2 dB against the CI run of 68edfad, and the mismatch rows likewise (104.7 and 105.0 dB). Both fits start at period 4, where the CDS output common mode with Cr = Cc was still some 0.2 V from its settled level and halving each period, so part of its decay through the drawn stages' unequal virtual grounds fell into the fitted sine. We take that to be the cause. No run isolates it.
 
 After the event clock and the 20 ns step (next section), `.ci/run` in a clean clone of commit 07dc6ac, with an empty HOME, took 1,389 s on 8 cores on 2026-12-24 (04:00 to 04:24 UTC), within the 30 minutes: 1,210 s for signoff/alfos.toml, of which 914 s for its 34 rows and 281 s for its four faults, and 52, 81 and 20 s for the CDS stage, the gain-5 stage and the sensor, with 128.8 CPU-minutes in all (318 before). The wall time of each bench's runs, read from the run folders, added up to about 6,600 s: offset 2,547 s (39 runs), psrr 997 s, rail18 522 s, flow 454 s, range 412 s, startup 390 s, model 272 s, chain 242 s, tcomp 227 s, gain 135 s, step 123 s, clkgen_gap 87 s, amp_loop 79 s, cds_loop 68 s, idd 26 s and noise 25 s. The clean clone of 0bfb519 just before (03:18 to 03:43 UTC) had taken 1,471 s, with one offset mismatch sample lost for want of an operating point (doc/design_notes.md, operating point of one mismatch sample); 07dc6ac mended that and changed nothing else. Against the CI run of 17530aa the worst supply rejection moved from 111.1 dB (slow_cold) to 104.2 dB (fast_hot) and its mismatch samples from 104.7 to 100.5 dB, and the rail18 rejection from 115.2 to 101.7 dB (fast_hot) and 105.0 to 98.9 dB; side by side at tt (table in the next section) psrr read 117.5 and 118.3 dB and rail18 115.2 and 134.4 dB. No run here separates the numerics from the change of clock at the extreme corners. All stay 40 dB or more above their rows.
+
+At trtol 3 (single samples and the tolerance, below), a clean clone of commit 124c597 took 1,807 s (05:29 to 05:59 UTC), 7 s over the 30 minutes: 1,200 s of rows and 377 s of faults, most of them the model bench of gain5_cs2_short, whose transistor gain deck waited for its block decks. The model bench now starts both transistor gain decks beside its block decks, and a clean clone of 8c75957 took 1,643 s (06:04 to 06:31 UTC): 1,441 s for signoff/alfos.toml (1,164 s of rows, 261 s of faults), and 55, 89 and 27 s for the CDS stage, the gain-5 stage and the sensor, with 177 CPU-minutes in all. Every configuration ended SIGNOFF PASS, with all 34 rows of the chain configuration met and its four faults caught. At trtol 3 the worst supply rejection read 115.1 dB and rail18 114.0 dB, back near the figures before the change.
 
 ## Event clock and the time step of the chain benches
 
