@@ -25,6 +25,13 @@ def test_linear_plate_is_compensated(alpha):
         assert before[-40] < -0.9 * 67 * 1e2 * alpha
 
 
+def sensor_logs(replaced=None):
+    """run.log text of each temperature, a reading near the drawn sensor's, with some lines replaced."""
+    logs = {t: f"vt_mv = {54 + 0.18 * t}" for t in TEMPERATURES}
+    logs.update(replaced or {})
+    return logs
+
+
 def write_sensor_runs(folder, values):
     for t, text in values.items():
         run = os.path.join(folder, f"tt_temp_{t}")
@@ -36,29 +43,27 @@ def write_sensor_runs(folder, values):
 
 
 def test_sensor_runs_are_read(tmp_path):
-    write_sensor_runs(tmp_path, {t: f"vt_mv = {54 + 0.18 * t}" for t in TEMPERATURES})
+    write_sensor_runs(tmp_path, sensor_logs())
     sensor = compensation.read_sensor(str(tmp_path))
     assert sensor[85] == pytest.approx(1e-3 * (54 + 0.18 * 85))
 
 
 def test_garbled_sensor_reading_fails(tmp_path):
-    values = {t: f"vt_mv = {54 + 0.18 * t}" for t in TEMPERATURES}
-    values[0] = "vt_mv = 5x.2"
-    write_sensor_runs(tmp_path, values)
+    write_sensor_runs(tmp_path, sensor_logs({0: "vt_mv = 5x.2"}))
     with pytest.raises(CompensationError, match=r"tt_temp_0.*run\.log: '5x\.2' is not a number"):
         compensation.read_sensor(str(tmp_path))
 
 
 def test_sensor_run_without_reading_fails(tmp_path):
-    values = {t: f"vt_mv = {54 + 0.18 * t}" for t in TEMPERATURES}
-    values[125] = "run simulation(s) aborted"
-    write_sensor_runs(tmp_path, values)
+    write_sensor_runs(tmp_path, sensor_logs({125: "run simulation(s) aborted"}))
     with pytest.raises(CompensationError, match=r"tt_temp_125.*0 lines match"):
         compensation.read_sensor(str(tmp_path))
 
 
 def test_missing_temperature_fails(tmp_path):
-    write_sensor_runs(tmp_path, {t: f"vt_mv = {54 + 0.18 * t}" for t in TEMPERATURES if t != 85})
+    logs = sensor_logs()
+    del logs[85]
+    write_sensor_runs(tmp_path, logs)
     with pytest.raises(CompensationError, match="no sensor output at 85 C"):
         compensation.read_sensor(str(tmp_path))
 
