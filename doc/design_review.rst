@@ -228,3 +228,8 @@ The runs named in the last column are recorded in doc/sweeps.md.
      - medium
      - ``signoff run --only faults`` is timed with every new patch and its time is counted with the benches.
      - fault times in doc/sweeps.md; CI time of each configuration, printed by .ci/run
+   * - 33
+     - The datasheet gave the sensor's outputs as 0.51 to 0.84 V, but VTN falls below 0.51 V at 125 C.
+     - medium
+     - The low end is withdrawn.
+     - no check, since the sensor's bench prints only VTP - VTN
