@@ -66,7 +66,7 @@ Over 4 to 40 temperature codes per kelvin, alpha from 0 to 1e-3 /K and -40 to 12
 
 ## Temperature sensor alfos_temp
 
-The sensor (cells/alfos_temp.sp) gives the converter a delta-VBE voltage, VTP - VTN = (kT/q) ln 8, at a gain of 1. A PMOS mirror feeds IB/4 to one vertical PNP (VTP) and IB/4 to a group of eight (VTN), each with its base on the substrate. The single unit sits in the middle of a 3 by 3 common-centroid array inside a ring of dummies. VTP and VTN drive the converter's 2 pF per side. In scratch runs of its bench over the three processes, -40 to 125 C and 4.5 to 5.5 V, both stayed below 0.84 V. VTN falls below 0.51 V at 125 C. The bench prints only VTP - VTN and its slope, so no figure is given here for the low end. The sensor is drawn and signed off alone (signoff/alfos_temp.toml) and is not part of alfos_top yet.
+The sensor (cells/alfos_temp.sp) gives the converter a delta-VBE voltage, VTP - VTN = (kT/q) ln 8, at a gain of 1. A PMOS mirror feeds IB/4 to one vertical PNP (VTP) and IB/4 to a group of eight (VTN), each with its base on the substrate. The single unit sits in the middle of a 3 by 3 common-centroid array inside a ring of dummies. VTP and VTN drive the converter's 2 pF per side. In scratch runs over the three processes, -40 to 125 C and 4.5 to 5.5 V, both stayed below 0.84 V, and VTN falls below 0.51 V at 125 C. The sensor's bench (benches/temp_sensor.sp) prints only VTP - VTN and its slope, so no signed-off figure is given for either output alone. The sensor is drawn and signed off alone (signoff/alfos_temp.toml) and is not part of alfos_top yet.
 
 | Port | Function |
 |---|---|
